@@ -1,0 +1,48 @@
+# Velsel build
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists setup demo test signoff check clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist a leaf cell headless; xschem needs its folder in HOME
+build/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build --netlist_filename $*.spice $<
+	@test -s $@
+
+setup:
+	DEBIAN_FRONTEND=noninteractive apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends make patch rsync >/dev/null
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+# Step the whole circuit through its addresses at tt and plot the output
+demo: setup netlists
+	signoff sim signoff/velsel.toml mux --corner tt --out build/demo
+	$(PYTHON) tools/plot_mux.py build/demo/spec/mux/tt/mux.dat build/demo/mux.png
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+
+# Everything that CI runs
+check: setup netlists
+	$(PYTHON) -m pytest -q tests
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+
+clean:
+	rm -rf build

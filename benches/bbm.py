@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+"""Velsel break-before-make gap"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+LOW, HIGH = 0.2, 3.1
+STEP_NS = 300
+HOLD = 100e-9
+SEQUENCE = [3, 4, 5, 4, 3]
+CHANNELS = sorted(set(SEQUENCE))
+GATE_POINTS = 64
+PROBE = 0.01
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD12"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise measure.MeasureError("not set: " + " ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def simulate(folder, name, body, settings):
+    """Run one deck with the corner's header and the cells, and fail on any ngspice error."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* velsel bbm {name}\n.include {settings['SIGNOFF_HEADER']}\n"
+                    f".include {settings['SIGNOFF_NETLIST']}\n{body}\n.end\n")
+    print(f"running {deck.name}", flush=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    trouble = [line for line in log.splitlines()
+               if line.lower().startswith(("error", "fatal")) or "Timestep too small" in line or "aborted" in line]
+    if done.returncode != 0 or trouble:
+        raise measure.MeasureError(f"ngspice failed on {name}: {(trouble or ['exit code %d' % done.returncode])[0]}")
+
+
+# Conductance table of one switch
+
+def table_deck(vdd):
+    lines = ["xtg a y gn gp vdd33 0 velsel_tg",
+             f"vdd33 vdd33 0 {vdd}",
+             "vgn gn 0 0", "vgp gp 0 0",
+             "va a 0 0", "vy y 0 0",
+             ".control", "set wr_singlescale"]
+    for level in (LOW, HIGH):
+        lines += [f"alter va dc = {level + PROBE / 2}",
+                  f"alter vy dc = {level - PROBE / 2}",
+                  f"dc vgn 0 {vdd} {vdd / GATE_POINTS} vgp 0 {vdd} {vdd / GATE_POINTS}",
+                  f"wrdata table_{level}.dat v(gn) v(gp) i(va)"]
+    lines += [".endc"]
+    return "\n".join(lines)
+
+
+def read_table(folder, level):
+    data = measure.read_columns(folder / f"table_{level}.dat", 4)
+    return measure.grid_table(data[:, 1], data[:, 2], -data[:, 3] / PROBE)
+
+
+def on_conductance(table):
+    """Conductance with gn at vdd33 and gp at vss."""
+    return float(table[2][-1, 0])
+
+
+# Transient of the whole circuit
+
+def bit_wave(bit, vdd12):
+    points = []
+    for index, code in enumerate(SEQUENCE):
+        level = vdd12 if code >> bit & 1 else 0
+        start = index * STEP_NS
+        points += [f"{start + 0.1 if index else 0}n {level}", f"{(index + 1) * STEP_NS}n {level}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def levels(swapped):
+    """Input of each channel in a run: the channels of the sequence alternate between the ends."""
+    ends = (HIGH, LOW) if swapped else (LOW, HIGH)
+    return {channel: ends[index % 2] for index, channel in enumerate(CHANNELS)}
+
+
+def transient_deck(vdd, vdd12):
+    gates = [f"v(xdut.xarray.g{kind}{channel})" for channel in CHANNELS for kind in "np"]
+    probes = "v(a0) v(a1) v(a2) " + " ".join(gates)
+    lines = [f".include {ROOT}/benches/rig.spice",
+             f"vdd33 vdd33 0 {vdd}", f"vdd12 vdd12 0 {vdd12}", f"vlogic logic 0 {vdd12}",
+             *[f"vad{bit} ad{bit} 0 {bit_wave(bit, vdd12)}" for bit in range(3)],
+             *[f"vsrc{channel} src{channel} 0 {levels(False).get(channel, 1.65)}" for channel in range(8)],
+             "rload out 0 10k", "cload out 0 5p",
+             f".save {probes}",
+             ".control", "set wr_singlescale",
+             f"tran 0.1n {len(SEQUENCE) * STEP_NS}n 0 0.5n",
+             f"wrdata run_a.dat {probes}"]
+    lines += [f"alter vsrc{channel} dc = {level}" for channel, level in levels(True).items()]
+    lines += [f"tran 0.1n {len(SEQUENCE) * STEP_NS}n 0 0.5n", f"wrdata run_b.dat {probes}", ".endc"]
+    return "\n".join(lines)
+
+
+def run_gaps(folder, tables, swapped):
+    data = measure.read_columns(folder / ("run_b.dat" if swapped else "run_a.dat"), 4 + 2 * len(CHANNELS))
+    time, bits = data[:, 0], data[:, 1:4].T
+    codes = measure.address_codes(bits, measure.logic_threshold(bits))
+    steps = measure.stable_steps(time, codes, HOLD)
+    found = [code for code, _, _, _ in steps]
+    if found != SEQUENCE:
+        raise measure.MeasureError(f"the address steps through {found}, not {SEQUENCE}")
+    inputs = levels(swapped)
+
+    def switch(channel):
+        column = 4 + 2 * CHANNELS.index(channel)
+        table = tables[inputs[channel]]
+        return measure.conductance(table, data[:, column], data[:, column + 1]), on_conductance(table)
+
+    gaps = []
+    for (old, _, _, _), (new, edge, _, _) in zip(steps, steps[1:]):
+        old_g, old_on = switch(old)
+        new_g, new_on = switch(new)
+        value = measure.gap(time, old_g, new_g, old_on, new_on, edge)
+        label = f"{old} to {new}, {inputs[old]} V to {inputs[new]} V"
+        print(f"transition {label}: gap {value * 1e9:.2f} ns")
+        gaps.append((label, value))
+    return gaps
+
+
+def main():
+    settings = environment()
+    folder = Path(settings["SIGNOFF_DIR"])
+    vdd, vdd12 = float(settings["SIGNOFF_VDD"]), float(settings["SIGNOFF_VDD12"])
+
+    simulate(folder, "table", table_deck(vdd), settings)
+    tables = {level: read_table(folder, level) for level in (LOW, HIGH)}
+    for level, table in tables.items():
+        print(f"on-conductance at {level} V: {on_conductance(table) * 1e3:.3f} mS")
+
+    simulate(folder, "transient", transient_deck(vdd, vdd12), settings)
+    gaps = run_gaps(folder, tables, False) + run_gaps(folder, tables, True)
+    label, worst = measure.smallest(gaps)
+    print(f"smallest gap at {label}")
+    print(f"gap_ns = {worst * 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"bbm: {error}", file=sys.stderr)
+        sys.exit(1)

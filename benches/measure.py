@@ -1,0 +1,378 @@
+#!/usr/bin/env python3
+"""Velsel bench measurements"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path, columns=2):
+    """Read an ngspice wrdata file as an array of float rows."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+        if len(values) < columns:
+            raise MeasureError(f"{path}:{number}: {len(values)} columns, {columns} expected")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path} holds no data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return data
+
+
+# Harmonic distortion
+
+def harmonics(time, value, frequency, periods, count):
+    """Amplitudes of the first count harmonics over the last whole periods."""
+    if time.ndim != 1 or len(time) != len(value) or len(time) < 4:
+        raise MeasureError("time and value must be equal one-dimensional arrays")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    period = 1.0 / frequency
+    start = time[-1] - periods * period
+    if start < time[0] - 1e-6 * period:
+        raise MeasureError(f"the record holds {(time[-1] - time[0]) / period:.2f} periods, {periods} needed")
+
+    # Resample the window evenly, then take one DFT bin per harmonic
+    points = max(64 * count * periods, 4096)
+    grid = start + np.arange(points) * (periods * period / points)
+    samples = np.interp(grid, time, value)
+    phase = 2 * np.pi * frequency * (grid - start)
+    amplitudes = []
+    for order in range(1, count + 1):
+        amplitudes.append(2 * abs(np.mean(samples * np.exp(-1j * order * phase))))
+    return np.array(amplitudes)
+
+
+def thd_dbc(time, value, frequency, periods=4, count=9):
+    amplitudes = harmonics(time, value, frequency, periods, count)
+    if amplitudes[0] <= 0:
+        raise MeasureError("the record has no fundamental")
+    distortion = math.sqrt(float(np.sum(amplitudes[1:] ** 2)))
+    return 20 * math.log10(max(distortion, 1e-30) / amplitudes[0]), amplitudes
+
+
+def command_thd(arguments):
+    data = read_columns(in_run_folder(arguments.file))
+    thd, amplitudes = thd_dbc(data[:, 0], data[:, 1], arguments.frequency, arguments.periods)
+    prefix = arguments.prefix
+    print(f"{prefix}thd_dbc = {thd:.3f}")
+    print(f"{prefix}hd2_dbc = {20 * math.log10(max(amplitudes[1], 1e-30) / amplitudes[0]):.3f}")
+    print(f"{prefix}hd3_dbc = {20 * math.log10(max(amplitudes[2], 1e-30) / amplitudes[0]):.3f}")
+
+
+
+# Address decoding
+
+def address_codes(bits, threshold):
+    """Binary code of each sample, bit 0 first."""
+    bits = np.atleast_2d(bits)
+    codes = np.zeros(bits.shape[1], dtype=int)
+    for order, bit in enumerate(bits):
+        codes += (bit > threshold).astype(int) << order
+    return codes
+
+
+def segments(codes):
+    """(first, last) sample index of each run of one code."""
+    edges = np.flatnonzero(np.diff(codes)) + 1
+    starts = np.concatenate(([0], edges))
+    ends = np.concatenate((edges - 1, [len(codes) - 1]))
+    return list(zip(starts, ends))
+
+
+def stable_steps(time, codes, hold):
+    """(code, edge, first, last) of each run of one code held for at least hold seconds.
+
+    The edge is where the previous held code was left, so skew between the address bits,
+    which passes through other codes for a moment, counts as part of the step."""
+    found = []
+    for first, last in segments(codes):
+        if time[last] - time[first] >= hold:
+            if found:
+                left = found[-1][3] + 1
+                edge = time[left - 1] + (time[left] - time[left - 1]) / 2
+            else:
+                edge = time[first]
+            found.append((int(codes[last]), edge, first, last))
+    if not found:
+        raise MeasureError(f"no address is held for {hold * 1e9:.0f} ns")
+    return found
+
+
+def logic_threshold(bits):
+    high = float(np.max(bits))
+    if high <= 0.5:
+        raise MeasureError(f"the address never rises above {high:.3f} V")
+    return high / 2
+
+
+# Function
+
+def selection_errors(time, out, bits, inputs, tolerance=0.1, hold=100e-9):
+    """Codes whose output, at the end of their step, is not the addressed input."""
+    codes = address_codes(bits, logic_threshold(bits))
+    inputs = np.atleast_2d(inputs)
+    seen, wrong = set(), set()
+    for code, _, _, last in stable_steps(time, codes, hold):
+        if code >= len(inputs):
+            raise MeasureError(f"code {code} has no input column")
+        seen.add(code)
+        distance = np.abs(out[last] - inputs[:, last])
+        nearest = int(np.argmin(distance))
+        if distance[code] > tolerance or nearest != code:
+            wrong.add(code)
+    if seen != set(range(len(inputs))):
+        raise MeasureError(f"the record steps through codes {sorted(seen)}, not all {len(inputs)}")
+    return len(wrong), sorted(wrong)
+
+
+# On-resistance
+
+def on_resistance(source, pin, out, source_ohm, low=0.2, high=3.1):
+    """Ron against the input pin voltage, and its worst value and flatness over low to high."""
+    current = (source - pin) / source_ohm
+    if np.any(current <= 0):
+        raise MeasureError("the switch current is not positive at every point")
+    ron = (pin - out) / current
+    order = np.argsort(pin)
+    pin, ron = pin[order], ron[order]
+    if pin[0] > low + 1e-6 or pin[-1] < high - 1e-6:
+        raise MeasureError(f"the sweep covers {pin[0]:.3f} to {pin[-1]:.3f} V, not {low} to {high} V")
+    inside = (pin > low) & (pin < high)
+    span = np.concatenate(([np.interp(low, pin, ron)], ron[inside], [np.interp(high, pin, ron)]))
+    return float(np.max(span)), float(np.max(span) - np.min(span))
+
+
+# Settling
+
+def settling_times(time, out, bits, fraction=1e-4, tail=0.05, hold=100e-9):
+    """Time from each address change until out stays within fraction of the step of its final value."""
+    codes = address_codes(bits, logic_threshold(bits))
+    steps = stable_steps(time, codes, hold)
+    if len(steps) < 2:
+        raise MeasureError("the record holds no address change")
+    results = []
+    for (_, _, _, before), (_, edge, first, last) in zip(steps, steps[1:]):
+        first = before + 1
+        span = time[last] - edge
+        settled = time >= time[last] - tail * span
+        final = float(np.mean(out[settled & (np.arange(len(time)) <= last)]))
+        step = abs(final - out[before])
+        if step <= 0:
+            raise MeasureError(f"no step at {edge * 1e9:.1f} ns")
+        window = slice(first, last + 1)
+        outside = np.flatnonzero(np.abs(out[window] - final) > fraction * step)
+        if outside.size == 0:
+            results.append((edge, 0.0))
+            continue
+        index = first + outside[-1]
+        if time[index] >= time[last] - 2 * tail * span:
+            raise MeasureError(f"out has not settled by the end of the step at {edge * 1e9:.1f} ns")
+        results.append((edge, float(time[index + 1] - edge)))
+    return results
+
+
+# Power-up
+
+def moving_average(time, value, window, step):
+    """Average of value over a window centred on each point of an even grid."""
+    grid = np.arange(time[0], time[-1], step)
+    even = np.interp(grid, time, value)
+    width = max(1, int(round(window / step)))
+    if width > len(grid):
+        raise MeasureError(f"the record is shorter than the {window * 1e9:.0f} ns window")
+    total = np.concatenate(([0.0], np.cumsum(even)))
+    return grid[width // 2:len(grid) - width + 1 + width // 2], (total[width:] - total[:-width]) / width
+
+
+def powerup_figures(time, sources, pins, source_ohm, threshold, window=20e-9, step=0.5e-9):
+    """Most channels conducting at once, and the largest current that any input source sinks.
+
+    Each input current is averaged over the window first. The charge that a bus step pushes
+    through the capacitance of an off switch then averages out, where conduction does not."""
+    currents = (np.atleast_2d(sources) - np.atleast_2d(pins)) / source_ohm
+    averaged = np.array([moving_average(time, current, window, step)[1] for current in currents])
+    conducting = np.sum(np.abs(averaged) > threshold, axis=0)
+    return int(np.max(conducting)), float(max(0.0, -np.min(averaged)))
+
+
+# Break-before-make
+
+def conductance(table, gn, gp):
+    """Switch conductance at gate voltages (gn, gp), bilinear in a table (gn axis, gp axis, values)."""
+    axis_n, axis_p, values = table
+    gn = np.clip(gn, axis_n[0], axis_n[-1])
+    gp = np.clip(gp, axis_p[0], axis_p[-1])
+    i = np.clip(np.searchsorted(axis_n, gn) - 1, 0, len(axis_n) - 2)
+    j = np.clip(np.searchsorted(axis_p, gp) - 1, 0, len(axis_p) - 2)
+    u = (gn - axis_n[i]) / (axis_n[i + 1] - axis_n[i])
+    v = (gp - axis_p[j]) / (axis_p[j + 1] - axis_p[j])
+    return ((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+            + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+def grid_table(gn, gp, value):
+    """A table from scattered rows of a nested sweep."""
+    axis_n, axis_p = np.unique(np.round(gn, 6)), np.unique(np.round(gp, 6))
+    if len(axis_n) < 2 or len(axis_p) < 2 or len(gn) != len(axis_n) * len(axis_p):
+        raise MeasureError(f"the table is not a full grid ({len(gn)} rows for {len(axis_n)} x {len(axis_p)})")
+    values = np.full((len(axis_n), len(axis_p)), np.nan)
+    values[np.searchsorted(axis_n, np.round(gn, 6)), np.searchsorted(axis_p, np.round(gp, 6))] = value
+    if np.isnan(values).any():
+        raise MeasureError("the table has holes")
+    return axis_n, axis_p, values
+
+
+def crossing(time, signal, level, rising, after):
+    """First time after 'after' at which signal crosses level in the given direction."""
+    above = signal > level
+    change = np.flatnonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (time[1:] > after))
+    if change.size == 0:
+        return None
+    k = change[0]
+    return float(time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k]))
+
+
+def gap(time, old, new, old_on, new_on, edge, share=0.01):
+    """Time from the old switch opening to the new one closing, each judged at share of its on-conductance."""
+    opened = crossing(time, old / old_on, share, False, edge - 1e-12)
+    closed = crossing(time, new / new_on, share, True, edge - 1e-12)
+    if opened is None:
+        raise MeasureError(f"the old switch never opens after {edge * 1e9:.1f} ns")
+    if closed is None:
+        raise MeasureError(f"the new switch never closes after {edge * 1e9:.1f} ns")
+    return closed - opened
+
+
+def smallest(figures):
+    """The smallest (name, value) pair."""
+    if not figures:
+        raise MeasureError("no figure to choose from")
+    return min(figures, key=lambda pair: pair[1])
+
+
+def largest(figures):
+    if not figures:
+        raise MeasureError("no figure to choose from")
+    return max(figures, key=lambda pair: pair[1])
+
+
+# Commands
+
+def in_run_folder(path):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder and not os.path.isabs(path):
+        return os.path.join(folder, path)
+    return path
+
+
+def command_mux(arguments):
+    data = read_columns(in_run_folder(arguments.file), 13)
+    errors, codes = selection_errors(data[:, 0], data[:, 1], data[:, 2:5].T, data[:, 5:13].T)
+    print(f"sel_errors = {errors}")
+    if codes:
+        print("wrong codes: " + " ".join(map(str, codes)))
+
+
+def command_ron(arguments):
+    data = read_columns(in_run_folder(arguments.file), 12)
+    worst, flattest = [], []
+    for code in range(8):
+        rows = data[np.isclose(data[:, 1], code)]
+        if len(rows) < 3:
+            raise MeasureError(f"the sweep of channel {code} is missing")
+        peak, flat = on_resistance(rows[:, 2], rows[:, 3 + code], rows[:, 11], arguments.source_ohm)
+        worst.append((code, peak))
+        flattest.append((code, flat))
+    channel, peak = largest(worst)
+    print(f"ron_max_ohm = {peak:.4f}")
+    print(f"ron_max_channel = {channel}")
+    channel, flat = largest(flattest)
+    print(f"ron_flat_ohm = {flat:.4f}")
+    print(f"ron_flat_channel = {channel}")
+
+
+def command_settle(arguments):
+    data = read_columns(in_run_folder(arguments.file), 5)
+    times = settling_times(data[:, 0], data[:, 1], data[:, 2:5].T)
+    edge, worst = largest(times)
+    for when, value in times:
+        print(f"step at {when * 1e9:.1f} ns settles in {value * 1e9:.2f} ns")
+    print(f"settle_ns = {worst * 1e9:.3f}")
+
+
+def command_powerup(arguments):
+    data = read_columns(in_run_folder(arguments.file), 17)
+    windows = [("", data[:, 0] < arguments.split), ("late_", data[:, 0] >= arguments.split)]
+    for prefix, rows in windows:
+        if np.count_nonzero(rows) < 10:
+            raise MeasureError(f"the record holds too little on one side of {arguments.split * 1e6:g} us")
+        part = data[rows]
+        channels, cross = powerup_figures(part[:, 0], part[:, 1:9].T, part[:, 9:17].T, arguments.source_ohm,
+                                          arguments.threshold)
+        print(f"{prefix}channels_max = {channels}")
+        print(f"{prefix}cross_ua = {cross * 1e6:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Velsel bench measurements")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    thd = commands.add_parser("thd", help="THD of a record (time, value)")
+    thd.add_argument("file")
+    thd.add_argument("--frequency", type=float, default=20e3)
+    thd.add_argument("--periods", type=int, default=4)
+    thd.add_argument("--prefix", default="")
+    thd.set_defaults(run=command_thd)
+
+    mux = commands.add_parser("mux", help="selection errors (time, out, a0..a2, in0..in7)")
+    mux.add_argument("file")
+    mux.set_defaults(run=command_mux)
+
+    ron = commands.add_parser("ron", help="Ron per channel (sweep, code, source, in0..in7, out)")
+    ron.add_argument("file")
+    ron.add_argument("--source-ohm", type=float, default=1e3)
+    ron.set_defaults(run=command_ron)
+
+    settle = commands.add_parser("settle", help="settling time (time, out, a0..a2)")
+    settle.add_argument("file")
+    settle.set_defaults(run=command_settle)
+
+    powerup = commands.add_parser("powerup", help="power-up figures (time, src0..src7, in0..in7)")
+    powerup.add_argument("file")
+    powerup.add_argument("--source-ohm", type=float, default=1e3)
+    powerup.add_argument("--threshold", type=float, default=5e-6)
+    powerup.add_argument("--split", type=float, default=44e-6, help="end of the allowed sequence, s")
+    powerup.set_defaults(run=command_powerup)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except MeasureError as error:
+        print(f"measure {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

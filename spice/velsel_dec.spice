@@ -1,0 +1,53 @@
+* Velsel address decoder
+
+.subckt velsel_dec a0 a1 a2 en0 en1 en2 en3 en4 en5 en6 en7 vdd33 vss
+
+* Buffer each bit in both polarities
+xbar0 a0 a0b vdd33 vss velsel_inv
+xmid0 a0 a0m vdd33 vss velsel_inv
+xtrue0 a0m a0t vdd33 vss velsel_inv
+xbar1 a1 a1b vdd33 vss velsel_inv
+xmid1 a1 a1m vdd33 vss velsel_inv
+xtrue1 a1m a1t vdd33 vss velsel_inv
+xbar2 a2 a2b vdd33 vss velsel_inv
+xmid2 a2 a2m vdd33 vss velsel_inv
+xtrue2 a2m a2t vdd33 vss velsel_inv
+
+* Decode one code per output
+xnand0 a2b a1b a0b en0b vdd33 vss velsel_nand3
+xen0 en0b en0 vdd33 vss velsel_inv
+xnand1 a2b a1b a0t en1b vdd33 vss velsel_nand3
+xen1 en1b en1 vdd33 vss velsel_inv
+xnand2 a2b a1t a0b en2b vdd33 vss velsel_nand3
+xen2 en2b en2 vdd33 vss velsel_inv
+xnand3 a2b a1t a0t en3b vdd33 vss velsel_nand3
+xen3 en3b en3 vdd33 vss velsel_inv
+xnand4 a2t a1b a0b en4b vdd33 vss velsel_nand3
+xen4 en4b en4 vdd33 vss velsel_inv
+xnand5 a2t a1b a0t en5b vdd33 vss velsel_nand3
+xen5 en5b en5 vdd33 vss velsel_inv
+xnand6 a2t a1t a0b en6b vdd33 vss velsel_nand3
+xen6 en6b en6 vdd33 vss velsel_inv
+xnand7 a2t a1t a0t en7b vdd33 vss velsel_nand3
+xen7 en7b en7 vdd33 vss velsel_inv
+
+* Load the wires with estimates
+XCin0 a0 vss cparasitic c=10f
+XCin1 a1 vss cparasitic c=10f
+XCin2 a2 vss cparasitic c=10f
+XCt0 a0t vss cparasitic c=15f
+XCb0 a0b vss cparasitic c=15f
+XCt1 a1t vss cparasitic c=15f
+XCb1 a1b vss cparasitic c=15f
+XCt2 a2t vss cparasitic c=15f
+XCb2 a2b vss cparasitic c=15f
+XCen0 en0 vss cparasitic c=20f
+XCen1 en1 vss cparasitic c=20f
+XCen2 en2 vss cparasitic c=20f
+XCen3 en3 vss cparasitic c=20f
+XCen4 en4 vss cparasitic c=20f
+XCen5 en5 vss cparasitic c=20f
+XCen6 en6 vss cparasitic c=20f
+XCen7 en7 vss cparasitic c=20f
+
+.ends velsel_dec

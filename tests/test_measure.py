@@ -1,0 +1,303 @@
+import math
+
+import numpy as np
+import pytest
+
+import measure
+from measure import MeasureError
+
+
+def uneven_time(end, points, seed=1):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, points)
+    return np.concatenate(([0.0], np.cumsum(steps) / np.sum(steps) * end))
+
+
+# Records
+
+def test_read_columns_rejects_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_columns(tmp_path / "absent.dat")
+
+
+def test_read_columns_rejects_garbled_row(tmp_path):
+    path = tmp_path / "bad.dat"
+    path.write_text("0 1\n1e-9 nan?\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(path)
+
+
+def test_read_columns_rejects_short_row(tmp_path):
+    path = tmp_path / "short.dat"
+    path.write_text("0 1 2\n1 2\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(path, 3)
+
+
+def test_read_columns_rejects_empty_file(tmp_path):
+    path = tmp_path / "empty.dat"
+    path.write_text("\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(path)
+
+
+# Distortion
+
+def test_thd_of_known_harmonics():
+    time = uneven_time(250e-6, 30000)
+    phase = 2 * np.pi * 20e3 * time
+    value = 1.65 + np.cos(phase) + 1e-3 * np.cos(2 * phase + 0.3) + 3e-4 * np.sin(3 * phase)
+    thd, amplitudes = measure.thd_dbc(time, value, 20e3)
+    assert thd == pytest.approx(20 * math.log10(math.hypot(1e-3, 3e-4)), abs=0.05)
+    assert amplitudes[1] == pytest.approx(1e-3, rel=0.01)
+    assert amplitudes[2] == pytest.approx(3e-4, rel=0.02)
+
+
+def test_thd_scales_with_harmonic():
+    time = uneven_time(250e-6, 30000)
+    phase = 2 * np.pi * 20e3 * time
+    single, _ = measure.thd_dbc(time, np.cos(phase) + 1e-3 * np.cos(2 * phase), 20e3)
+    double, _ = measure.thd_dbc(time, np.cos(phase) + 2e-3 * np.cos(2 * phase), 20e3)
+    assert double - single == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_thd_needs_whole_periods():
+    time = np.linspace(0, 60e-6, 2000)
+    with pytest.raises(MeasureError):
+        measure.thd_dbc(time, np.cos(2 * np.pi * 20e3 * time), 20e3, periods=4)
+
+
+def test_thd_rejects_time_going_back():
+    time = np.linspace(0, 250e-6, 2000)
+    time[100] = time[98]
+    with pytest.raises(MeasureError):
+        measure.thd_dbc(time, np.cos(2 * np.pi * 20e3 * time), 20e3)
+
+
+# Selection
+
+def address_record(order, levels, out_of, step=400e-9, points=40):
+    time, bits, inputs, out = [], [], [], []
+    for index, code in enumerate(order):
+        span = index * step + np.linspace(0, step, points, endpoint=False)
+        time.append(span)
+        bits.append(np.array([[1.2 * (code >> bit & 1)] * points for bit in range(3)]))
+        inputs.append(np.repeat(np.array(levels)[:, None], points, axis=1))
+        out.append(np.full(points, out_of(code)))
+    return np.concatenate(time), np.concatenate(out), np.concatenate(bits, axis=1), np.concatenate(inputs, axis=1)
+
+
+LEVELS = [0.2 + 0.4 * k for k in range(8)]
+
+
+def test_selection_counts_no_error_on_a_good_mux():
+    time, out, bits, inputs = address_record(range(8), LEVELS, lambda code: 0.99 * LEVELS[code])
+    assert measure.selection_errors(time, out, bits, inputs) == (0, [])
+
+
+def test_selection_counts_swapped_channels():
+    swapped = {2: 3, 3: 2}
+    time, out, bits, inputs = address_record(range(8), LEVELS, lambda code: LEVELS[swapped.get(code, code)])
+    assert measure.selection_errors(time, out, bits, inputs) == (2, [2, 3])
+
+
+def test_selection_counts_a_stuck_output():
+    time, out, bits, inputs = address_record(range(8), LEVELS, lambda code: 1.65)
+    errors, _ = measure.selection_errors(time, out, bits, inputs)
+    assert errors == 8
+
+
+def test_selection_needs_every_code():
+    time, out, bits, inputs = address_record(range(7), LEVELS, lambda code: LEVELS[code])
+    with pytest.raises(MeasureError):
+        measure.selection_errors(time, out, bits, inputs)
+
+
+def test_selection_needs_a_moving_address():
+    time, out, bits, inputs = address_record([0] * 8, LEVELS, lambda code: LEVELS[code])
+    with pytest.raises(MeasureError):
+        measure.selection_errors(time, out, bits, inputs)
+
+
+# On-resistance
+
+def divider(ron_of, source):
+    pin, out = [], []
+    for level in source:
+        low, high = 0.0, level
+        for _ in range(60):
+            middle = (low + high) / 2
+            current = (level - middle) / 1e3
+            ron = ron_of(middle)
+            if middle - current * ron > current * 10e3:
+                high = middle
+            else:
+                low = middle
+        pin.append(middle)
+        out.append(middle - (level - middle) / 1e3 * ron_of(middle))
+    return np.array(pin), np.array(out)
+
+
+def test_on_resistance_of_a_known_curve():
+    source = np.linspace(0.15, 3.5, 200)
+    ron_of = lambda v: 100 + 20 * (v - 1.65) ** 2
+    pin, out = divider(ron_of, source)
+    peak, flat = measure.on_resistance(source, pin, out, 1e3)
+    assert peak == pytest.approx(ron_of(0.2), rel=1e-3)
+    assert flat == pytest.approx(20 * 1.45 ** 2, rel=1e-2)
+
+
+def test_on_resistance_ignores_sweep_order():
+    source = np.linspace(3.5, 0.15, 200)
+    ron_of = lambda v: 60 + 10 * v
+    pin, out = divider(ron_of, source)
+    peak, flat = measure.on_resistance(source, pin, out, 1e3)
+    assert peak == pytest.approx(91, rel=1e-3)
+    assert flat == pytest.approx(29, rel=1e-2)
+
+
+def test_on_resistance_needs_the_whole_range():
+    source = np.linspace(0.5, 3.5, 100)
+    pin, out = divider(lambda v: 50, source)
+    with pytest.raises(MeasureError):
+        measure.on_resistance(source, pin, out, 1e3)
+
+
+def test_on_resistance_rejects_reversed_current():
+    source = np.linspace(0.15, 3.5, 100)
+    pin, out = divider(lambda v: 50, source)
+    with pytest.raises(MeasureError):
+        measure.on_resistance(pin, source, out, 1e3)
+
+
+def test_worst_is_picked_in_either_order():
+    assert measure.largest([(0, 30.0), (1, 45.0)]) == (1, 45.0)
+    assert measure.largest([(1, 45.0), (0, 30.0)]) == (1, 45.0)
+    assert measure.smallest([("a", 25e-9), ("b", 21e-9)]) == ("b", 21e-9)
+    assert measure.smallest([("b", 21e-9), ("a", 25e-9)]) == ("b", 21e-9)
+    with pytest.raises(MeasureError):
+        measure.largest([])
+
+
+# Settling
+
+def settling_record(tau, delay, start_level, end_level, edge=1e-6, end=2e-6):
+    time = np.linspace(0, end, 40001)
+    bits = np.zeros((3, len(time)))
+    bits[2, time >= edge] = 1.2
+    moved = np.clip(time - edge - delay, 0, None)
+    out = np.where(time < edge + delay, start_level, end_level + (start_level - end_level) * np.exp(-moved / tau))
+    return time, out, bits
+
+
+@pytest.mark.parametrize("start_level, end_level", [(0.18, 2.8), (2.8, 0.18)])
+def test_settling_of_an_exponential(start_level, end_level):
+    time, out, bits = settling_record(10e-9, 40e-9, start_level, end_level)
+    (edge, value), = measure.settling_times(time, out, bits)
+    assert edge == pytest.approx(1e-6, abs=1e-10)
+    assert value == pytest.approx(40e-9 + 10e-9 * math.log(1e4), abs=0.2e-9)
+
+
+def test_settling_takes_twice_as_long_for_twice_the_tau():
+    time, out, bits = settling_record(20e-9, 40e-9, 0.18, 2.8)
+    (_, value), = measure.settling_times(time, out, bits)
+    assert value == pytest.approx(40e-9 + 20e-9 * math.log(1e4), abs=0.3e-9)
+
+
+def test_settling_fails_when_out_never_settles():
+    time, out, bits = settling_record(200e-9, 40e-9, 0.18, 2.8)
+    with pytest.raises(MeasureError):
+        measure.settling_times(time, out, bits)
+
+
+def test_settling_needs_an_address_change():
+    time, out, bits = settling_record(10e-9, 40e-9, 0.18, 2.8)
+    with pytest.raises(MeasureError):
+        measure.settling_times(time, out, np.tile([[1.2], [0.0], [0.0]], len(time)))
+
+
+# Power-up
+
+def powerup_record(currents, time):
+    sources = np.ones((len(currents), len(time)))
+    return sources, sources - np.array(currents) * 1e3
+
+
+def test_powerup_counts_channels_and_cross_current():
+    time = np.linspace(0, 2e-6, 2001)
+    held = (time > 0.5e-6) & (time < 1.5e-6)
+    sources, pins = powerup_record([np.where(held, 300e-6, 0), np.where(held, -200e-6, 20e-6)], time)
+    channels, cross = measure.powerup_figures(time, sources, pins, 1e3, 5e-6)
+    assert channels == 2
+    assert cross == pytest.approx(200e-6, rel=1e-3)
+
+
+def test_powerup_of_one_channel_has_no_cross_current():
+    time = np.linspace(0, 2e-6, 2001)
+    sources, pins = powerup_record([np.full_like(time, 50e-6), np.zeros_like(time)], time)
+    assert measure.powerup_figures(time, sources, pins, 1e3, 5e-6) == (1, 0.0)
+
+
+def test_powerup_ignores_a_displacement_spike():
+    time = np.linspace(0, 2e-6, 20001)
+    spike = np.where((time > 1e-6) & (time < 1.002e-6), -30e-6, 0)
+    sources, pins = powerup_record([np.full_like(time, 50e-6), spike], time)
+    channels, cross = measure.powerup_figures(time, sources, pins, 1e3, 5e-6)
+    assert channels == 1
+    assert cross == pytest.approx(30e-6 * 2e-9 / 20e-9, rel=0.1)
+
+
+def test_powerup_keeps_apart_channels_that_follow_each_other():
+    time = np.linspace(0, 2e-6, 20001)
+    first = np.where(time < 1e-6, 20e-6, 0)
+    second = np.where(time > 1.03e-6, 300e-6, 0)
+    sources, pins = powerup_record([first, second], time)
+    assert measure.powerup_figures(time, sources, pins, 1e3, 5e-6) == (1, 0.0)
+
+
+def test_powerup_counts_a_short_but_real_overlap():
+    time = np.linspace(0, 2e-6, 20001)
+    overlap = np.where((time > 1e-6) & (time < 1.3e-6), -400e-6, 0)
+    sources, pins = powerup_record([np.full_like(time, 50e-6), overlap], time)
+    channels, cross = measure.powerup_figures(time, sources, pins, 1e3, 5e-6)
+    assert channels == 2
+    assert cross == pytest.approx(400e-6, rel=0.02)
+
+
+# Break-before-make
+
+def test_conductance_table_is_bilinear():
+    gn, gp = np.meshgrid(np.linspace(0, 3.3, 12), np.linspace(0, 3.3, 9), indexing="ij")
+    table = measure.grid_table(gn.ravel(), gp.ravel(), (2 * gn - 0.5 * gp + 1).ravel())
+    assert measure.conductance(table, np.array([1.234]), np.array([2.5]))[0] == pytest.approx(2 * 1.234 - 1.25 + 1)
+
+
+def test_conductance_table_must_be_whole():
+    gn, gp = np.meshgrid(np.linspace(0, 3.3, 12), np.linspace(0, 3.3, 9), indexing="ij")
+    with pytest.raises(MeasureError):
+        measure.grid_table(gn.ravel()[:-1], gp.ravel()[:-1], np.ones(gn.size - 1))
+
+
+def ramp(time, start, width, rising):
+    share = np.clip((time - start) / width, 0, 1)
+    return share if rising else 1 - share
+
+
+def test_gap_between_known_edges():
+    time = np.linspace(0, 200e-9, 20001)
+    old = 1e-2 * ramp(time, 20e-9, 4e-9, False)
+    new = 2e-2 * ramp(time, 60e-9, 4e-9, True)
+    value = measure.gap(time, old, new, 1e-2, 2e-2, 10e-9)
+    assert value == pytest.approx((60e-9 + 0.04e-9) - (20e-9 + 3.96e-9), abs=2e-12)
+
+
+def test_gap_is_negative_when_the_new_switch_closes_first():
+    time = np.linspace(0, 200e-9, 20001)
+    old = ramp(time, 60e-9, 4e-9, False)
+    new = ramp(time, 20e-9, 4e-9, True)
+    assert measure.gap(time, old, new, 1.0, 1.0, 10e-9) == pytest.approx(-(60e-9 + 3.96e-9 - 20.04e-9), abs=2e-12)
+
+
+def test_gap_fails_when_the_old_switch_stays_closed():
+    time = np.linspace(0, 200e-9, 2001)
+    with pytest.raises(MeasureError):
+        measure.gap(time, np.ones_like(time), ramp(time, 60e-9, 4e-9, True), 1.0, 1.0, 10e-9)
