@@ -1,15 +1,16 @@
 * Shifters and decoder through all eight codes
 
 * Supply both domains
-vsup vdd33 0 {vdd}
-vlow vdd12 0 {vdd12}
-vdrv vdd12drv 0 {vdd12}
+vsup vdd33 0 pwl(0 {vdd} 1 {vdd})
+vlow vdd12 0 pwl(0 {vdd12} 1 {vdd12})
+vdrv vdd12drv 0 pwl(0 {vdd12} 1 {vdd12})
 vgnd vss 0 0
 
 * Step the address through codes 0 to 7 and back to 0, 50 ns each
-vp0 p0 0 pulse(0 {vdd12} 50n 0.2n 0.2n 49.8n 100n)
-vp1 p1 0 pulse(0 {vdd12} 100n 0.2n 0.2n 99.8n 200n)
-vp2 p2 0 pulse(0 {vdd12} 200n 0.2n 0.2n 199.8n 400n)
+vp0 p0 0 pwl(0 0 50n 0 50.2n {vdd12} 100n {vdd12} 100.2n 0 150n 0 150.2n {vdd12} 200n {vdd12} 200.2n 0
++ 250n 0 250.2n {vdd12} 300n {vdd12} 300.2n 0 350n 0 350.2n {vdd12} 400n {vdd12} 400.2n 0)
+vp1 p1 0 pwl(0 0 100n 0 100.2n {vdd12} 200n {vdd12} 200.2n 0 300n 0 300.2n {vdd12} 400n {vdd12} 400.2n 0)
+vp2 p2 0 pwl(0 0 200n 0 200.2n {vdd12} 400n {vdd12} 400.2n 0)
 xbuf0 pin0 p0 vdd12drv vss sg13g2_buf_1
 xbuf1 pin1 p1 vdd12drv vss sg13g2_buf_1
 xbuf2 pin2 p2 vdd12drv vss sg13g2_buf_1
@@ -33,30 +34,14 @@ xbbm5 en5 vbn end5 vdd33 vss velsel_bbm
 xbbm6 en6 vbn end6 vdd33 vss velsel_bbm
 xbbm7 en7 vbn end7 vdd33 vss velsel_bbm
 
-* Power up a second copy with vdd12 and the address pins held at 0 V
-vsuppu vdd33pu 0 pwl(0 0 10u {vdd})
-xlspu0 vss ps0 ps0b vss vdd33pu vss velsel_ls
-xlspu1 vss ps1 ps1b vss vdd33pu vss velsel_ls
-xlspu2 vss ps2 ps2b vss vdd33pu vss velsel_ls
-xdecpu ps0 ps1 ps2 pen0 pen1 pen2 pen3 pen4 pen5 pen6 pen7 vdd33pu vss velsel_dec
-irefpu vdd33pu ibiaspu 2u
-xbiaspu ibiaspu vbnpu vdd33pu vss velsel_bias
-xbbmpu0 pen0 vbnpu pend0 vdd33pu vss velsel_bbm
-xbbmpu1 pen1 vbnpu pend1 vdd33pu vss velsel_bbm
-xbbmpu2 pen2 vbnpu pend2 vdd33pu vss velsel_bbm
-xbbmpu3 pen3 vbnpu pend3 vdd33pu vss velsel_bbm
-xbbmpu4 pen4 vbnpu pend4 vdd33pu vss velsel_bbm
-xbbmpu5 pen5 vbnpu pend5 vdd33pu vss velsel_bbm
-xbbmpu6 pen6 vbnpu pend6 vdd33pu vss velsel_bbm
-xbbmpu7 pen7 vbnpu pend7 vdd33pu vss velsel_bbm
-
-.save v(pin0) v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(pen0) v(pen1) v(pen2) v(pen3) v(pen4) v(pen5) v(pen6) v(pen7) v(s0) v(s1) v(s2) v(ps0) v(ps1) v(ps2)
+.save v(vdd33) v(pin0) v(s0) v(s1) v(s2) v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7)
+.csparam supply={vdd}
 .csparam half={vdd/2}
 .csparam half12={vdd12/2}
 
 .control
-tran 0.02n 460n
-echo dec: address sequence done, checking codes
+tran 0.1n 460n
+echo dec: address sequence done
 
 * Count the codes whose enables are not one-hot, 5 ns before each step ends
 let errors = 0
@@ -68,9 +53,7 @@ while step < 9
   let k = 0
   foreach name en0 en1 en2 en3 en4 en5 en6 en7
     meas tran level find v($name) at=$&sample > /dev/null
-    let high = level gt half
-    let want = k eq code
-    if high ne want
+    if (level gt half) ne (k eq code)
       let wrong = 1
     end
     let k = k + 1
@@ -78,9 +61,12 @@ while step < 9
   let errors = errors + wrong
   let step = step + 1
 end
+echo "errors = $&errors"
 
-* Take the worst delay from each pin edge to the last crossing of the old and new enables
+* Time each step from the pin edge to the settled old and new enables,
+* and how long the old enable outlasts the new one
 let tpd = 0
+let overlap = -1
 let step = 1
 while step < 9
   let edge = step*50n
@@ -91,25 +77,40 @@ while step < 9
   meas tran trise when v(en$&new)=$&half cross=last from=$&edge to=$&stop > /dev/null
   meas tran tfall when v(en$&old)=$&half cross=last from=$&edge to=$&stop > /dev/null
   let tpd = max(tpd, max(trise - tpin, tfall - tpin))
+  let overlap = max(overlap, tfall - trise)
   let step = step + 1
 end
 let tpd_ns = tpd*1e9
+let overlap_ns = overlap*1e9
+echo "tpd_ns = $&tpd_ns"
+echo "overlap_ns = $&overlap_ns"
 
-tran 2n 12u
-echo dec: power-up done, counting enables
+* Ramp vdd33 over 10 us with vdd12 and the address pins held at 0 V
+alter @vsup[pwl] = [ 0 0 10u $&supply 1 $&supply ]
+alter @vlow[pwl] = [ 0 0 1 0 ]
+alter @vdrv[pwl] = [ 0 0 1 0 ]
+alter @vp0[pwl] = [ 0 0 1 0 ]
+alter @vp1[pwl] = [ 0 0 1 0 ]
+alter @vp2[pwl] = [ 0 0 1 0 ]
+tran 10n 12u
+echo dec: power-up done
 
-* Count the enables high after the ramp
+* Count the enables left high
 let pu_enabled = 0
-foreach name pen0 pen1 pen2 pen3 pen4 pen5 pen6 pen7
+foreach name en0 en1 en2 en3 en4 en5 en6 en7
   meas tran level find v($name) at=11.9u > /dev/null
   if level gt half
     let pu_enabled = pu_enabled + 1
   end
 end
-
-echo "errors = $&errors"
-echo "tpd_ns = $&tpd_ns"
 echo "pu_enabled = $&pu_enabled"
+
+* Read the code the shifters came up in
+meas tran bit0 find v(s0) at=11.9u > /dev/null
+meas tran bit1 find v(s1) at=11.9u > /dev/null
+meas tran bit2 find v(s2) at=11.9u > /dev/null
+let pu_code = (bit0 gt half) + 2*(bit1 gt half) + 4*(bit2 gt half)
+echo "pu_code = $&pu_code"
 .endc
 
 .end

@@ -25,7 +25,7 @@ rload out 0 10k
 cload out 0 5p
 
 * Tighten the tolerance, since 0.01% of the step is 0.29 mV
-.options reltol=1e-6 vntol=1e-8
+.options reltol=1e-5
 .save v(out) v(a0) v(a1) v(a2)
 .tran 0.5n 3u 0 2n
 

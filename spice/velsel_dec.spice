@@ -2,7 +2,8 @@
 
 .subckt velsel_dec a0 a1 a2 en0 en1 en2 en3 en4 en5 en6 en7 vdd33 vss
 
-* Buffer each bit in both polarities
+* Derive both polarities from the shifter's out alone. Any state the shifters
+* hold, even with vdd12 still absent, then decodes to exactly one enable.
 xbar0 a0 a0b vdd33 vss velsel_inv
 xmid0 a0 a0m vdd33 vss velsel_inv
 xtrue0 a0m a0t vdd33 vss velsel_inv
@@ -13,7 +14,7 @@ xbar2 a2 a2b vdd33 vss velsel_inv
 xmid2 a2 a2m vdd33 vss velsel_inv
 xtrue2 a2m a2t vdd33 vss velsel_inv
 
-* Decode one code per output
+* Decode one code per enable
 xnand0 a2b a1b a0b en0b vdd33 vss velsel_nand3
 xen0 en0b en0 vdd33 vss velsel_inv
 xnand1 a2b a1b a0t en1b vdd33 vss velsel_nand3
@@ -31,16 +32,17 @@ xen6 en6b en6 vdd33 vss velsel_inv
 xnand7 a2t a1t a0t en7b vdd33 vss velsel_nand3
 xen7 en7b en7 vdd33 vss velsel_inv
 
-* Load the wires with estimates
+* Add estimated wire loads
 XCin0 a0 vss cparasitic c=10f
 XCin1 a1 vss cparasitic c=10f
 XCin2 a2 vss cparasitic c=10f
-XCt0 a0t vss cparasitic c=15f
-XCb0 a0b vss cparasitic c=15f
-XCt1 a1t vss cparasitic c=15f
-XCb1 a1b vss cparasitic c=15f
-XCt2 a2t vss cparasitic c=15f
-XCb2 a2b vss cparasitic c=15f
+XCtrue0 a0t vss cparasitic c=15f
+XCbar0 a0b vss cparasitic c=15f
+XCtrue1 a1t vss cparasitic c=15f
+XCbar1 a1b vss cparasitic c=15f
+XCtrue2 a2t vss cparasitic c=15f
+XCbar2 a2b vss cparasitic c=15f
+* Run each enable about 100 um to its delay cell
 XCen0 en0 vss cparasitic c=20f
 XCen1 en1 vss cparasitic c=20f
 XCen2 en2 vss cparasitic c=20f

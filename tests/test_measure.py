@@ -301,3 +301,20 @@ def test_gap_fails_when_the_old_switch_stays_closed():
     time = np.linspace(0, 200e-9, 2001)
     with pytest.raises(MeasureError):
         measure.gap(time, np.ones_like(time), ramp(time, 60e-9, 4e-9, True), 1.0, 1.0, 10e-9)
+
+
+def test_selection_ignores_codes_passed_while_the_bits_skew():
+    order = [0, 1, 2, 3, 4, 5, 6, 7]
+    time, out, bits, inputs = address_record(order, LEVELS, lambda code: LEVELS[code], points=400)
+    passing = (time >= 1600e-9) & (time < 1601e-9)
+    bits[:, passing] = 1.2
+    errors, _ = measure.selection_errors(time, out, bits, inputs)
+    assert errors == 0
+
+
+def test_stable_steps_put_the_edge_where_the_held_code_was_left():
+    time = np.arange(0, 1000) * 1e-9
+    codes = np.array([3] * 400 + [7] + [4] * 599)
+    steps = measure.stable_steps(time, codes, 100e-9)
+    assert [code for code, _, _, _ in steps] == [3, 4]
+    assert steps[1][1] == pytest.approx(399.5e-9)

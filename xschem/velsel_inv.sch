@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Wp 2u: about 2.5x Wn for equal edges} 60 -150 0 0 0.2 0.2 {}
-T {Wn 0.8u: drives one nand3 input, a few fF} 60 30 0 0 0.2 0.2 {}
+T {Wn 0.8u: loads up to about 35 fF (four nand3 inputs and a bit line)} 60 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=M1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=M2 l=0.45u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=p1 sig_type=std_logic lab=a}

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and who
+were given only the requirements and the plan. They worked concrete cases by hand from the
+kit's model cards, and nothing was simulated at that stage. A second reading of the plan
+later added case S1. Each case below states the failing case, its severity, the fix that
+went into the design, and the test or run that covers it now. A run named "not built yet"
+does not exist; its item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - serious
+     - The THD budget left out the DC level. About 149 uA flows through the switch into
+       the 10 kOhm load, so HD2 is k A (r1 + 1.49 r2) / (2 Rt). A switch sized for a
+       110 Ohm peak gives about -51 dBc at ss_cold.
+     - The switch is sized for r1 + 1.49 r2 of at most 12 Ohm/V over 0.65 to 2.65 V at
+       ss_cold and ss_hot, not for Ron.
+     - tg block bench (Ron sweep and 20 kHz THD) at every corner; thd row at every corner
+       in CI. The model test of Ron = 100 + 22 x^2 is not built yet (model).
+   * - R2
+     - serious
+     - Flatness cannot meet 40 Ohm with a 110 Ohm peak, since at ss_cold the nMOS cuts off
+       near 1.9 V while both ends keep about 2 V of overdrive.
+     - Ron and flatness follow from the THD sizing, with targets of 30 and 15 Ohm.
+     - ron row at every corner in CI; tg block bench prints the mid-rail and end Ron.
+   * - R3
+     - serious
+     - A gap judged by source current reads near zero on a correct circuit, because the bus
+       slewing through an off switch and the input's recovery after charge injection keep
+       a source current flowing for several nanoseconds.
+     - The gap is judged by channel conductance. The bbm bench tabulates velsel_tg's
+       conductance against its gate voltages at the bench's input levels and maps both
+       switches' gate waveforms through that table. A switch is open below 1% of its
+       on-conductance.
+     - bbm row at every corner in CI, in both orders for a three-bit and a one-bit
+       transition. tests/test_bbm_gap.py adds 50 fF from out to the new input in a copy
+       and checks that the gap does not move. The planted fault (array wired to the
+       undelayed enables) gives a negative gap.
+   * - R4
+     - serious
+     - At the fast, hot, low-supply crossing the gap loses its margin if the mirror legs
+       are small, because the locked mismatch row runs only at tt.
+     - t_close of 30 to 60 ns at every corner and crossing, and mirror legs of at least
+       8 um2 each.
+     - bbmcell row (t_close window) at every corner in CI. The crossing run with 20 samples
+       is not built yet (crossings).
+   * - R5
+     - serious
+     - With vdd33 late and inputs live, every pMOS switch conducts, because its gate and
+       well sit at 0 V, and the sources are joined through the bus.
+     - Operating rule: vdd33 comes up before vdd12 and before any input exceeds 0.3 V, and
+       goes down after them. A well rail at the higher of vdd33 and the inputs is left for
+       a later power-off isolation mode.
+     - powerup bench in CI. It runs the allowed order (gated by the powerup_channels row)
+       and then vdd33 last (printed only, as late_channels_max and late_cross_ua).
+   * - R6
+     - moderate
+     - The capacitance and settling budgets did not follow the switch size that THD needs.
+     - Bus capacitance of 5 pF, input capacitance of 1.5 pF, driver delay of 5 ns and a
+       settling target of 170 ns.
+     - settle row at every corner in CI. The run on the extracted array is not built yet
+       (array-layout).
+   * - R7
+     - moderate
+     - A 2.4 to 1 spread of t_close let the fast corners fall to 25 ns.
+     - t_close is C dV / I at a fixed 2 uA, which spreads about 1.2 to 1.
+     - bbmcell row (t_close from 30 to 60 ns) and bbm row at every corner in CI.
+   * - R8
+     - moderate
+     - The shifter's worst case, vdd12 of 1.08 V against vdd33 of 3.465 V at ss and -40 C,
+       is reached by no locked corner.
+     - The shifter is sized for that crossing.
+     - ls and dec block benches, run by hand at that crossing. The recorded crossings run
+       is not built yet (crossings).
+   * - S1
+     - serious
+     - With vdd33 up and vdd12 absent, both pull-downs of each shifter are off, so out and
+       outb both float high. A decoder fed from both polarities then enables all eight
+       channels and joins the sources.
+     - Weak cross-coupled sg13_hv nMOS make each shifter a latch that resolves to full
+       rails, and the decoder derives both polarities of each bit from the shifter's single
+       output through 3.3 V inverters. Exactly one enable is then high whatever state the
+       shifters hold.
+     - powerup bench in CI (vdd12 is absent from 0 to 16 us and again from 27 us while
+       vdd33 is up), gated by the powerup_channels row at every corner; dec block bench
+       prints pu_enabled.
