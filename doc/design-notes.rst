@@ -1,0 +1,1175 @@
+Design notes
+============
+
+These notes hold the hand calculation behind each first size, what the
+schematic benches gave, and each design failure met on the way, with its
+cause and fix. Every figure is from the schematic (no layout is drawn yet)
+and names the bench and corner that made it. Block figures come from runs
+of ``signoff sim signoff/velsel.toml BENCH --corner CORNER`` made while the
+cells were sized. Whole-circuit figures come from the signoff run listed in
+the README.
+
+Switch and gate driver
+----------------------
+
+Each Velsel channel ends in a complementary transmission gate (velsel_tg) and
+the inverter chain that drives its two gates (velsel_drv). The switch is sized
+for distortion and Ron flatness at the slow corners, and Ron then comes out
+far below its limit. The driver takes one enable (end) and gives both gate
+phases from it, with the opening edge the faster of the two.
+
+Every figure below comes from the schematics (build/velsel_tg.spice and
+build/velsel_drv.spice) unless a paragraph says it comes from a sizing sweep
+of bare devices.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Port
+     - Direction
+     - Function
+   * - velsel_tg
+     - a
+     - in
+     - channel input, 0.2 to 3.1 V through about 1 kOhm
+   * - velsel_tg
+     - y
+     - out
+     - output bus, shared by eight switches
+   * - velsel_tg
+     - gn, gp
+     - in
+     - nMOS and pMOS gates; the switch is closed with gn high and gp low
+   * - velsel_drv
+     - end
+     - in
+     - enable after the break-before-make delay, high closes the switch
+   * - velsel_drv
+     - gn, gp
+     - out
+     - gn follows end, gp is its complement
+   * - both
+     - vdd33, vss
+     - supply
+     - 3.3 V supply (also the pMOS well) and ground (also the substrate)
+
+Switch
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L
+     - Fingers
+     - Terminals
+   * - M1
+     - sg13_hv_nmos
+     - 200 um / 0.45 um
+     - 20 of 10 um
+     - drain y, source a, bulk vss
+   * - M2
+     - sg13_hv_pmos
+     - 600 um / 0.40 um
+     - 60 of 10 um
+     - drain y, source a, bulk vdd33
+
+Both devices use the minimum length of their type. With an even finger count
+the kit models the drain as the inner diffusions, so the drains are placed on
+the bus, where junction capacitance is multiplied by eight.
+
+The schematic carries estimated wire loads as cparasitic elements, which
+follow the cap corner and must be removed once the switch is drawn: 30 fF on
+a (its share of the input line and the source straps), 30 fF on y (its share
+of the bus and the drain straps), 10 fF on gn and 20 fF on gp (gate straps
+along 20 and 60 fingers), and 10 fF from a to y for the coupling between
+interleaved source and drain fingers.
+
+Sizing for distortion
+^^^^^^^^^^^^^^^^^^^^^
+
+The 10 kOhm load returns to vss, so about 149 uA of DC flows through the
+switch and the curvature of Ron acts on that level. With
+Ron = R0 + r1 x + r2 x^2 around 1.65 V, the harmonics are
+
+   HD2 = k A (r1 + k Vdc r2) / (2 Rt) and HD3 = k^2 A^2 r2 / (4 Rt),
+
+with k = 0.90, Rt = 11.1 kOhm, Vdc = 1.65 V and A = 1 V. A 12 Ohm/V limit on
+r1 + 1.49 r2 holds HD2 near -66 dBc.
+
+The conductance per micron of width of each device alone, from a DC sweep of
+bare devices, shows where the pair is weakest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel voltage
+     - nMOS, ss_cold
+     - pMOS, ss_cold
+     - nMOS, ss_hot
+     - pMOS, ss_hot
+   * - 0.2 V
+     - 794 uS/um
+     - 0
+     - 446 uS/um
+     - 0
+   * - 1.65 V
+     - 202 uS/um
+     - 46 uS/um
+     - 123 uS/um
+     - 41 uS/um
+   * - 1.9 V
+     - 64 uS/um
+     - 79 uS/um
+     - 53 uS/um
+     - 64 uS/um
+   * - 3.1 V
+     - 0
+     - 171 uS/um
+     - 0
+     - 132 uS/um
+
+The pMOS, whose well sits at vdd33, does not conduct below about 1.3 V, and
+the nMOS cuts off near 2.0 V at ss_cold. Ron therefore peaks near 1.9 V,
+inside the 0.65 to 2.65 V swing of the THD test. Because flatness is most of
+the peak, a 15 Ohm flatness target needs a peak near 20 Ohm, that is
+G(1.9 V) = 64 Wn + 79 Wp of at least 50 mS at ss_cold. The W ratio then sets
+the sign and size of r1. With Wp = 3 Wn, G = 301 Wn uS, which needs
+Wn of at least 166 um. Wn was rounded up to 200 um, which predicts a
+16.6 Ohm peak (the bench gives 16.9 Ohm at ss_cold), 6.3 Ohm at 0.2 V and
+9.7 Ohm at 3.1 V.
+
+The ratio was chosen from a sizing sweep of the bare pair with ideal gate
+levels, the 1 kOhm source and the 10 kOhm load, taking THD from the static
+transfer curve. The schematic's bench agrees with it within 0.2 dB at
+ss_cold and ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wn / Wp
+     - THD, ss_cold
+     - Flatness, ss_cold
+     - THD, ss_hot
+     - Flatness, ss_hot
+   * - 200 / 400 um
+     - -64.9 dBc
+     - 18.5 Ohm
+     - -67.7 dBc
+     - 18.4 Ohm
+   * - 200 / 500 um
+     - -67.5 dBc
+     - 13.8 Ohm
+     - -68.9 dBc
+     - 12.9 Ohm
+   * - 200 / 600 um
+     - -68.8 dBc
+     - 10.6 Ohm
+     - -68.2 dBc
+     - 9.5 Ohm
+   * - 250 / 600 um
+     - -69.0 dBc
+     - 11.6 Ohm
+     - -70.8 dBc
+     - 11.1 Ohm
+   * - 150 / 600 um
+     - -66.8 dBc
+     - 9.2 Ohm
+     - -64.3 dBc
+     - 12.9 Ohm
+
+200 / 500 um would meet every target, but its flatness sits within 1.3 Ohm
+of 15 Ohm. 200 / 600 um gives 4 Ohm of flatness margin for about 14% more
+drain capacitance, and a wider nMOS buys little at ss_cold.
+
+Capacitance
+^^^^^^^^^^^
+
+From an open switch in the tg bench, at 1 MHz with a and y at 1.65 V and the
+gates held by their own driver:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot, ss_cold
+     - ff_cold, ff_hot
+   * - a to y (c_off_ff)
+     - 10.0 fF
+     - 11.0 fF
+     - 9.0 fF
+   * - y to ground, a held (c_drain_ff)
+     - 290 fF
+     - 302 fF, 298 fF
+     - 280 fF, 283 fF
+
+The a-to-y figure is the 10 fF coupling estimate. The devices themselves
+give 0.02 fF at tt (the same bench with that element taken out of the
+netlist), so the drawn switch must keep the a and y straps apart to stay
+inside the 50 fF that crosstalk allows. Eight switches put about 2.4 pF on
+the bus at the slow corners, inside the 5 pF budget.
+
+The gate charge of the two devices, from gate ramps on bare devices at tt,
+is equivalent to 0.15 to 0.38 pF on gn and 0.47 to 0.99 pF on gp over the
+0.2 to 3.1 V input range. With the wire estimates, the driver sees at most
+0.39 pF on gn and 1.0 pF on gp.
+
+Gate driver
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Input to output
+     - nMOS W
+     - pMOS W
+   * - 1
+     - end to gp_stage1
+     - 1 um
+     - 2.5 um
+   * - 2
+     - gp_stage1 to gp_stage2
+     - 2.5 um
+     - 6 um
+   * - 3
+     - gp_stage2 to gp
+     - 5 um
+     - 30 um (6 fingers)
+   * - 1
+     - end to gn_stage1
+     - 1 um
+     - 2.5 um
+   * - 2
+     - gn_stage1 to gn
+     - 4 um
+     - 8 um (2 fingers)
+
+Every driver device is sg13_hv at L = 0.45 um. The gp branch has three
+stages and the gn branch two, both from end, so neither gate is derived from
+the other. The two light first stages put 7 um of gate width, about 13 fF,
+on end. The chain is static CMOS and draws no current between edges.
+
+The opening edge (gn falling, gp rising) is set by the 4 um pull-down on gn
+and the 30 um pull-up on gp, and the closing edge by the 8 um pull-up and
+the 5 um pull-down. At tt the 30 um pMOS with 3.1 V of drive gives about
+190 Ohm, so gp rises with a time constant near 0.19 ns into 1 pF and reaches
+90% after about 0.45 ns. The 4 um nMOS gives about 370 Ohm into 0.39 pF. The
+closing devices give 0.29 ns and 0.28 ns time constants, so closing is the
+slower edge with margin. Adding about 0.2 ns for each of the two earlier
+stages predicts about 0.85 ns to open at tt (the bench gives 0.88 ns).
+
+The driver is faster than its 5 ns budget. A slower chain would only save a
+few microns of gate width, against 800 um in the switch, while a faster one
+shortens settling and leaves the break-before-make gap almost unchanged,
+since the opening edge stays ahead of the closing one.
+
+Benches
+~~~~~~~
+
+The tg bench closes one switch through its own driver, with end held high,
+and hangs seven open switches on the same bus, each with its input at
+1.65 V through 1 kOhm and its gates held off by its own driver. The bus is
+loaded by 10 kOhm and 5 pF. The bench first sweeps the source from 0.2 to
+3.1 V and takes Ron from the voltage across the switch and the current in a
+series 0 V source. It then measures an open switch at 1 MHz, and finally
+runs a 20 kHz, 2 Vpp sine at 1.65 V for five periods with a 20 ns maximum
+step. The post script takes THD from the last four periods. A tg run takes
+about 20 s.
+
+The drv bench drives end from velsel_inv so that the edge is real, and loads
+the driver with one switch on the loaded bus. It repeats the transient with
+the switch input at 0.2, 1.65 and 3.1 V and prints the worst of each figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - tg.ron_max_ohm, tg.ron_flat_ohm
+     - largest Ron, and largest less smallest, over 0.2 to 3.1 V
+   * - tg.ron_mid_ohm, tg.ron_end_ohm
+     - Ron at 1.65 V, and the larger of the two ends
+   * - tg.hd2_slope_ohm_per_v
+     - r1 + 1.49 r2 from Ron at 0.65, 1.65 and 2.65 V
+   * - tg.c_off_ff, tg.c_drain_ff
+     - capacitances of an open switch at 1 MHz (above)
+   * - tg.thd_dbc, tg.hd2_dbc, tg.hd3_dbc
+     - distortion of the 20 kHz sine on the bus
+   * - drv.t_open_ns
+     - end falling through 50% to the later of gn below 10% and gp above
+       90% of vdd33
+   * - drv.t_close_ns
+     - end rising through 50% to the later of gn above 90% and gp below 10%
+   * - drv.skew_ns
+     - larger difference between the 50% crossings of gn and gp, either edge
+
+Results
+~~~~~~~
+
+The corners were run with
+``signoff sim signoff/velsel.toml tg drv --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/work/switch -j 2``,
+and the fast, hot, low-supply crossing with
+``signoff sim signoff/velsel.toml tg drv --corner ff_hot --at vdd=3.135 --out build/work/switch -j 2``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - ff, 125 C, 3.135 V
+   * - THD (dBc)
+     - -63
+     - -79.4
+     - -68.2
+     - -68.7
+     - -80.3
+     - -79.2
+     - -73.2
+   * - HD2 (dBc)
+     -
+     - -85.2
+     - -69.2
+     - -74.6
+     - -81.1
+     - -80.6
+     - -73.8
+   * - HD3 (dBc)
+     -
+     - -84.4
+     - -75.8
+     - -70.4
+     - -91.9
+     - -88.0
+     - -86.7
+   * - r1 + 1.49 r2 (Ohm/V)
+     - 12
+     - -2.8
+     - -8.3
+     - -6.0
+     - 0.1
+     - -2.0
+     - -5.5
+   * - Ron max (Ohm)
+     - 30
+     - 13.5
+     - 20.6
+     - 16.9
+     - 9.1
+     - 13.0
+     - 14.9
+   * - Ron flatness (Ohm)
+     - 15
+     - 6.2
+     - 9.5
+     - 10.6
+     - 3.9
+     - 4.0
+     - 5.6
+   * - Ron at 1.65 V (Ohm)
+     -
+     - 12.1
+     - 20.4
+     - 13.7
+     - 7.6
+     - 12.5
+     - 14.3
+   * - Ron at the ends (Ohm)
+     -
+     - 9.7
+     - 13.8
+     - 10.6
+     - 7.3
+     - 9.9
+     - 9.7
+   * - t_open (ns)
+     - 5
+     - 0.88
+     - 1.32
+     - 0.96
+     - 0.68
+     - 0.94
+     - 1.07
+   * - t_close (ns)
+     - 5
+     - 1.20
+     - 1.72
+     - 1.29
+     - 0.90
+     - 1.24
+     - 1.34
+   * - skew (ns)
+     - 1
+     - 0.26
+     - 0.38
+     - 0.28
+     - 0.19
+     - 0.27
+     - 0.30
+
+The opening edge also leads at each input level on its own. The closest
+case is a 3.1 V input at ss_hot, with 1.32 ns to open and 1.43 ns to close,
+because the pMOS gate charge is largest there.
+
+The crossing was run without ``--at vdd12=1.08``, because signoff refuses a
+condition that the deck does not use, and neither cell connects to vdd12.
+
+Problems met
+~~~~~~~~~~~~
+
+The first driver was sized for the 2 pF gate load of the budget. The switch
+presents about 1.4 pF, and in a sizing run of the bare chain that driver
+switched in 0.6 ns. Its last stages were scaled down by two to five.
+
+In a sizing run of an intermediate chain with a 24 um gp pull-up, the
+opening edge was the slower one with a 3.1 V input at ss_hot (1.50 ns against 1.40 ns), because
+the pMOS switch holds the most gate charge when its channel sits near the
+top of the range. Widening the pull-up to 30 um restored the order at every
+level and corner.
+
+The first tg bench read the Ron at 3.1 V with ``meas ... at=3.1``, which
+failed because the last point of the sweep lies a rounding error below
+3.1 V. The bench now takes both ends of the sweep by index.
+
+A supply-current average taken from the drv transient after the closing edge
+gave up to 14 nA of either sign at tt and ff_hot, set by residual settling
+and the solver tolerance rather than by the circuit. It was taken out of the
+bench. The chain has no static path, and the iq bench judges quiescent
+current of the whole IP.
+
+Level shifters and decoder
+--------------------------
+
+Each of the three address bits enters on the 1.2 V domain and is shifted to
+3.3 V by its own velsel_ls. The decoder velsel_dec turns the three shifted
+bits into the enables en0 to en7, of which exactly one is high (en_k when the
+address equals k, a0 being the LSB). Every device after the shifters' input
+inverters is sg13_hv.
+
+Every simulated figure below comes from the schematics, netlisted by xschem,
+in the ls and dec testbenches, unless it names another deck. You can rerun them with
+``signoff sim signoff/velsel.toml ls dec --corner CORNER --out build/work/decoder``.
+The shifter's worst case is not a locked corner. You reach it with
+``--corner ss_cold --at vdd=3.465``, which keeps vdd12 at 1.08 V (the crossing
+"slow, cold, shifter worst" in the Velsel architecture, section Benches and
+rows).
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports, in order
+     - Function
+   * - velsel_ls
+     - in out outb vdd12 vdd33 vss
+     - in is the 1.2 V bit, out follows it at 3.3 V, outb is its complement
+   * - velsel_nand3
+     - a b c y vdd33 vss
+     - static CMOS NAND
+   * - velsel_inv
+     - a y vdd33 vss
+     - static CMOS inverter
+   * - velsel_dec
+     - a0 a1 a2 en0 en1 en2 en3 en4 en5 en6 en7 vdd33 vss
+     - a0 to a2 come from the shifters' out pins, en_k is high when the address equals k
+
+velsel_ls, velsel_nand3 and velsel_inv are xschem leaf cells.
+velsel_dec is a SPICE subcircuit in spice/velsel_dec.spice, which a deck
+includes by that path.
+
+Level shifter
+~~~~~~~~~~~~~
+
+An sg13_lv inverter (M1, M2) on vdd12 gives the complement of in. Two sg13_hv
+pull-downs, M3 gated by in and M4 by the complement, pull outb or out low.
+The cross-coupled sg13_hv pMOS pair (M5, M6) on vdd33 restores the other side
+to the rail. Two weak cross-coupled nMOS (M7, M8) complete a latch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L (fingers)
+     - Role
+   * - M1
+     - sg13_lv_pmos
+     - 1 / 0.13 um
+     - input inverter on vdd12
+   * - M2
+     - sg13_lv_nmos
+     - 0.5 / 0.13 um
+     - input inverter on vdd12
+   * - M3, M4
+     - sg13_hv_nmos
+     - 8 / 0.45 um (4)
+     - pull-downs on outb and out
+   * - M5, M6
+     - sg13_hv_pmos
+     - 0.5 / 1 um
+     - cross-coupled pull-ups
+   * - M7, M8
+     - sg13_hv_nmos
+     - 0.3 / 3 um
+     - keepers, make the cell a latch
+
+Pull-down ratio
+^^^^^^^^^^^^^^^
+
+The pull-down has the least drive at ss and -40 C with vdd12 at 1.08 V, while
+the pMOS it fights has the most with vdd33 at 3.465 V. A DC operating point of
+single devices with the kit's ss models at -40 C, drain at about 1.7 V, gives
+the currents for the hand calculation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W / L
+     - Gate drive
+     - Drain current
+   * - sg13_hv_nmos
+     - 1 / 0.45 um
+     - Vgs = 1.08 V
+     - 32 uA
+   * - sg13_hv_pmos
+     - 1 / 0.4 um
+     - Vsg = 3.465 V
+     - 208 uA
+
+The nMOS reaches 100 nA at Vgs = 0.65 V, so its gate sits only a few hundred
+millivolts above threshold.
+
+A long, narrow pMOS (0.5/1 um) carries about 208 uA x 0.2 = 42 uA. An 8/0.45 um
+pull-down carries about 8 x 32 = 260 uA, six times as much, so it can pull the
+node well below the trip point of the opposite pMOS. This is a W/L ratio of
+36 between the pull-down and the pMOS.
+
+The margin was checked by rerunning the ls testbench at the crossing with
+M3 and M4 narrowed (one finger). The shifter still flips at 1.5 um, with
+5.1 ns of delay, and no longer flips at 1.25 um. The chosen 8 um therefore
+leaves more than five times the width that the worst crossing needs.
+
+Rising edge
+^^^^^^^^^^^
+
+out rises through M6 alone, so the weak pMOS sets the slow edge. The load on
+out is about 30 fF: the 10 fF wire estimate in the decoder, two inverter inputs
+of 5.5 fF each, the gates of M5 and M7, and the drain of M4. With about 35 uA
+from M6 at tt, C dV / I gives about 1.4 ns to vdd33/2, which the testbench
+confirms (1.43 ns). out falls through the 8 um pull-down 0.14 to 0.49 ns
+after in.
+A stronger pair would need a proportionally wider pull-down and more input
+capacitance, and the present delay fits the logic budget of the settling time
+easily.
+
+The input inverter drives the gate of M4, 18 fF when on. M3 hangs directly on
+the pin. The kit's sg13g2_buf_1 drives both without trouble at every corner.
+
+Power-up without vdd12
+^^^^^^^^^^^^^^^^^^^^^^
+
+With vdd33 up and vdd12 absent, in and its complement are both at 0 V, so
+neither pull-down conducts. Without M7 and M8 the outputs are held by leakage
+alone. A deck with three shifters and the decoder, the keepers removed, was
+ramped over 10 us at every corner. outb rose to vdd33 while out stopped at 1.1
+to 1.4 V, depending on the corner. That level is close to
+the threshold of the decoder's inverters.
+
+M7 and M8 turn the cell into a latch, which resolves to full rails before
+vdd33 reaches about 1 V. They are long and narrow (0.3/3 um), so they are weak
+next to the pMOS pair, and every flip figure above was taken with them in
+place.
+
+The state the latch resolves to is not designed in. It follows the small
+imbalance between out, which carries the decoder's inverter gates, and outb,
+which carries none. The dec testbench reports it as pu_code, which came out as
+0 at most corners and 7 at ff_cold. Either state is safe, because the decoder
+uses out alone.
+
+Decoder
+~~~~~~~
+
+Both polarities of each bit come from the shifter's out. One velsel_inv gives
+the complement (a_kb), and two in series give the buffered true bit (a_kt).
+The decoder does not use outb, so whatever the shifters hold, each bit has
+exactly one value and exactly one enable is high. The true side is buffered
+too so that out sees only two inverter gates, and the two polarities are one
+inverter delay apart.
+
+Each enable is a velsel_nand3 of the three bit lines followed by a velsel_inv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - W / L
+     - Reason
+   * - velsel_nand3
+     - three sg13_hv_pmos in parallel
+     - 1 / 0.45 um
+     - drives one inverter gate (5.5 fF)
+   * - velsel_nand3
+     - three sg13_hv_nmos in series
+     - 1.2 / 0.45 um
+     - the stack is about as strong as one pMOS
+   * - velsel_inv
+     - sg13_hv_pmos
+     - 2 / 0.45 um
+     - about 2.5 times Wn for equal edges
+   * - velsel_inv
+     - sg13_hv_nmos
+     - 0.8 / 0.45 um
+     - the largest load is about 35 fF (four nand3 inputs and a bit line)
+
+The estimated wire loads are kit cparasitic elements inside velsel_dec, so they
+follow the cap corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Estimate
+     - Wire
+   * - a0, a1, a2
+     - 10 fF each
+     - shifter to decoder
+   * - a0t to a2t, a0b to a2b
+     - 15 fF each
+     - bit line along four NAND gates
+   * - en0 to en7
+     - 20 fF each
+     - about 100 um to the delay cell
+
+The delay cell's own input (one small inverter, a few fF) comes with its
+netlist.
+
+Glitches and skew
+^^^^^^^^^^^^^^^^^
+
+Because out rises more slowly than it falls, a step in which one bit rises
+and another falls passes through an intermediate code. In the dec testbench at
+ss_hot, en0 is high for 2.1 to 2.3 ns during the steps 1 to 2 and 3 to 4, and
+en4 for 2.3 ns during 5 to 6. The delay cell filters these pulses, since they
+are far shorter than t_close.
+
+The figure overlap_ns is the longest time the old enable stays above vdd33/2
+after the new one has crossed it. It is at most 0.41 ns (ss_hot) and is the
+decoder skew that the break-before-make gap must absorb.
+
+Testbenches
+~~~~~~~~~~~
+
+The ls testbench drives one shifter from a kit sg13g2_buf_1 on its own vdd12
+source. out is loaded by the decoder, whose other two bits come from shifters
+held low. The figures are taken on the second pulse, from in at vdd12/2 to out
+at vdd33/2.
+
+The dec testbench drives three shifters from three sg13g2_buf_1 and steps the
+address through codes 0 to 7 and back to 0, 50 ns per code. Each enable drives
+a velsel_bbm, whose vbn comes from a velsel_bias fed 2 uA. errors counts the
+codes whose enable pattern is not the addressed one-hot pattern 5 ns before
+the step ends. tpd_ns is the worst delay from the pin edge to the last
+crossing of the old and new enables. The same deck then ramps vdd33 from 0 V
+over 10 us with vdd12 and the address pins at 0 V, and counts the enables
+above vdd33/2 at 11.9 us (pu_enabled).
+
+.. list-table:: Results from the schematics
+   :header-rows: 1
+
+   * - Corner
+     - tpd_rise_ns
+     - tpd_fall_ns
+     - out_high_v
+     - out_low_v
+     - errors
+     - tpd_ns
+     - overlap_ns
+     - pu_enabled
+     - pu_code
+   * - tt
+     - 1.43
+     - 0.24
+     - 3.300
+     - 0.000
+     - 0
+     - 2.30
+     - 0.28
+     - 1
+     - 0
+   * - ss_hot
+     - 2.32
+     - 0.49
+     - 3.135
+     - 0.000
+     - 0
+     - 3.68
+     - 0.41
+     - 1
+     - 0
+   * - ss_cold
+     - 1.51
+     - 0.39
+     - 3.135
+     - 0.000
+     - 0
+     - 2.42
+     - 0.30
+     - 1
+     - 0
+   * - ff_cold
+     - 0.93
+     - 0.14
+     - 3.465
+     - 0.000
+     - 0
+     - 1.55
+     - 0.21
+     - 1
+     - 7
+   * - ff_hot
+     - 1.53
+     - 0.18
+     - 3.465
+     - 0.000
+     - 0
+     - 2.46
+     - 0.29
+     - 1
+     - 0
+   * - ss_cold, vdd = 3.465 V, vdd12 = 1.08 V
+     - 1.40
+     - 0.41
+     - 3.465
+     - 0.000
+     - 0
+     - 2.25
+     - 0.28
+     - 1
+     - 0
+
+Testbench traps
+~~~~~~~~~~~~~~~
+
+The power-up ramp first ran as a second transient while the address sources
+kept switching, which took eight minutes at tt and failed at ff_cold with
+"timestep too small" inside the kit buffer. The deck now uses ``alter`` to
+hold the address sources and vdd12 at 0 V before the ramp, so the ramp runs on
+a quiet circuit.
+
+A ``.csparam`` named vdd33 was shadowed by the node vector of the same name
+after the first transient, so ``alter`` received a whole waveform and vdd33 sat
+at its full value from the start. The latch then resolved in the operating
+point, not in the ramp. The parameter is now called supply. To check that a
+ramp really runs, you can write out v(vdd33) from the power-up transient.
+
+Bias and break-before-make delay
+--------------------------------
+
+A 2 uA reference current sunk into pin ibias sets the gate voltage vbn in
+velsel_bias. vbn runs to eight velsel_bbm cells, one per channel. Each of them
+passes the rising edge of its enable (en) to end only after a delay t_close,
+and passes the falling edge at once, so the channel being left opens before
+the new one closes. The same delay swallows decoder glitches shorter than
+t_close.
+
+Every figure below comes from the schematics (build/velsel_bias.spice and
+build/velsel_bbm.spice) in the bbmcell testbench, run with
+``signoff sim signoff/velsel.toml bbmcell --corner CORNER`` and the ``--at``
+options named beside each result.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Port
+     - Direction
+     - Function
+   * - velsel_bias
+     - ibias
+     - in
+     - 2 uA reference sunk into the IP, sits about 4 mV above vbn
+   * - velsel_bias
+     - vbn
+     - out
+     - mirror gate voltage for the eight delay cells, 0.78 to 0.96 V
+   * - velsel_bbm
+     - en
+     - in
+     - enable from the decoder, high selects the channel
+   * - velsel_bbm
+     - vbn
+     - in
+     - mirror gate voltage from velsel_bias
+   * - velsel_bbm
+     - end
+     - out
+     - delayed enable to velsel_drv, rises t_close after en, falls with en
+   * - both
+     - vdd33, vss
+     - supply
+     - 3.3 V supply and ground
+
+Bias cell
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L
+     - Terminals (D G S B)
+     - Purpose
+   * - M1
+     - sg13_hv_nmos
+     - 2u / 4u
+     - vbn vbn vss vss
+     - diode that turns 2 uA into vbn
+   * - M2
+     - sg13_hv_nmos
+     - 1u / 0.45u
+     - ibias vdd33 vbn vss
+     - link from the pin to vbn
+   * - M3
+     - sg13_hv_nmos
+     - 10u / 10u
+     - vss vbn vss vss
+     - gate capacitor, about 0.45 pF
+   * - C1
+     - cparasitic
+     - 50 fF
+     - vbn vss
+     - estimated vbn wire along the eight delay cells
+
+The diode has the same size as every mirror leg, so each leg carries 2 uA.
+Its W * L of 8 um2 holds the current mismatch near 3.5% (1 sigma), the figure
+that the Velsel architecture (section Break-before-make) budgets for. With
+W / L = 0.5 the diode settles at vbn = 0.883 V at tt, 0.78 V at ff_hot and
+0.96 V at ss_cold.
+
+M2 joins ibias to vbn with its gate at vdd33. It carries the 2 uA with a drop
+of 3 to 4 mV. You need an element here because xschem cannot give two port
+names to one net (see Design problems below). Because the link opens while
+vdd33 is down, nothing but the reference current can raise vbn.
+
+When a leg starts, its drain steps from vss to about 2.5 V and couples
+charge into vbn through the leg's gate-drain capacitance. The eight legs alone
+give about 0.35 pF on vbn (by hand), and the step then reaches 19 mV (ff_hot,
+vdd = 3.135 V). M3 brings it down to 6 to 7 mV at every corner and lengthens
+t_close by about 1.5%. The settling time constant of vbn is about 40 ns with
+M3 (by hand), which only sets how soon after power-up ibias has taken control.
+
+Delay cell
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L
+     - Terminals
+     - Purpose
+   * - M1
+     - sg13_hv_pmos
+     - 2u / 0.45u
+     - x en vdd33 vdd33
+     - precharge, resets x when en falls
+   * - M2
+     - sg13_hv_nmos
+     - 1u / 0.45u
+     - x en tail vss
+     - switch, joins x to the leg while en is high
+   * - M3
+     - sg13_hv_nmos
+     - 2u / 4u
+     - tail vbn vss vss
+     - mirror leg, 2 uA
+   * - C1
+     - cap_cmim
+     - 4.5u x 4.5u
+     - x vss
+     - timing capacitor, 31 fF at tt
+   * - C2
+     - cparasitic
+     - 3 fF
+     - x vss
+     - estimated wire on x
+   * - M4, M5
+     - sg13_hv_pmos
+     - 1u / 0.45u
+     - vdd33 to s, gates at x
+     - Schmitt trigger, pMOS stack
+   * - M6
+     - sg13_hv_pmos
+     - 0.5u / 0.45u
+     - vss sp, gate s
+     - Schmitt trigger, pMOS feedback
+   * - M7, M8
+     - sg13_hv_nmos
+     - 0.5u / 0.45u
+     - s to vss, gates at x
+     - Schmitt trigger, nMOS stack
+   * - M9
+     - sg13_hv_nmos
+     - 0.5u / 0.45u
+     - vdd33 sn, gate s
+     - Schmitt trigger, nMOS feedback
+   * - M10, M11
+     - pMOS, nMOS
+     - 2u, 0.8u / 0.45u
+     - s to sb
+     - first buffer inverter
+   * - M12, M13
+     - pMOS, nMOS
+     - 4u, 1.6u / 0.45u
+     - sb to end
+     - second buffer inverter, drives velsel_drv
+
+While en is low, M1 holds x at vdd33 and M2 is off. When en rises, M1 turns
+off and M2 connects x to the leg, which discharges x at the mirrored 2 uA.
+The Schmitt trigger output s rises when x falls below its lower threshold
+V_L, and two inverters give end. When en falls, M1 pulls x back to vdd33 in
+1 to 2 ns, and end falls. No device conducts statically with en held in
+either state. With en high, x sits at vss, so the leg has no drain voltage.
+With en low, M2 is off.
+
+The capacitance follows from the target of about 40 ns at tt:
+
+* The Schmitt trigger switches at V_L of about 1.2 V, so x swings
+  dV = 3.3 - 1.2 = 2.1 V.
+* C = t_close * I / dV = 40 ns * 2 uA / 2.1 V = 38 fF on x in total.
+* The Schmitt gates, the precharge and switch drains and the wire estimate add
+  roughly 8 to 10 fF by hand, which leaves about 30 fF for the MIM capacitor. A 4.5 um square
+  gives 31 fF (1.5 fF/um2 plus the edge term).
+
+The tt result is 44.4 ns, with V_L = 1.23 V and dV = 2.11 V, so the total
+capacitance on x is 42 fF, of which 11 fF is not the MIM capacitor. The delay was left there rather than trimmed to
+40 ns, because the low end of the window protects the break-before-make gap
+and the high end only adds to the settling time.
+
+The two feedback devices set the hysteresis. With the pMOS feedback at half
+the width of its stack and the nMOS feedback as wide as its stack, V_L runs from 1.13 V (ss_cold) to 1.35 V (ff_hot), and dV from
+1.98 to 2.26 V over the corners and crossings. The buffer keeps the slow
+rise of s (a foot of several nanoseconds before the trigger snaps) away from
+end, and adds less than 0.1 ns to the opening edge.
+
+Results
+~~~~~~~
+
+Each row comes from one bbmcell run on the schematics, with velsel_drv and
+velsel_tg as the load on end. iq_ua is the current of vdd33 into the bias
+cell, the eight delay cells, the inverter that drives en and velsel_drv, with
+en held high and the 2 uA reference left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Options
+     - t_close_ns
+     - t_open_ns
+     - glitch_v
+     - iq_ua
+   * - tt
+     -
+     - 44.38
+     - 0.69
+     - 0.00007
+     - 0.0002
+   * - ss_hot
+     -
+     - 44.85
+     - 1.05
+     - 0.00007
+     - 0.0018
+   * - ss_cold
+     -
+     - 45.71
+     - 0.76
+     - 0.00005
+     - 0.0001
+   * - ff_cold
+     -
+     - 43.61
+     - 0.50
+     - 0.00006
+     - 0.0002
+   * - ff_hot
+     -
+     - 42.72
+     - 0.70
+     - 0.00008
+     - 0.0147
+   * - ff_hot
+     - ``--at vdd=3.135``
+     - 38.79
+     - 0.76
+     - 0.00009
+     - 0.0133
+   * - ss_cold
+     - ``--at vdd=3.465``
+     - 50.45
+     - 0.70
+     - 0.00005
+     - 0.0001
+
+t_reclose_ns, the closing delay after en has been low for only 5 ns, is
+within 0.06 ns of t_close_ns in every row, so each address change gets the
+full delay. glitch_v is the highest voltage on end during a 15 ns pulse on
+en. A 35 ns pulse at the fast, hot, low-supply crossing, where t_close is
+38.8 ns, also leaves end below 0.2 mV (a manual run with the pulse
+lengthened).
+
+The crossings spread t_close 1.30 to 1 (38.8 to 50.5 ns). The MIM corner
+alone gives 1.22 to 1, and dV gives 1.14 to 1, because V_L does not follow
+vdd33 fully. The device capacitance on x, which does not follow the cap
+corner, takes part of that back.
+
+Mismatch
+~~~~~~~~
+
+With ``--samples 20`` (the kit's mismatch models for the MOS devices and the
+MIM capacitor):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Options
+     - t_close_ns, lowest to highest
+     - Sigma
+   * - tt
+     -
+     - 42.49 to 45.86
+     - 0.88 ns (2.0%)
+   * - ff_hot
+     - ``--at vdd=3.135``
+     - 37.38 to 39.92
+     - 0.66 ns (1.7%)
+   * - ss_cold
+     - ``--at vdd=3.465``
+     - 48.11 to 52.28
+     - 1.09 ns (2.2%)
+
+The worst nominal t_close is 38.8 ns at the fast, hot, low-supply crossing,
+8.8 ns above the 30 ns limit. Its lowest sample is 37.4 ns. If you take the
+budgeted 3.5% for the current and 1% for the capacitor (3.6% together), three
+sigma come to 10.9%, and t_close falls to 34.6 ns there, 4.6 ns above the
+limit. The same allowance takes the slow, cold, high-supply crossing to
+56.0 ns, 4 ns below 60 ns.
+
+Without ibias
+~~~~~~~~~~~~~
+
+With the reference current removed and en held high for 200 us at ff_hot,
+vbn stays at 4 to 6 mV and end stays at vss (a manual run of the bench with
+iref set to zero). x settles at 3.46 V, where the leakage of the off
+precharge device balances that of the leg, so the switch does not close.
+
+Design problems
+~~~~~~~~~~~~~~~
+
+Two port names on one net
+   The first bias schematic labelled the diode node both ibias and vbn. xschem
+   gives a net only one name, so the netlist left ibias unconnected. A link
+   device between the two ports is needed.
+
+Silicided link broke the operating point
+   The first link was a small rsil resistor. In one of 20 mismatch samples at
+   ss_cold with vdd = 3.465 V, the operating point converged with vbn near
+   -1e18 V and the transient stopped at its first step. The resistor model
+   also printed voltage-limit warnings in runs that passed. The nMOS link M2
+   replaced it, and all 60 mismatch samples then ran cleanly.
+
+Slow end edge
+   With end taken straight from the Schmitt trigger and velsel_drv as the
+   load, end rose 10% to 90% in 2.6 ns at tt, after a foot of about 7 ns
+   during which it crept to 0.3 V. Wider Schmitt and feedback devices sharpened
+   the edge only to 1.5 ns and lengthened t_close by 20%. The two-inverter buffer gives
+   edges of 0.13 ns (rising) and 0.09 ns (falling) and costs less than 0.1 ns of
+   t_open.
+
+vdd12 at the crossings
+   signoff refuses ``--at vdd12=...`` for bbmcell, because the deck has no
+   1.2 V domain. The crossings were therefore run with ``--at vdd=...``
+   alone, so vdd12 was left at the corner's value, which has no effect on
+   these cells.
+
+Top level and testbenches
+-------------------------
+
+The top cell (spice/velsel.spice) shifts a0 to a2 to 3.3 V, decodes them into
+en0 to en7, delays the closing edge of each enable in velsel_bbm and hands the
+delayed enables end0 to end7 to the switch array (spice/velsel_array.spice),
+where each velsel_drv drives its velsel_tg onto the shared bus. Estimated wire
+loads are cparasitic elements: 50 fF on the bus, 15 fF on each input line and
+20 fF on each delayed enable.
+
+Every whole-circuit testbench includes benches/rig.spice, which drives the
+address pins from sg13g2_buf_1 cells on their own 1.2 V supply, feeds each
+input through 1 kOhm and sinks the 2 uA reference from vdd33. Each deck adds
+its supplies, the 10 kOhm and 5 pF load, and its stimulus. Measurements that
+need more than a .meas line are in benches/measure.py and benches/bbm.py, with
+tests in tests/.
+
+Address steps are judged only where a code is held for at least 100 ns. The
+address pins of the kit buffers cross their threshold at slightly different
+times, so a change from 3 to 4 passes through other codes for a few hundred
+picoseconds. The step's edge is where the held code was left.
+
+The power-up testbench counts a channel as conducting where its input current,
+averaged over 20 ns, exceeds 5 uA. The smallest on-current, with an input at
+0.2 V, is 18 uA. When a channel closes, the bus steps by up to 2 V in a few
+nanoseconds, and the charge that this pushes through the capacitance of every
+open switch gives a spike of about 6 uA for 1 to 2 ns. Averaged over 20 ns, it
+stays near 0.5 uA. The window is shorter than the break-before-make gap, so
+two channels that follow each other are not merged.
+
+Failures met at the top level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Codes passed while the address bits skew
+   The first mux run reported two wrong codes at tt, 3 and 7. Its measurement
+   sampled every run of one code, including the sub-nanosecond codes passed
+   while the bits of a three-bit change cross their threshold one after the
+   other. Only codes held for at least 100 ns are judged now, and a test
+   covers the case.
+
+Displacement current counted as conduction
+   The first power-up run counted all eight channels conducting at once in
+   the allowed sequence. When channel 5 closed and the bus jumped by 1.8 V,
+   every open switch passed about 6 uA of displacement current, above the
+   threshold. The input currents are now averaged over 20 ns before the
+   threshold is applied. The late-vdd33 part of the run still shows all eight
+   channels joined, as expected of that sequence.
+
+Operating point of the settling testbench at ff_cold
+   With reltol = 1e-6 and vntol = 1e-8 the settling deck failed at ff_cold
+   with "timestep too small" in the transient operating point. reltol = 1e-5
+   holds the solver's error near 30 uV, well inside the 0.29 mV band, and
+   gives the same settling time as 1e-6 at tt within 0.1 ns.
+
+The gap command bench could not find the address buffers
+   The gap command bench builds its own decks from the cells that signoff
+   hands it. sg13g2_buf_1 was not among them, so its transient stopped with
+   "unknown subckt". The kit cell is now listed in the bench's cells.
