@@ -24,14 +24,17 @@ does not exist; its item stands in ``signoff/pending``.
        110 Ohm peak gives about -51 dBc at ss_cold.
      - The switch is sized for r1 + 1.49 r2 of at most 12 Ohm/V over 0.65 to 2.65 V at
        ss_cold and ss_hot, not for Ron.
-     - tg block bench (Ron sweep and 20 kHz THD) at every corner; thd row at every corner
-       in CI. The model test of Ron = 100 + 22 x^2 is not built yet (model).
+     - thd row at every corner in CI (worst -68.2 dBc at ss_hot). The tg block bench (Ron
+       sweep and 20 kHz THD on one switch) was run by hand at every corner while the switch
+       was sized; no CI row uses it. The model test of Ron = 100 + 22 x^2 is not built yet
+       (model).
    * - R2
      - serious
      - Flatness cannot meet 40 Ohm with a 110 Ohm peak, since at ss_cold the nMOS cuts off
        near 1.9 V while both ends keep about 2 V of overdrive.
      - Ron and flatness follow from the THD sizing, with targets of 30 and 15 Ohm.
-     - ron row at every corner in CI; tg block bench prints the mid-rail and end Ron.
+     - ron rows at every corner in CI (flatness 10.6 Ohm at ss_cold). The tg block bench
+       prints the mid-rail and end Ron, and was run by hand.
    * - R3
      - serious
      - A gap judged by source current reads near zero on a correct circuit, because the bus
@@ -79,8 +82,8 @@ does not exist; its item stands in ``signoff/pending``.
      - The shifter's worst case, vdd12 of 1.08 V against vdd33 of 3.465 V at ss and -40 C,
        is reached by no locked corner.
      - The shifter is sized for that crossing.
-     - ls and dec block benches, run by hand at that crossing. The recorded crossings run
-       is not built yet (crossings).
+     - ls and dec block benches, run by hand at that crossing while the shifter was sized
+       (0 decode errors). The recorded crossings run is not built yet (crossings).
    * - S1
      - serious
      - With vdd33 up and vdd12 absent, both pull-downs of each shifter are off, so out and
@@ -91,5 +94,5 @@ does not exist; its item stands in ``signoff/pending``.
        output through 3.3 V inverters. Exactly one enable is then high whatever state the
        shifters hold.
      - powerup bench in CI (vdd12 is absent from 0 to 16 us and again from 27 us while
-       vdd33 is up), gated by the powerup_channels row at every corner; dec block bench
-       prints pu_enabled.
+       vdd33 is up), gated by the powerup_channels row at every corner. The dec block
+       bench prints pu_enabled (1 at every corner, run by hand).

@@ -29,7 +29,31 @@ vdd33 must come up before vdd12 and before any input rises above 0.3 V, and must
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic (no layout is drawn yet) and from one run: `signoff run signoff/velsel.toml` (signoff 1.6c) in `make check` on a clean clone of commit ed186d5, 2026-12-25 04:51 UTC. Worst is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer.
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Function, each addressed input routed at tt (mux.sel_errors) | 0 | 0 | tt | schematic | met |
+| Function at every corner (mux.sel_errors) | 0 | 0 | all | schematic | met |
+| THD, 20 kHz, 2 Vpp at 1.65 V | at most -60 dBc | -68.2 dBc | ss_hot | schematic | met (extraction pending) |
+| Ron, 0.2 to 3.1 V | at most 150 Ohm | 20.6 Ohm | ss_hot | schematic | met (extraction pending) |
+| Ron flatness, 0.2 to 3.1 V | at most 40 Ohm | 10.6 Ohm | ss_cold | schematic | met (extraction pending) |
+| **Break-before-make gap** | at least 20 ns | 41.1 ns (42.8 ns at tt) | ff_hot | schematic | met |
+| Break-before-make gap, 20 mismatch samples | at least 20 ns | 40.2 ns | tt, sample 8 | schematic | met |
+| Worst-pair crosstalk at 1 MHz | at most -60 dB | -83.9 dB | ss_hot | schematic | met (extraction pending) |
+| Settling to 0.01%, from the address edge | at most 200 ns | 126.0 ns | ss_hot | schematic | met |
+| Quiescent current, both supplies | at most 30 uA | 2.0 uA | tt | schematic | met |
+| Model THD against the transistors | within 3 dB | not measured | | | pending (no model yet) |
+| Logic bench failures, reset test | 0 | not measured | | | pending (no logic yet) |
+| Flow violations, setup and hold slack | 0, at least 0 ns | not measured | | | pending (no flow yet) |
+| THD from the model at tt (stretch) | at most -72 dBc | not measured | | | pending (no model yet) |
+| Output-bus leakage at 125 C (stretch) | at most 5 nA | 7.06 nA | ff corners at 125 C | schematic | missed, listed |
+| Channels conducting at once, allowed power-up (own row) | at most 1 | 1 | all | schematic | met |
+| Closing delay of one delay cell (own row) | 30 to 60 ns | 42.7 to 45.7 ns | ff_hot, ss_cold | schematic | met |
+
+The binding rows for THD, Ron, flatness and crosstalk are set on extracted transistors. Until the switch array is drawn and extracted, they are met on the schematic only, and the array layout stands in signoff/pending. signoff/pending lists every open item with its reason, and CI prints it.
+
+The power-up bench also runs the sequence that the operating rule forbids, vdd33 last with the inputs live. There all eight channels conduct and up to 1.24 mA flows between two sources (late_channels_max and late_cross_ua, printed only). In the allowed order at most one channel conducts, and the largest current that an input source sinks is 3.7 uA (ss_cold). It occurs 4.1 us into the vdd33 ramp, while every input is still held at 0 V, so it is charge moved by the ramp, averaged over 20 ns, and not a current between two live sources.
 
 ## Running it
 
