@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists setup demo test signoff check clean
+.PHONY: all netlists setup demo test pending signoff check clean
 
 all: netlists
 
@@ -22,7 +22,7 @@ build/%.spice: xschem/%.sch xschem/%.sym
 
 setup:
 	DEBIAN_FRONTEND=noninteractive apt-get update -qq
-	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends make patch rsync >/dev/null
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends make patch >/dev/null
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
@@ -34,15 +34,15 @@ demo: setup netlists
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
+pending:
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
 signoff: netlists
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
-# Everything that CI runs
-check: setup netlists
-	$(PYTHON) -m pytest -q tests
-	@echo "Pending items (signoff/pending):"
-	@cat signoff/pending
-	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+# Everything that CI runs, in this order
+check: setup test pending signoff
 
 clean:
 	rm -rf build
