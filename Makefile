@@ -7,10 +7,12 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+GDS := build/gds/velsel_array.gds
 
-.PHONY: all netlists setup demo test pending signoff check clean
+.PHONY: all netlists gds layout-png setup demo test pending signoff crossings check clean
 
-all: netlists
+all: netlists gds
 
 netlists: $(NETLISTS)
 
@@ -20,26 +22,41 @@ build/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build --netlist_filename $*.spice $<
 	@test -s $@
 
+# Draw the switch array, then report each channel's metal resistance
+gds:
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/velsel_array.py -rd output=$(GDS)
+	@test -s $(GDS)
+	$(PYTHON) layout/resistance.py $(GDS) $(GDS:.gds=.paths.json)
+
+# Picture of the drawn array for the docs
+layout-png: gds
+	$(KLAYOUT) -r tools/plot_layout.py -rd gds=$(GDS) -rd png=doc/velsel_array.png
+
 setup:
 	DEBIAN_FRONTEND=noninteractive apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends make patch >/dev/null
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice xschem klayout magic netgen signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # Step the whole circuit through its addresses at tt and plot the output
 demo: setup netlists
 	signoff sim signoff/velsel.toml mux --corner tt --out build/demo
 	$(PYTHON) tools/plot_mux.py build/demo/spec/mux/tt/mux.dat build/demo/mux.png
 
-test: netlists
+test: netlists gds
 	$(PYTHON) -m pytest -q tests
 
 pending:
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: netlists
+signoff: netlists gds
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+
+# Run each block's shortest bench at the crossings that no locked corner reaches (outside CI)
+crossings: netlists
+	$(PYTHON) tools/crossings.py --out build/crossings --record doc/crossings.rst
 
 # Everything that CI runs, in this order
 check: setup test pending signoff

@@ -21,14 +21,4 @@ xtg5 in5 out gn5 gp5 vdd33 vss velsel_tg
 xtg6 in6 out gn6 gp6 vdd33 vss velsel_tg
 xtg7 in7 out gn7 gp7 vdd33 vss velsel_tg
 
-* Bus and input lines, about 250 um of Metal2 for the bus
-xcbus out vss cparasitic c=50f
-xcin0 in0 vss cparasitic c=15f
-xcin1 in1 vss cparasitic c=15f
-xcin2 in2 vss cparasitic c=15f
-xcin3 in3 vss cparasitic c=15f
-xcin4 in4 vss cparasitic c=15f
-xcin5 in5 vss cparasitic c=15f
-xcin6 in6 vss cparasitic c=15f
-xcin7 in7 vss cparasitic c=15f
 .ends velsel_array

@@ -6,16 +6,9 @@ S {}
 E {}
 T {Wn 200u: with Wp, holds r1 + 1.49 r2 at -6 to -9 Ohm/V at ss} -60 60 0 0 0.2 0.2 {}
 T {Wp 600u: 3x Wn keeps Ron flat where the nMOS cuts off} 180 60 0 0 0.2 0.2 {}
-T {drains on y: 10u fingers, even ng} 180 90 0 0 0.2 0.2 {}
-T {wire loads, removed once drawn} 380 60 0 0 0.2 0.2 {}
-T {a-y: finger coupling estimate} 380 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 0 0 0 {name=M2 l=0.40u w=600u ng=60 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=C1 model=cparasitic C=30f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 460 0 0 0 {name=C2 model=cparasitic C=30f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 520 0 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 580 0 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 640 0 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+T {drains on y: 50u fingers, even ng} 180 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=200u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 0 0 0 {name=M2 l=0.40u w=600u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=p1 sig_type=std_logic lab=y}
 C {lab_pin.sym} -20 0 0 0 {name=p2 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 20 30 0 0 {name=p3 sig_type=std_logic lab=a}
@@ -24,16 +17,6 @@ C {lab_pin.sym} 260 -30 0 0 {name=p5 sig_type=std_logic lab=a}
 C {lab_pin.sym} 220 0 0 0 {name=p6 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 260 30 0 0 {name=p7 sig_type=std_logic lab=y}
 C {lab_pin.sym} 260 0 0 0 {name=p8 sig_type=std_logic lab=vdd33}
-C {lab_pin.sym} 400 -30 0 0 {name=p9 sig_type=std_logic lab=a}
-C {lab_pin.sym} 400 30 0 0 {name=p10 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 460 -30 0 0 {name=p11 sig_type=std_logic lab=y}
-C {lab_pin.sym} 460 30 0 0 {name=p12 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 -30 0 0 {name=p13 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 520 30 0 0 {name=p14 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 -30 0 0 {name=p15 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 580 30 0 0 {name=p16 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 -30 0 0 {name=p17 sig_type=std_logic lab=a}
-C {lab_pin.sym} 640 30 0 0 {name=p18 sig_type=std_logic lab=y}
 C {ipin.sym} -200 -200 0 0 {name=p19 lab=a}
 C {opin.sym} -100 -200 0 0 {name=p20 lab=y}
 C {ipin.sym} -200 -170 0 0 {name=p21 lab=gn}
