@@ -45,13 +45,13 @@ def simulate(folder, name, body, settings):
 
 # Conductance table of one switch
 
-def table_deck(vdd):
+def table_deck(vdd, levels=(LOW, HIGH)):
     lines = ["xtg a y gn gp vdd33 0 velsel_tg",
              f"vdd33 vdd33 0 {vdd}",
              "vgn gn 0 0", "vgp gp 0 0",
              "va a 0 0", "vy y 0 0",
              ".control", "set wr_singlescale"]
-    for level in (LOW, HIGH):
+    for level in levels:
         lines += [f"alter va dc = {level + PROBE / 2}",
                   f"alter vy dc = {level - PROBE / 2}",
                   f"dc vgn 0 {vdd} {vdd / GATE_POINTS} vgp 0 {vdd} {vdd / GATE_POINTS}",

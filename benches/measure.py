@@ -264,6 +264,18 @@ def gap(time, old, new, old_on, new_on, edge, share=0.01):
     return closed - opened
 
 
+def most_conducting(ratios, share=0.01):
+    """Most channels at once whose conductance is above share of their on-conductance.
+
+    ratios holds one row per channel, each channel's conductance over its own on-conductance."""
+    ratios = np.atleast_2d(ratios)
+    if ratios.shape[1] == 0:
+        raise MeasureError("no samples of channel conductance")
+    if not np.all(np.isfinite(ratios)):
+        raise MeasureError("a channel conductance is not finite")
+    return int(np.max(np.sum(ratios > share, axis=0)))
+
+
 def smallest(figures):
     """The smallest (name, value) pair."""
     if not figures:

@@ -318,3 +318,28 @@ def test_stable_steps_put_the_edge_where_the_held_code_was_left():
     steps = measure.stable_steps(time, codes, 100e-9)
     assert [code for code, _, _, _ in steps] == [3, 4]
     assert steps[1][1] == pytest.approx(399.5e-9)
+
+
+# Channels at once
+
+def test_most_conducting_counts_an_overlap():
+    time = np.linspace(0, 200e-9, 2001)
+    old = ramp(time, 100e-9, 4e-9, False)
+    new = ramp(time, 90e-9, 4e-9, True)
+    idle = np.zeros_like(time)
+    assert measure.most_conducting([old, new, idle]) == 2
+    assert measure.most_conducting([idle, new, old]) == 2
+
+
+def test_most_conducting_ignores_a_channel_under_one_percent():
+    time = np.linspace(0, 200e-9, 2001)
+    old = ramp(time, 60e-9, 4e-9, False)
+    new = ramp(time, 90e-9, 4e-9, True)
+    leaking = np.full_like(time, 0.009)
+    assert measure.most_conducting([old, new, leaking]) == 1
+    assert measure.most_conducting([old, new, 2 * leaking]) == 2
+
+
+def test_most_conducting_rejects_a_value_that_is_not_finite():
+    with pytest.raises(MeasureError):
+        measure.most_conducting([[0.0, 1.0, np.nan], [1.0, 0.0, 0.0]])
