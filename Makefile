@@ -3,6 +3,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+CORNER ?= tt
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
@@ -10,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/gds/velsel_array.gds
 
-.PHONY: all netlists gds layout-png setup demo test pending signoff crossings check clean
+.PHONY: all netlists gds layout-png setup demo test pending signoff crossings thd-long check clean
 
 all: netlists gds
 
@@ -57,6 +58,10 @@ signoff: netlists gds
 # Run each block's shortest bench at the crossings that no locked corner reaches (outside CI)
 crossings: netlists
 	$(PYTHON) tools/crossings.py --out build/crossings --record doc/crossings.rst
+
+# Compare the short THD record of CI with the 250 us one (outside CI)
+thd-long: netlists gds
+	signoff sim signoff/velsel.toml thd thd_long --corner $(CORNER) --out build/thd-long
 
 # Everything that CI runs, in this order
 check: setup test pending signoff
