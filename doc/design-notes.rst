@@ -1145,6 +1145,48 @@ open switch gives a spike of about 6 uA for 1 to 2 ns. Averaged over 20 ns, it
 stays near 0.5 uA. The window is shorter than the break-before-make gap, so
 two channels that follow each other are not merged.
 
+Address skew
+~~~~~~~~~~~~
+
+The transceiver's address bits can arrive several nanoseconds apart. The skew
+bench (benches/skew.py) steps the address between 3 and 4, where all three
+bits change, with the bits arriving up to 15 ns apart. Every order it uses
+passes through code 0 or code 7, the codes farthest from both ends, and four
+of the eight steps hold that middle code for the whole 15 ns. Like the gap
+bench, it maps every channel's gate waveforms through a DC table of
+velsel_tg's conductance (at 0.2, 1.65 and 3.1 V) and counts a channel as
+conducting above 1% of its on-conductance. Channels 3 and 4 sit at opposite
+ends of the range, in both orders, and the others at 1.65 V. It prints the
+most channels conducting at once (channels_max) and the smallest gap
+(gap_ns), which rows of the project's own hold to at most one channel and at
+least 20 ns at every corner.
+
+A middle code held for 15 ns never closes its switch, because the closing
+delay filters any enable shorter than t_close (at least 37 ns over the
+corners, crossings and mismatch samples). The old switch opens at the first
+bit's edge and the new one closes t_close after the last, so the gap grows
+by the skew. At tt the schematic gives 1 channel at most and a smallest gap
+of 56.7 ns (``signoff sim signoff/velsel.toml skew --corner tt``).
+
+Bus leakage at 125 C
+~~~~~~~~~~~~~~~~~~~~
+
+The output-bus leakage with every input and the output at 3.1 V is the pMOS
+switches' drain junctions into their wells, which sit at vdd33. A DC run of
+one open velsel_tg at ff and 125 C with vdd33 at 3.465 V and every other
+terminal at 3.1 V gives 0.79 nA from the pMOS drain and 4 pA from the nMOS
+drain (a hand-run deck with the kit's mos_ff models). Eight switches on the
+bus give 6.3 nA, most of the 7.06 nA that the leak bench measured on the
+schematic, against the stretch limit of 5 nA.
+
+The junction leakage scales with drain area, which for a given width and
+even finger count does not depend on the number of fingers. The only lever
+that costs no binding margin is the drawn drain geometry: drains on the
+inner diffusions and the shortest drain the rules allow. That is the first
+recorded attempt at the stretch row (see the layout section). Narrowing the
+pMOS would trade THD and flatness margin at the slow corners for leakage, so
+it is not done.
+
 Failures met at the top level
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
