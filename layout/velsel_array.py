@@ -1,0 +1,343 @@
+# Velsel switch array layout
+import json
+from pathlib import Path
+
+import pya
+
+SLICES = 8
+PITCH = 23.7
+
+# Columns of a slice: ptap ring with the nMOS, then the NWell with its ntap ring and the pMOS
+PTAP = 0.78
+NTAP = 1.0
+PTAP_LEFT = 0.4
+N_X = PTAP_LEFT + PTAP + 0.9
+PTAP_RIGHT = N_X + 3.62 + 0.9
+NWELL_LEFT = PTAP_RIGHT + PTAP + 0.8
+NTAP_LEFT = NWELL_LEFT + 0.7
+P_X = NTAP_LEFT + NTAP + 1.0
+P_RIGHT = P_X + 9.66
+NTAP_RIGHT = P_RIGHT + 1.0
+NWELL_RIGHT = NTAP_RIGHT + NTAP + 0.7
+
+# Rows: supply rails, ring, driver bands, switch, source strap, input
+VDD_RAIL = (0.0, 2.0)
+VSS_RAIL = (2.5, 4.5)
+RING_BOTTOM = 5.2
+SWITCH_Y = 35.0
+SWITCH_W = 50.0
+RING_TOP = SWITCH_Y + SWITCH_W + 1.0
+STRAP = (SWITCH_Y + SWITCH_W - 2.0, SWITCH_Y + SWITCH_W + 3.5)
+TOP = STRAP[1] + 1.0
+BUS = (SWITCH_Y + SWITCH_W / 2 - 4.0, SWITCH_Y + SWITCH_W / 2 + 4.0)
+PIN_PAD = (-4.0, -0.5)
+
+CUT = 0.19
+STRIP = 0.15
+DIFFUSION = 0.38
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+          "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "NWell": (31, 0), "ThickGateOx": (44, 0)}
+
+# Driver bands, bottom up: (pMOS w, ng), nMOS w, gate net, output net; sizes as in the driver schematic
+BANDS = [((2.5, 1), 1.0, "end", "gp_stage1"),
+         ((2.5, 1), 1.0, "end", "gn_stage1"),
+         ((6.0, 1), 2.5, "gp_stage1", "gp_stage2"),
+         ((8.0, 2), 4.0, "gn_stage1", "gn"),
+         ((30.0, 6), 5.0, "gp_stage2", "gp")]
+# Metal3 risers between bands, one x each
+RISERS = {"end": 7.0, "gp_stage1": 7.7, "gn_stage1": 8.4, "gp_stage2": 9.1, "gn": 3.9, "gp": 12.0}
+
+
+# KLayout ignores sys.exit in a batch script and returns 0, so failures raise instead
+class LayoutError(Exception):
+    pass
+
+
+try:
+    gds_path = Path(output)
+except NameError:
+    raise LayoutError("run with -rd output=FILE.gds") from None
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+devices = {}
+
+
+def device(name, **params):
+    """One PCell variant, made once; parameters go in as strings."""
+    key = (name, tuple(sorted(params.items())))
+    if key not in devices:
+        devices[key] = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+        if devices[key] is None:
+            raise LayoutError(f"no PCell {name} in library SG13_dev; is KLAYOUT_PATH the kit's klayout folder?")
+    return devices[key]
+
+
+def place(cell, child, x, y):
+    cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(x, y)))
+
+
+def box(cell, name, x0, y0, x1, y1):
+    cell.shapes(layer[name]).insert(pya.DBox(x0, y0, x1, y1))
+
+
+def fingers(x, length, count):
+    """Centres of the source/drain strips and of the gates of a PCell placed at x."""
+    pitch = length + DIFFUSION
+    return [x + STRIP + pitch * k for k in range(count + 1)], [x + STRIP + (DIFFUSION + length) / 2 + pitch * k for k in range(count)]
+
+
+def cuts(cell, name, x0, y0, x1, y1, pitch_x=0.48, pitch_y=0.41):
+    """Fill a box with centred via cuts. Arrays wider than three cuts need the wider pitch one way (V1.b1)."""
+    columns = max(1, int((x1 - x0 - CUT) / pitch_x + 1e-6) + 1)
+    rows = max(1, int((y1 - y0 - CUT) / pitch_y + 1e-6) + 1)
+    left = (x0 + x1 - (columns - 1) * pitch_x - CUT) / 2
+    bottom = (y0 + y1 - (rows - 1) * pitch_y - CUT) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * pitch_x, bottom + row * pitch_y
+            box(cell, name, x, y, x + CUT, y + CUT)
+
+
+def via_stack(cell, x, y, low, high):
+    """Square pads and one cut per level, from Metal<low> to Metal<high>."""
+    for level in range(low, high + 1):
+        box(cell, f"Metal{level}", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        if level < high:
+            box(cell, f"Via{level}", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
+
+def ring(cell, tap, width, x0, y0, x1, y1, metal_inset):
+    """A closed tie ring from four tap PCells that abut, with a Metal1 frame over their contacts."""
+    side = device(tap, w=f"{width:.3f}u", l=f"{y1 - y0:.3f}u")
+    end = device(tap, w=f"{x1 - x0 - 2 * width:.3f}u", l=f"{width:.3f}u")
+    place(cell, side, x0, y0)
+    place(cell, side, x1 - width, y0)
+    place(cell, end, x0 + width, y0)
+    place(cell, end, x0 + width, y1 - width)
+
+    # Join the pieces on Metal1, since their own Metal1 stops short of the corners
+    inner = (x0 + width - metal_inset, y0 + width - metal_inset, x1 - width + metal_inset, y1 - width + metal_inset)
+    outer = pya.DBox(x0 + metal_inset, y0 + metal_inset, x1 - metal_inset, y1 - metal_inset)
+    frame = pya.Region(outer.to_itype(layout.dbu)) - pya.Region(pya.DBox(*inner).to_itype(layout.dbu))
+    cell.shapes(layer["Metal1"]).insert(frame)
+    return inner
+
+
+def gate_strap(cell, gates, y, half_length, strap=(0.59, 0.25)):
+    """Join the gates below the active area with poly, a contact under each gate and a Metal1 strap."""
+    box(cell, "GatPoly", gates[0] - half_length, y - 0.57, gates[-1] + half_length, y - 0.18)
+    for x in gates:
+        box(cell, "Cont", x - 0.08, y - 0.50, x + 0.08, y - 0.34)
+    box(cell, "Metal1", gates[0] - 0.15, y - strap[0], gates[-1] + 0.15, y - strap[1])
+
+
+def tap_strip(cell, x, y):
+    """Widen a source/drain strip around one Via1."""
+    box(cell, "Metal1", x - 0.13, y - 0.2, x + 0.13, y + 0.2)
+    box(cell, "Via1", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
+
+def track(cell, y, xs):
+    box(cell, "Metal2", min(xs) - 0.15, y - 0.15, max(xs) + 0.15, y + 0.15)
+
+
+def driver_band(cell, y, pmos, nmos_w, inner_left, inner_right):
+    """One inverter, nMOS against the ptap ring and pMOS against the ntap ring: its gate and output tracks, and its top."""
+    (p_w, p_ng), finger = pmos, pmos[0] / pmos[1]
+    p_left = P_RIGHT - 2 * STRIP - (0.45 + DIFFUSION) * p_ng
+    place(cell, device("nmosHV", w=f"{nmos_w}u", l="0.45u", ng=1), N_X, y)
+    place(cell, device("pmosHV", w=f"{p_w}u", l="0.45u", ng=p_ng), p_left, y)
+    (n_source, n_drain), (n_gate,) = fingers(N_X, 0.45, 1)
+    p_strips, p_gates = fingers(p_left, 0.45, p_ng)
+    p_drains, p_sources = p_strips[-2::-2], p_strips[-1::-2]
+
+    # Gates onto one Metal2 track below the devices
+    gate_y = y - 0.42
+    gate_strap(cell, [n_gate], y, 0.45 / 2)
+    gate_strap(cell, p_gates, y, 0.45 / 2)
+    for x in [n_gate, *p_gates]:
+        box(cell, "Via1", x - CUT / 2, gate_y - CUT / 2, x + CUT / 2, gate_y + CUT / 2)
+
+    # Drains onto one Metal2 track across both columns
+    out_y = y + min(nmos_w, finger) / 2
+    for x in [n_drain, *p_drains]:
+        tap_strip(cell, x, out_y)
+
+    # Sources to the rings: a side jog, or a bar over the fingers for a multi-finger pMOS
+    box(cell, "Metal1", inner_left, y + nmos_w / 2 - 0.15, n_source + 0.08, y + nmos_w / 2 + 0.15)
+    if p_ng == 1:
+        box(cell, "Metal1", p_sources[0] - 0.08, y + finger / 2 - 0.15, inner_right, y + finger / 2 + 0.15)
+    else:
+        for x in p_sources:
+            box(cell, "Metal1", x - 0.08, y + finger - 0.01, x + 0.08, y + finger + 0.55)
+        box(cell, "Metal1", min(p_sources) - 0.08, y + finger + 0.25, inner_right, y + finger + 0.55)
+    return (gate_y, [n_gate, *p_gates]), (out_y, [n_drain, *p_drains]), y + max(nmos_w, finger)
+
+
+def switch(cell):
+    """The transmission gate, with its drains tapped into the bus and its sources fed from the strap above."""
+    place(cell, device("nmosHV", w="200u", l="0.45u", ng=4), N_X, SWITCH_Y)
+    place(cell, device("pmosHV", w="600u", l="0.40u", ng=12), P_X, SWITCH_Y)
+    top = SWITCH_Y + SWITCH_W
+    n_strips, n_gates = fingers(N_X, 0.45, 4)
+    p_strips, p_gates = fingers(P_X, 0.40, 12)
+
+    # Put the drains on the inner strips, the narrowest contacted diffusion the PCell draws, to keep the bus junction small
+    drains = n_strips[1::2] + p_strips[1::2]
+    sources = n_strips[0::2] + p_strips[0::2]
+
+    # Strap the drains with Metal1 and Metal2, and keep the sources on Metal1 up to the strap that overlaps
+    # the top of the fingers. Metal2 beside Metal2 along every strip pair tripled the coupling from an open
+    # switch's input to the bus.
+    for x in drains + sources:
+        box(cell, "Metal1", x - 0.15, SWITCH_Y, x + 0.15, top)
+    for x in drains:
+        box(cell, "Metal2", x - 0.2, SWITCH_Y, x + 0.2, STRAP[0] - 0.5)
+        cuts(cell, "Via1", x, SWITCH_Y + 0.01, x, STRAP[0] - 0.6)
+    for x in sources:
+        cuts(cell, "Via1", x, STRAP[0] + 0.05, x, top - 0.05)
+    for x in drains:
+        cuts(cell, "Via2", x, BUS[0] + 0.01, x, BUS[1] - 0.01)
+
+    # Source strap and the input above it
+    box(cell, "Metal2", sources[0] - 0.2, STRAP[0], sources[-1] + 0.2, STRAP[1])
+    input_x = (p_strips[0] + p_strips[-1]) / 2
+    box(cell, "Metal2", input_x - 1.5, STRAP[1] - 0.01, input_x + 1.5, TOP)
+
+    # Gates from the drivers below, through a via stack at each riser
+    gate_strap(cell, n_gates, SWITCH_Y, 0.45 / 2, strap=(0.79, 0.25))
+    gate_strap(cell, p_gates, SWITCH_Y, 0.40 / 2, strap=(0.79, 0.25))
+    return input_x, sources, drains
+
+
+def slice_cell():
+    cell = layout.create_cell("velsel_slice")
+
+    # Cover the whole slice with thick oxide, so the PCells' own pieces leave no gaps under TGO.e
+    box(cell, "ThickGateOx", 0, VSS_RAIL[1] - 0.1, PITCH, RING_TOP + 2.0)
+    box(cell, "NWell", NWELL_LEFT, VSS_RAIL[1], NWELL_RIGHT, RING_TOP + NTAP + 0.7)
+    p_inner = ring(cell, "ptap1", PTAP, PTAP_LEFT, RING_BOTTOM, PTAP_RIGHT + PTAP, RING_TOP + PTAP, 0.14)
+    n_inner = ring(cell, "ntap1", NTAP, NTAP_LEFT, RING_BOTTOM, NTAP_RIGHT + NTAP, RING_TOP + NTAP, 0.08)
+
+    # Tie the rings down to the rails
+    box(cell, "Metal1", p_inner[0] + 0.2, VSS_RAIL[0] + 0.1, p_inner[2] - 0.2, RING_BOTTOM + 0.3)
+    cuts(cell, "Via1", p_inner[0] + 0.3, VSS_RAIL[0] + 0.2, p_inner[2] - 0.3, VSS_RAIL[1] - 0.2)
+    box(cell, "Metal1", n_inner[0] + 0.2, VDD_RAIL[0] + 0.1, n_inner[2] - 0.2, RING_BOTTOM + 0.3)
+    cuts(cell, "Via1", n_inner[0] + 0.3, VDD_RAIL[0] + 0.2, n_inner[2] - 0.3, VDD_RAIL[1] - 0.2)
+
+    # Stack the five inverters above the bottom ring
+    taps = {}
+    y = RING_BOTTOM + NTAP + 1.0
+    for pmos, nmos_w, gate_net, out_net in BANDS:
+        gate, out, band_top = driver_band(cell, y, pmos, nmos_w, p_inner[0], n_inner[2])
+        taps.setdefault(gate_net, []).append(gate)
+        taps.setdefault(out_net, []).append(out)
+        y = band_top + 1.5
+    if y > SWITCH_Y + 0.3:
+        raise LayoutError("the driver bands run into the switch")
+
+    # Join the bands with Metal2 tracks and Metal3 risers
+    gate_y = SWITCH_Y - 0.55
+    taps["gn"].append((gate_y, []))
+    taps["gp"].append((gate_y, []))
+    for net, stops in taps.items():
+        x = RISERS[net]
+        for track_y, xs in stops:
+            if xs:
+                track(cell, track_y, xs + [x])
+                via_stack(cell, x, track_y, 2, 3)
+            else:
+                via_stack(cell, x, track_y, 1, 3)
+        low = VDD_RAIL[0] if net == "end" else min(stop[0] for stop in stops) - 0.2
+        box(cell, "Metal3", x - 0.15, low, x + 0.15, max(stop[0] for stop in stops) + 0.2)
+
+    input_x, sources, drains = switch(cell)
+    return cell, input_x, sources, drains
+
+
+def label(cell, metal, text, x0, y0, x1, y1):
+    """Pin shape and text on the kit's pin and text purposes of one metal."""
+    number = LAYERS[metal][0]
+    cell.shapes(layout.layer(number, 2)).insert(pya.DBox(x0, y0, x1, y1))
+    cell.shapes(layout.layer(number, 25)).insert(pya.DText(text, (x0 + x1) / 2, (y0 + y1) / 2))
+
+
+# Place the slices in one row
+top = layout.create_cell("velsel_array")
+slice_, input_x, sources, drains = slice_cell()
+top.insert(pya.DCellInstArray(slice_.cell_index(), pya.DTrans(), pya.DVector(PITCH, 0), pya.DVector(0, 0), SLICES, 1))
+right = SLICES * PITCH
+
+# Run the bus on Metal3 and Metal4, because Metal2 carries the finger straps under it. Metal2 joins it at the pin.
+box(top, "Metal3", PIN_PAD[0], BUS[0], right, BUS[1])
+box(top, "Metal4", PIN_PAD[0], BUS[0], right, BUS[1])
+for k in range(SLICES):
+    cuts(top, "Via3", k * PITCH + 0.3, BUS[0] + 0.1, (k + 1) * PITCH - 0.3, BUS[1] - 0.1)
+box(top, "Metal2", PIN_PAD[0], BUS[0], PIN_PAD[1], BUS[1])
+cuts(top, "Via2", PIN_PAD[0] + 0.1, BUS[0] + 0.1, PIN_PAD[1] - 0.1, BUS[1] - 0.1)
+cuts(top, "Via3", PIN_PAD[0] + 0.1, BUS[0] + 0.1, PIN_PAD[1] - 0.1, BUS[1] - 0.1)
+
+# Supply rails along the bottom edge
+box(top, "Metal2", PIN_PAD[0], VDD_RAIL[0], right, VDD_RAIL[1])
+box(top, "Metal2", PIN_PAD[0], VSS_RAIL[0], right, VSS_RAIL[1])
+
+# Label every port in the top cell
+out_pin = ((PIN_PAD[0] + PIN_PAD[1]) / 2, (BUS[0] + BUS[1]) / 2)
+label(top, "Metal3", "out", PIN_PAD[0], BUS[0], PIN_PAD[1], BUS[1])
+label(top, "Metal2", "vdd33", PIN_PAD[0], VDD_RAIL[0], PIN_PAD[1], VDD_RAIL[1])
+label(top, "Metal2", "vss", PIN_PAD[0], VSS_RAIL[0], PIN_PAD[1], VSS_RAIL[1])
+for k in range(SLICES):
+    x = k * PITCH
+    label(top, "Metal2", f"in{k}", x + input_x - 1.5, TOP - 0.5, x + input_x + 1.5, TOP)
+    label(top, "Metal3", f"end{k}", x + RISERS["end"] - 0.15, VDD_RAIL[0], x + RISERS["end"] + 0.15, VDD_RAIL[0] + 0.5)
+
+gds_path.parent.mkdir(parents=True, exist_ok=True)
+layout.write(str(gds_path))
+
+# Write each channel's metal path from its input pin to the out pin for the resistance report. It follows the
+# pMOS half of the switch, since the nMOS fingers in parallel only lower the figure. Each drain strip is tapped at
+# the bus in its middle, so its two halves are counted as parallel strips. The Metal1 end of each half and the
+# Via1 cuts along a drain strip are counted in series with the whole current, which overstates them.
+p_sources = [x for x in sources if x > P_X]
+p_drains = [x for x in drains if x > P_X]
+strap_y, bus_y, active_top = sum(STRAP) / 2, sum(BUS) / 2, SWITCH_Y + SWITCH_W
+paths = {}
+for k in range(SLICES):
+    x = k * PITCH
+    entry, source_x, drain_x = x + input_x, x + p_sources[-1], x + p_drains[0]
+    tap_box = [x + P_X, BUS[0], x + P_RIGHT, BUS[1]]
+    source_strip = [source_x - 0.15, SWITCH_Y, source_x + 0.15, active_top]
+    drain_strip = [drain_x - 0.15, SWITCH_Y, drain_x + 0.15, active_top]
+    paths[f"in{k}"] = [
+        {"layers": ["Metal2"], "from": [entry, TOP], "to": [entry, strap_y]},
+        {"layers": ["Metal2"], "from": [entry, strap_y], "to": [source_x, strap_y], "parallel": 2, "distributed": True},
+        {"via": "Via1", "box": [source_x - 0.15, STRAP[0], source_x + 0.15, active_top], "parallel": len(p_sources)},
+        {"layers": ["Metal1"], "from": [source_x, STRAP[0]], "to": [source_x, SWITCH_Y],
+         "parallel": len(p_sources), "distributed": True},
+        {"via": "Cont", "box": source_strip, "parallel": len(p_sources)},
+        {"via": "Cont", "box": drain_strip, "parallel": len(p_drains)},
+        {"via": "Via1", "box": drain_strip, "parallel": len(p_drains)},
+        {"layers": ["Metal1"], "from": [drain_x, active_top], "to": [drain_x, STRAP[0] - 0.5],
+         "parallel": 2 * len(p_drains)},
+        {"layers": ["Metal1", "Metal2"], "from": [drain_x, STRAP[0] - 0.5], "to": [drain_x, bus_y],
+         "parallel": 2 * len(p_drains), "distributed": True},
+        {"via": "Via2", "box": tap_box},
+        {"via": "Via3", "box": tap_box},
+        {"layers": ["Metal3", "Metal4"], "from": [entry, bus_y], "to": list(out_pin)},
+    ]
+
+
+def rounded(value):
+    if isinstance(value, list):
+        return [rounded(item) for item in value]
+    return round(value, 4) if isinstance(value, float) else value
+
+
+paths_file = gds_path.with_suffix(".paths.json")
+channels = [f' "{name}": [\n' + ",\n".join("  " + json.dumps({key: rounded(value) for key, value in step.items()}) for step in steps) + "]"
+            for name, steps in paths.items()]
+paths_file.write_text('{"cell": "velsel_array", "paths": {\n' + ",\n".join(channels) + "\n}}\n")
+print(f"velsel_array.py: wrote {gds_path} and {paths_file}, {right - PIN_PAD[0]:.2f} x {TOP:.2f} um")
