@@ -448,6 +448,130 @@ and the solver tolerance rather than by the circuit. It was taken out of the
 bench. The chain has no static path, and the iq bench judges quiescent
 current of the whole IP.
 
+Switch array layout
+-------------------
+
+layout/velsel_array.py draws velsel_array, the eight gate drivers and switches
+on the shared bus, as eight copies of one slice cell placed side by side in
+the same orientation at a 23.7 um pitch. `make gds` writes
+build/gds/velsel_array.gds and the path file that the metal-resistance count
+reads. The script places the kit's PCells (nmosHV, pmosHV, ptap1, ntap1) and
+draws every wire itself. doc/velsel_array.png is made from the GDS by
+tools/plot_layout.py (`make layout-png`).
+
+.. image:: velsel_array.png
+   :width: 100%
+
+Slice
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Drawn
+   * - Switch nMOS
+     - 4 fingers of 50 um, in a ptap ring on vss shared with the driver nMOS
+   * - Switch pMOS
+     - 12 fingers of 50 um, in one NWell per slice with an ntap ring on vdd33,
+       shared with the driver pMOS
+   * - Drains (y)
+     - the inner diffusions, 0.38 um wide, the narrowest contacted strip the
+       PCell draws
+   * - Drain straps
+     - Metal1 and Metal2 along each strip, tapped into the bus at mid-length
+   * - Source straps
+     - Metal1 along each strip, joined by a Metal2 strap across the top end of
+       the fingers, which the input line enters
+   * - Bus (out)
+     - Metal3 and Metal4, 8 um wide, across the middle of the fingers, with
+       Metal2 joining at the pin on the left end
+   * - Inputs (in0 to in7)
+     - one straight 3 um Metal2 line each, entering at the top edge
+   * - Drivers
+     - five inverters stacked below the switch, joined by Metal2 tracks and
+       Metal3 risers, so gn and gp stay inside the slice
+   * - Enables and supplies
+     - end0 to end7 on Metal3 at the bottom edge, vdd33 and vss on Metal2 rails
+       along the bottom
+   * - Thick oxide
+     - one ThickGateOx box over the whole slice
+
+The bus runs on Metal3 and Metal4 rather than Metal2 and Metal3, because
+Metal2 carries the drain straps and the source strap under it. The extracted
+array has 256 devices (one per finger), against 768 for the finger counts of
+the first cut.
+
+Results
+~~~~~~~
+
+From ``signoff run signoff/velsel_array.toml`` (the array alone, kind
+analog), on the GDS of ``make gds``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - DRC errors in the kit's deck
+     - 0
+     - drc check
+   * - LVS
+     - match, 96 devices after parallel ones merge, 19 ports
+     - lvs check
+   * - Area (velsel_array.area_um2)
+     - 17,327 um2 (193.6 x 89.5 um)
+     - lvs check
+   * - Largest distance from N+ outside NWell to a substrate tie (LU.b)
+     - 2.71 um (limit 20 um)
+     - layout/rules.py
+   * - Wide-metal spacing violations
+     - 0
+     - layout/rules.py
+   * - Drawn metal from an input pin through its switch to out
+     - 1.56 Ohm (in0) to 2.47 Ohm (in7, the far end of the bus)
+     - layout/resistance.py
+   * - Coupling from an open input to out (in3)
+     - 63.5 fF
+     - extracted netlist
+   * - Wiring capacitance of out
+     - 32.0 fF to vss and 26.1 fF to vdd33
+     - extracted netlist
+
+The metal-resistance count follows the pMOS half of each switch, so it is an
+upper bound. Each step of the path is measured on the GDS: the input line and
+strap, the Via1 cuts into the source strips, the source strips (current
+entering along the strip, so a third of their resistance), the contacts, the
+drain strips and their Via1 cuts, the via stack into the bus, and the bus to
+the pin. The sheet and cut resistances are the kit's typical values. The
+extraction is capacitance only, so this resistance is never simulated. It
+adds to the Ron of the ron bench.
+
+Design problems
+~~~~~~~~~~~~~~~
+
+Strap coupling across the open switch
+   The first drawing strapped both the source and the drain strips with
+   Metal1 and Metal2 over their whole 50 um. The extracted coupling from an
+   open input to out was 152 fF, almost all of it sidewall capacitance between
+   the 16 interleaved source and drain straps of one slice, against about
+   10 fF in the budget. At 1 MHz and about 0.9 kOhm on out, 152 fF gives
+   about -61 dB of crosstalk, at the limit. The sources now stay on Metal1 up
+   to the strap that overlaps the top 2 um of the fingers. The coupling fell to
+   63.5 fF (about -69 dB by the same estimate), and the worst metal path rose
+   from 1.6 to 2.5 Ohm.
+
+Bus leakage attempt
+   The drains were drawn on the inner diffusions at the narrowest strip that
+   the PCell contacts, as the first recorded attempt at the leak_hot stretch
+   row. The leak bench at ff_hot moved to 125 C gives 7.05 nA with the
+   extracted array, against 7.06 nA on the schematic (``signoff sim
+   signoff/velsel.toml leak --corner ff_hot``), because the kit's schematic
+   model already assumes drains of about the same area. The row stays
+   missed. The pMOS drain junction into a well at vdd33 sets it, and the
+   switch width is held by the distortion and flatness rows.
+
 Level shifters and decoder
 --------------------------
 
