@@ -96,3 +96,77 @@ does not exist; its item stands in ``signoff/pending``.
      - powerup bench in CI (vdd12 is absent from 0 to 16 us and again from 27 us while
        vdd33 is up), gated by the powerup_channels row at every corner. The dec block
        bench prints pu_enabled (1 at every corner, run by hand).
+
+Second round: layout, model, logic and faults
+---------------------------------------------
+
+Before the array was drawn, the plan for the remaining work was read by one more reviewer
+with no part in it, against the first cut's measured figures. The cases were worked by hand
+and by a scripted solve of the source, switch and load divider. A later review of the first
+cut added the address-skew case A1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R9
+     - serious
+     - Magic extracts every finger as its own device. Switches of 20 and 60 fingers would
+       grow the whole circuit from 321 to about 990 devices and push CI past 30 minutes.
+     - The drawn switch has 4 nMOS and 12 pMOS fingers of 50 um, drains inside, so the
+       extracted array has 256 devices. The THD record is a 1 us lead and one whole period,
+       and the 250 us record is the make target ``thd-long``.
+     - At tt on the schematic, the short and the long record give the same THD within
+       0.01 dB (-77.73 dBc, ``make thd-long``). The per-bench times of the first CI run with
+       the extracted array are in the design notes.
+   * - R10
+     - serious
+     - The switch sits near 1.50 V, not 1.65 V, because the DC through the load drops across
+       the source, and the model's known answer for Ron = 100 + 22 x^2 depends on where x is
+       measured from.
+     - The model solves the divider for the switch's own DC point and carries both known
+       answers.
+     - Not built yet (model).
+   * - R11
+     - serious
+     - A circuit slip moves the model and the transistors together, so the agreement row
+       alone catches nothing.
+     - A row of the project's own holds the model's THD to -60 dBc at every corner, and the
+       model fault is a slip in what the model is fitted from.
+     - Not built yet (model, model-fault).
+   * - R12
+     - serious
+     - A fault patched into a file that is built into another (a layout script, an .sch) is
+       never seen, because signoff builds nothing in the copy.
+     - Every such fault has a build that remakes the view in the copy.
+     - The layout fault (ntap ring tied to vss) has ``build = "make gds"``. The copy's GDS
+       was checked to change, and LVS catches the fault in CI.
+   * - R13
+     - moderate
+     - The model bench's transistor THD at the header's reltol of 1e-4 is too coarse for the
+       harmonics it must match at tt.
+     - The model bench runs its transistor THD at reltol 1e-5.
+     - Not built yet (model).
+   * - R14
+     - moderate
+     - Extraction is capacitance only, so the bus and input-line resistance is never
+       simulated and the datasheet would understate Ron.
+     - The layout script writes each channel's path, and layout/resistance.py measures the
+       drawn metal from the input pin through the switch to the out pin on the GDS.
+     - The metal_path row of the array's configuration in CI (at most 5 Ohm; 2.47 Ohm for
+       in7), with known-answer tests of the square count on small generated layouts.
+   * - A1
+     - serious
+     - The transceiver's address bits can arrive several nanoseconds apart. A change from 3
+       to 4 then passes through codes such as 0 or 7, and a middle code held long enough
+       could close a third switch.
+     - None needed: the closing delay (at least 37 ns over every corner, crossing and
+       sample) filters a middle code held for up to 15 ns, and the gap grows by the skew.
+     - The skew bench at every corner in CI, with rows of the project's own: at most one
+       channel conducting at once, and a gap of at least 20 ns (56.7 ns at tt on the
+       schematic).
