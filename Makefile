@@ -41,7 +41,7 @@ setup:
 	@for tool in ngspice xschem klayout magic netgen signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # Step the whole circuit through its addresses at tt and plot the output
-demo: setup netlists
+demo: setup netlists gds
 	signoff sim signoff/velsel.toml mux --corner tt --out build/demo
 	$(PYTHON) tools/plot_mux.py build/demo/spec/mux/tt/mux.dat build/demo/mux.png
 

@@ -57,11 +57,20 @@ The power-up bench also runs the sequence that the operating rule forbids, vdd33
 
 ## Running it
 
-Both commands install what they need (Debian packages and the Python packages in requirements.txt) on a fresh machine with the tools below, then build the netlists.
+Both commands install what they need (Debian packages and the Python packages in requirements.txt) on a fresh machine with the tools below, then build the netlists and the array's GDS.
 
 ```
 make demo     # the whole circuit stepping through its eight addresses at tt; plot in build/demo/mux.png
-make check    # what CI runs: netlists, the tests, signoff/pending, and signoff run on each configuration
+make check    # what CI runs: netlists, GDS, the tests, signoff/pending, and signoff run on each configuration
+```
+
+These targets are run by hand and are not part of CI:
+
+```
+make gds          # draw the switch array into build/gds and print each channel's metal resistance
+make layout-png   # redraw doc/velsel_array.png from the GDS
+make crossings    # each block's shortest bench at the crossings that no locked corner reaches; writes doc/crossings.rst
+make thd-long     # the THD bench against the 250 us record, at CORNER (default tt)
 ```
 
 doc/mux_tt.png is a copy of the demo's plot, made by tools/plot_mux.py.
@@ -72,11 +81,13 @@ doc/mux_tt.png is a copy of the demo's plot, made by tools/plot_mux.py.
 
 | Tool | Use |
 |---|---|
-| IHP SG13G2 PDK in $PDK_ROOT (ihp-sg13g2) | device models, kit symbols and standard cells |
+| IHP SG13G2 PDK in $PDK_ROOT (ihp-sg13g2) | device models, kit symbols, standard cells and KLayout PCells |
 | xschem | leaf-cell schematics, netlisted headless by the Makefile |
+| KLayout, with its Python module | the switch array's layout script, the rule script and the metal-resistance count |
+| Magic and Netgen | extraction and LVS, run by signoff |
 | ngspice 45 with the kit's OSDI models | every simulation |
 | signoff | the project's sign-off; only SIGNOFF PASS on its last line is signed off |
-| Python 3 with numpy, pytest and matplotlib | measurements, tests and plots |
+| Python 3 with numpy, pytest, matplotlib and klayout | measurements, layout checks, tests and plots |
 | GNU make, patch | the build, and the planted faults |
 
 ## Layout of the repository
@@ -85,7 +96,9 @@ doc/mux_tt.png is a copy of the demo's plot, made by tools/plot_mux.py.
 |---|---|
 | xschem/ | leaf cells: velsel_tg, velsel_drv, velsel_ls, velsel_nand3, velsel_inv, velsel_bias, velsel_bbm |
 | spice/ | the decoder, the switch array and the top cell velsel |
+| layout/ | the switch array's layout script, the rule script (LU.b and wide-metal spacing) and the metal-resistance count |
 | benches/ | ngspice testbenches, the shared rig, and the measurements |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurements, the gap test case and the planted fault |
+| signoff/ | the sign-off configurations (velsel.toml for the whole circuit, velsel_array.toml for the drawn array), the locked limits and the pending list |
+| tests/ | tests of the measurements and layout checks, the gap test case and the planted faults |
+| tools/ | plots, the layout picture and the crossings run |
 | doc/ | design notes and the design review |
