@@ -56,7 +56,7 @@ signoff: netlists gds
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 # Run each block's shortest bench at the crossings that no locked corner reaches (outside CI)
-crossings: netlists
+crossings: netlists gds
 	$(PYTHON) tools/crossings.py --out build/crossings --record doc/crossings.rst
 
 # Compare the short THD record of CI with the 250 us one (outside CI)
