@@ -71,24 +71,25 @@ Switch
    * - M1
      - sg13_hv_nmos
      - 200 um / 0.45 um
-     - 20 of 10 um
+     - 4 of 50 um
      - drain y, source a, bulk vss
    * - M2
      - sg13_hv_pmos
      - 600 um / 0.40 um
-     - 60 of 10 um
+     - 12 of 50 um
      - drain y, source a, bulk vdd33
 
 Both devices use the minimum length of their type. With an even finger count
 the kit models the drain as the inner diffusions, so the drains are placed on
 the bus, where junction capacitance is multiplied by eight.
 
-The schematic carries estimated wire loads as cparasitic elements, which
-follow the cap corner and must be removed once the switch is drawn: 30 fF on
-a (its share of the input line and the source straps), 30 fF on y (its share
-of the bus and the drain straps), 10 fF on gn and 20 fF on gp (gate straps
-along 20 and 60 fingers), and 10 fF from a to y for the coupling between
-interleaved source and drain fingers.
+The first cut drew 20 and 60 fingers of 10 um and carried estimated wire
+loads as cparasitic elements (30 fF on a and on y, 10 fF on gn, 20 fF on gp,
+and 10 fF from a to y). The drawn switch has 4 and 12 fingers of 50 um at the
+same total widths, so that the extracted netlist stays small, and the
+estimates are gone, because LVS compares the schematic with the layout and
+the extraction gives the real wiring (see the layout section). The sizing
+figures below were taken on the first cut.
 
 Sizing for distortion
 ^^^^^^^^^^^^^^^^^^^^^
@@ -209,10 +210,12 @@ gates held by their own driver:
      - 302 fF, 298 fF
      - 280 fF, 283 fF
 
-The a-to-y figure is the 10 fF coupling estimate. The devices themselves
-give 0.02 fF at tt (the same bench with that element taken out of the
-netlist), so the drawn switch must keep the a and y straps apart to stay
-inside the 50 fF that crosstalk allows. Eight switches put about 2.4 pF on
+The a-to-y figure is the 10 fF coupling estimate of the first cut. The
+devices themselves give 0.02 fF at tt (the same bench with that element
+taken out of the netlist), so the drawn switch must keep the a and y straps
+apart. The drawn straps give 63.5 fF (see the layout section), above the
+50 fF of the -70 dB design target but well inside the roughly 170 fF that
+the -60 dB limit allows. Eight switches put about 2.4 pF on
 the bus at the slow corners, inside the 5 pF budget.
 
 The gate charge of the two devices, from gate ramps on bare devices at tt,

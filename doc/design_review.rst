@@ -54,8 +54,10 @@ does not exist; its item stands in ``signoff/pending``.
        are small, because the locked mismatch row runs only at tt.
      - t_close of 30 to 60 ns at every corner and crossing, and mirror legs of at least
        8 um2 each.
-     - bbmcell row (t_close window) at every corner in CI. The crossing run with 20 samples
-       is not built yet (crossings).
+     - bbmcell row (t_close window) at every corner in CI, and the row bbm_close_fast_low
+       at that crossing with 20 mismatch samples (37.4 to 39.9 ns). The crossings record
+       (``make crossings``, doc/crossings.rst) adds the whole-circuit gap there with 20
+       samples (35.2 to 38.7 ns).
    * - R5
      - serious
      - With vdd33 late and inputs live, every pMOS switch conducts, because its gate and
@@ -70,8 +72,7 @@ does not exist; its item stands in ``signoff/pending``.
      - The capacitance and settling budgets did not follow the switch size that THD needs.
      - Bus capacitance of 5 pF, input capacitance of 1.5 pF, driver delay of 5 ns and a
        settling target of 170 ns.
-     - settle row at every corner in CI. The run on the extracted array is not built yet
-       (array-layout).
+     - settle row at every corner in CI, with the extracted array in the whole circuit.
    * - R7
      - moderate
      - A 2.4 to 1 spread of t_close let the fast corners fall to 25 ns.
@@ -82,8 +83,9 @@ does not exist; its item stands in ``signoff/pending``.
      - The shifter's worst case, vdd12 of 1.08 V against vdd33 of 3.465 V at ss and -40 C,
        is reached by no locked corner.
      - The shifter is sized for that crossing.
-     - ls and dec block benches, run by hand at that crossing while the shifter was sized
-       (0 decode errors). The recorded crossings run is not built yet (crossings).
+     - ls and dec block benches at that crossing in the crossings record (``make
+       crossings``, doc/crossings.rst), dec also over 20 mismatch samples: 0 decode errors
+       and at most one enable after power-up in every run.
    * - S1
      - serious
      - With vdd33 up and vdd12 absent, both pull-downs of each shifter are off, so out and
