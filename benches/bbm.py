@@ -87,21 +87,27 @@ def levels(swapped):
     return {channel: ends[index % 2] for index, channel in enumerate(CHANNELS)}
 
 
-def transient_deck(vdd, vdd12):
-    gates = [f"v(xdut.xarray.g{kind}{channel})" for channel in CHANNELS for kind in "np"]
+def two_runs(vdd, vdd12, waves, first, second, channels, stop_ns):
+    """Two transients of the whole circuit with the same address, the inputs at first and then at second."""
+    gates = [f"v(xdut.xarray.g{kind}{channel})" for channel in channels for kind in "np"]
     probes = "v(a0) v(a1) v(a2) " + " ".join(gates)
     lines = [f".include {ROOT}/benches/rig.spice",
              f"vdd33 vdd33 0 {vdd}", f"vdd12 vdd12 0 {vdd12}", f"vlogic logic 0 {vdd12}",
-             *[f"vad{bit} ad{bit} 0 {bit_wave(bit, vdd12)}" for bit in range(3)],
-             *[f"vsrc{channel} src{channel} 0 {levels(False).get(channel, 1.65)}" for channel in range(8)],
+             *[f"vad{bit} ad{bit} 0 {wave}" for bit, wave in enumerate(waves)],
+             *[f"vsrc{channel} src{channel} 0 {first.get(channel, 1.65)}" for channel in range(8)],
              "rload out 0 10k", "cload out 0 5p",
              f".save {probes}",
              ".control", "set wr_singlescale",
-             f"tran 0.1n {len(SEQUENCE) * STEP_NS}n 0 0.5n",
+             f"tran 0.1n {stop_ns}n 0 0.5n",
              f"wrdata run_a.dat {probes}"]
-    lines += [f"alter vsrc{channel} dc = {level}" for channel, level in levels(True).items()]
-    lines += [f"tran 0.1n {len(SEQUENCE) * STEP_NS}n 0 0.5n", f"wrdata run_b.dat {probes}", ".endc"]
+    lines += [f"alter vsrc{channel} dc = {level}" for channel, level in second.items()]
+    lines += [f"tran 0.1n {stop_ns}n 0 0.5n", f"wrdata run_b.dat {probes}", ".endc"]
     return "\n".join(lines)
+
+
+def transient_deck(vdd, vdd12):
+    waves = [bit_wave(bit, vdd12) for bit in range(3)]
+    return two_runs(vdd, vdd12, waves, levels(False), levels(True), CHANNELS, len(SEQUENCE) * STEP_NS)
 
 
 def run_gaps(folder, tables, swapped):

@@ -48,21 +48,8 @@ def levels(swapped):
 
 
 def transient_deck(vdd, vdd12):
-    gates = [f"v(xdut.xarray.g{kind}{channel})" for channel in range(8) for kind in "np"]
-    probes = "v(a0) v(a1) v(a2) " + " ".join(gates)
-    stop = (len(STEPS) + 1) * STEP_NS
-    lines = [f".include {ROOT}/benches/rig.spice",
-             f"vdd33 vdd33 0 {vdd}", f"vdd12 vdd12 0 {vdd12}", f"vlogic logic 0 {vdd12}",
-             *[f"vad{bit} ad{bit} 0 {bit_wave(bit, vdd12)}" for bit in range(3)],
-             *[f"vsrc{channel} src{channel} 0 {level}" for channel, level in levels(False).items()],
-             "rload out 0 10k", "cload out 0 5p",
-             f".save {probes}",
-             ".control", "set wr_singlescale",
-             f"tran 0.1n {stop}n 0 0.5n",
-             f"wrdata run_a.dat {probes}"]
-    lines += [f"alter vsrc{channel} dc = {level}" for channel, level in levels(True).items()]
-    lines += [f"tran 0.1n {stop}n 0 0.5n", f"wrdata run_b.dat {probes}", ".endc"]
-    return "\n".join(lines)
+    waves = [bit_wave(bit, vdd12) for bit in range(3)]
+    return bbm.two_runs(vdd, vdd12, waves, levels(False), levels(True), range(8), (len(STEPS) + 1) * STEP_NS)
 
 
 def analyse(folder, tables, swapped):
