@@ -333,19 +333,6 @@ def command_settle(arguments):
     print(f"settle_ns = {worst * 1e9:.3f}")
 
 
-def command_powerup(arguments):
-    data = read_columns(in_run_folder(arguments.file), 17)
-    windows = [("", data[:, 0] < arguments.split), ("late_", data[:, 0] >= arguments.split)]
-    for prefix, rows in windows:
-        if np.count_nonzero(rows) < 10:
-            raise MeasureError(f"the record holds too little on one side of {arguments.split * 1e6:g} us")
-        part = data[rows]
-        channels, cross = powerup_figures(part[:, 0], part[:, 1:9].T, part[:, 9:17].T, arguments.source_ohm,
-                                          arguments.threshold)
-        print(f"{prefix}channels_max = {channels}")
-        print(f"{prefix}cross_ua = {cross * 1e6:.4f}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Velsel bench measurements")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -369,13 +356,6 @@ def main(argv=None):
     settle = commands.add_parser("settle", help="settling time (time, out, a0..a2)")
     settle.add_argument("file")
     settle.set_defaults(run=command_settle)
-
-    powerup = commands.add_parser("powerup", help="power-up figures (time, src0..src7, in0..in7)")
-    powerup.add_argument("file")
-    powerup.add_argument("--source-ohm", type=float, default=1e3)
-    powerup.add_argument("--threshold", type=float, default=5e-6)
-    powerup.add_argument("--split", type=float, default=44e-6, help="end of the allowed sequence, s")
-    powerup.set_defaults(run=command_powerup)
 
     arguments = parser.parse_args(argv)
     try:

@@ -1264,13 +1264,18 @@ address pins of the kit buffers cross their threshold at slightly different
 times, so a change from 3 to 4 passes through other codes for a few hundred
 picoseconds. The step's edge is where the held code was left.
 
-The power-up testbench counts a channel as conducting where its input current,
-averaged over 20 ns, exceeds 5 uA. The smallest on-current, with an input at
-0.2 V, is 18 uA. When a channel closes, the bus steps by up to 2 V in a few
-nanoseconds, and the charge that this pushes through the capacitance of every
-open switch gives a spike of about 6 uA for 1 to 2 ns. Averaged over 20 ns, it
-stays near 0.5 uA. The window is shorter than the break-before-make gap, so
-two channels that follow each other are not merged.
+The power-up testbench (benches/powerup.py) judges the allowed order by
+channel conductance, as the gap bench does. It tabulates velsel_tg's
+conductance against its gate voltages at each input's level and maps every
+channel's gate waveforms through it, counting a channel as conducting above
+1% of its on-conductance. The table holds at the corner's vdd33 only, so the
+count is taken where vdd33 is within 1% of its level. While vdd33 ramps in
+the allowed order every input is held at 0 V, so no current can pass between
+two sources then. The bench also prints the largest current that any input
+source sinks in each order, averaged over 20 ns (cross_ua and late_cross_ua),
+and, for the forbidden order with vdd33 last, the most channels whose averaged
+input current exceeds 5 uA (late_channels_max). Those figures are printed
+only.
 
 Address skew
 ~~~~~~~~~~~~
@@ -1331,6 +1336,16 @@ Displacement current counted as conduction
    threshold. The input currents are now averaged over 20 ns before the
    threshold is applied. The late-vdd33 part of the run still shows all eight
    channels joined, as expected of that sequence.
+
+Displacement current counted as conduction, with the drawn array
+   The first CI run with the extracted array counted all eight channels
+   conducting at once in the allowed order at four of the five corners, at
+   the moment when channel 5 closes and the bus steps by about 1.6 V. The
+   drawn switch couples 63.5 fF from each open input to out, against 10 fF
+   in the first cut's estimate, so the charge pushed through every open
+   switch averaged 5.05 uA over the 20 ns window, above the 5 uA threshold.
+   No switch conducted. The allowed order is now judged by channel
+   conductance instead of source current, which the coupling cannot move.
 
 Operating point of the settling testbench at ff_cold
    With reltol = 1e-6 and vntol = 1e-8 the settling deck failed at ff_cold

@@ -343,3 +343,47 @@ def test_most_conducting_ignores_a_channel_under_one_percent():
 def test_most_conducting_rejects_a_value_that_is_not_finite():
     with pytest.raises(MeasureError):
         measure.most_conducting([[0.0, 1.0, np.nan], [1.0, 0.0, 0.0]])
+
+
+# Power-up by conductance
+
+def gate_table(vdd):
+    """A made-up switch: each gate adds half of the on-conductance as it turns on."""
+    axis = np.array([0.0, vdd])
+    values = np.array([[0.5, 0.0], [1.0, 0.5]])
+    return axis, axis, values
+
+
+def powerup_gates(time, vdd, closed, partly=None):
+    gates = []
+    for channel in range(8):
+        on = channel == closed
+        gn = np.full_like(time, vdd if on else 0.0)
+        gp = np.full_like(time, 0.0 if on else vdd)
+        if channel == partly:
+            gn = np.full_like(time, 0.1 * vdd)
+        gates += [gn, gp]
+    return np.array(gates)
+
+
+def test_powerup_counts_by_conductance_once_vdd33_has_settled():
+    import powerup
+    vdd = 3.3
+    time = np.linspace(0, 40e-6, 4001)
+    supply = np.clip(time / 10e-6, 0, 1) * vdd
+    tables = {level: gate_table(vdd) for level in powerup.INPUTS}
+    gates = powerup_gates(time, vdd, closed=5)
+    ramping = supply < 0.99 * vdd
+    gates[1::2, ramping] = 0.0
+    assert powerup.allowed_channels(time, supply, vdd, gates, tables) == 1
+    assert powerup.allowed_channels(time, supply, vdd, powerup_gates(time, vdd, 5, partly=2), tables) == 2
+    assert powerup.allowed_channels(time, supply, vdd, powerup_gates(time, vdd, 2, partly=5), tables) == 2
+
+
+def test_powerup_fails_when_vdd33_never_settles():
+    import powerup
+    vdd = 3.3
+    time = np.linspace(0, 40e-6, 4001)
+    tables = {level: gate_table(vdd) for level in powerup.INPUTS}
+    with pytest.raises(MeasureError):
+        powerup.allowed_channels(time, 0.9 * vdd * np.ones_like(time), vdd, powerup_gates(time, vdd, 5), tables)
