@@ -1319,6 +1319,74 @@ recorded attempt at the stretch row (see the layout section). Narrowing the
 pMOS would trade THD and flatness margin at the slow corners for leakage, so
 it is not done.
 
+CI time with the extracted array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first CI run with the extracted array (``.ci/run`` on a clean clone of
+commit 1e624a8, 8 cores) took 12 minutes in all, of which the tests took
+79 s. The extracted array has 256 devices, one per finger, where the first
+cut's 20 and 60 fingers would have given 768, so the whole circuit counts 481
+devices in simulation (321 less the array's 96, plus 256), 1.5 times the
+first cut's 321. The times below are the simulation time of each bench in the
+models configuration, summed over its runs, from the run folders' file times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Total
+     - Longest run
+   * - bbm (five corners and 20 mismatch samples)
+     - 25
+     - 1729 s
+     - 76 s
+   * - skew
+     - 5
+     - 682 s
+     - 147 s
+   * - bbmcell (five corners and 20 samples at the fast, low-supply crossing)
+     - 25
+     - 339 s
+     - 14 s
+   * - xtalk
+     - 5
+     - 293 s
+     - 78 s
+   * - mux
+     - 5
+     - 268 s
+     - 58 s
+   * - powerup
+     - 5
+     - 188 s
+     - 41 s
+   * - thd (1 us lead and one period)
+     - 5
+     - 171 s
+     - 37 s
+   * - settle
+     - 5
+     - 123 s
+     - 27 s
+   * - ron
+     - 5
+     - 79 s
+     - 18 s
+   * - leak
+     - 5
+     - 33 s
+     - 7 s
+   * - iq
+     - 1
+     - 9 s
+     - 9 s
+
+The array's own configuration (DRC, LVS, extraction, its rows and the layout
+fault) took under a minute. At tt on the schematic the short THD record gives
+-77.73 dBc, the same as the 250 us record to 0.01 dB (``make thd-long``), which
+took 105 s against 19 s.
+
 Failures met at the top level
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -29,31 +29,49 @@ vdd33 must come up before vdd12 and before any input rises above 0.3 V, and must
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and from one run: `signoff run signoff/velsel.toml` (signoff 1.6c) in `make check` on a clean clone of commit ed186d5, 2026-12-25 04:51 UTC. Worst is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer.
+Every figure below comes from one run: `signoff run` on signoff/velsel.toml and signoff/velsel_array.toml (signoff 1.6c) in `make check` on a clean clone of commit 1e624a8, 2026-12-25 07:45 UTC, which took 12 minutes on 8 cores. The switch array and its drivers are drawn (layout/velsel_array.py) and extracted with capacitance, and every whole-circuit bench simulates the extracted array with the other blocks as schematics. Such figures say "extracted array". Worst is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Function, each addressed input routed at tt (mux.sel_errors) | 0 | 0 | tt | schematic | met |
-| Function at every corner (mux.sel_errors) | 0 | 0 | all | schematic | met |
-| THD, 20 kHz, 2 Vpp at 1.65 V | at most -60 dBc | -68.2 dBc | ss_hot | schematic | met (extraction pending) |
-| Ron, 0.2 to 3.1 V | at most 150 Ohm | 20.6 Ohm | ss_hot | schematic | met (extraction pending) |
-| Ron flatness, 0.2 to 3.1 V | at most 40 Ohm | 10.6 Ohm | ss_cold | schematic | met (extraction pending) |
-| **Break-before-make gap** | at least 20 ns | 41.1 ns (42.8 ns at tt) | ff_hot | schematic | met |
-| Break-before-make gap, 20 mismatch samples | at least 20 ns | 40.2 ns | tt, sample 8 | schematic | met |
-| Worst-pair crosstalk at 1 MHz | at most -60 dB | -83.9 dB | ss_hot | schematic | met (extraction pending) |
-| Settling to 0.01%, from the address edge | at most 200 ns | 126.0 ns | ss_hot | schematic | met |
-| Quiescent current, both supplies | at most 30 uA | 2.0 uA | tt | schematic | met |
+| Function, each addressed input routed at tt (mux.sel_errors) | 0 | 0 | tt | extracted array | met |
+| Function at every corner (mux.sel_errors) | 0 | 0 | all | extracted array | met |
+| THD, 20 kHz, 2 Vpp at 1.65 V | at most -60 dBc | -67.4 dBc | ss_cold | extracted array | met |
+| Ron, 0.2 to 3.1 V | at most 150 Ohm | 21.1 Ohm, 23.6 Ohm with the drawn metal | ss_hot | extracted array, plus layout/resistance.py | met |
+| Ron flatness, 0.2 to 3.1 V | at most 40 Ohm | 11.5 Ohm | ss_cold | extracted array | met |
+| **Break-before-make gap** | at least 20 ns | 41.2 ns | ff_hot | extracted array | met |
+| Break-before-make gap, 20 mismatch samples | at least 20 ns | 40.4 ns | tt, sample 8 | extracted array | met |
+| Worst-pair crosstalk at 1 MHz | at most -60 dB | -68.7 dB | ss_hot | extracted array | met |
+| Settling to 0.01%, from the address edge | at most 200 ns | 119.4 ns | ss_hot | extracted array | met |
+| Quiescent current, both supplies | at most 30 uA | 2.0 uA | tt | extracted array | met |
 | Model THD against the transistors | within 3 dB | not measured | | | pending (no model yet) |
 | Logic bench failures, reset test | 0 | not measured | | | pending (no logic yet) |
 | Flow violations, setup and hold slack | 0, at least 0 ns | not measured | | | pending (no flow yet) |
 | THD from the model at tt (stretch) | at most -72 dBc | not measured | | | pending (no model yet) |
-| Output-bus leakage at 125 C (stretch) | at most 5 nA | 7.06 nA | ff corners at 125 C | schematic | missed, listed |
-| Channels conducting at once, allowed power-up (own row) | at most 1 | 1 | all | schematic | met |
+| Output-bus leakage at 125 C (stretch) | at most 5 nA | 7.05 nA | ff_cold and ff_hot at 125 C | extracted array | missed, listed |
+| Channels conducting at once, allowed power-up (own row) | at most 1 | 1 | all | extracted array | met |
+| Channels conducting at once, address bits 15 ns apart (own row) | at most 1 | 1 | all | extracted array | met |
+| Gap with the address bits 15 ns apart (own row) | at least 20 ns | 54.9 ns | ff_hot | extracted array | met |
 | Closing delay of one delay cell (own row) | 30 to 60 ns | 42.7 to 45.7 ns | ff_hot, ss_cold | schematic | met |
+| Closing delay at ff, 125 C, vdd33 3.135 V, 20 samples (own row) | 30 to 60 ns | 37.4 to 39.9 ns | ff_hot at 3.135 V | schematic | met |
 
-The binding rows for THD, Ron, flatness and crosstalk are set on extracted transistors. Until the switch array is drawn and extracted, they are met on the schematic only, and the array layout stands in signoff/pending. signoff/pending lists every open item with its reason, and CI prints it.
+The drawn array alone (signoff/velsel_array.toml, kind analog) passes the kit's DRC with no error, matches its schematic in LVS and meets the rows of its own:
 
-The power-up bench also runs the sequence that the operating rule forbids, vdd33 last with the inputs live. There all eight channels conduct and up to 1.24 mA flows between two sources (late_channels_max and late_cross_ua, printed only). In the allowed order at most one channel conducts, and the largest current that an input source sinks is 3.7 uA (ss_cold). It occurs 4.1 us into the vdd33 ramp, while every input is still held at 0 V, so it is charge moved by the ramp, averaged over 20 ns, and not a current between two live sources.
+| Row | Limit | Figure | Source | Status |
+|---|---|---|---|---|
+| Ron of each channel of the array, 0.2 to 3.1 V | at most 150 Ohm | 21.1 Ohm (ss_hot) | extracted array | met |
+| Ron flatness of each channel of the array | at most 40 Ohm | 11.5 Ohm (ss_cold) | extracted array | met |
+| Distance from N+ outside NWell to a substrate tie (LU.b) | at most 20 um | 2.71 um | layout/rules.py on the GDS | met |
+| Wide-metal spacing violations | 0 | 0 | layout/rules.py on the GDS | met |
+| Drawn metal from an input pin through its switch to out | at most 5 Ohm | 2.47 Ohm (in7) | layout/resistance.py on the GDS | met |
+| Area of the array with its drivers | none | 17,327 um2 (193.6 x 89.5 um) | LVS | |
+
+Extraction is capacitance only, so the metal resistance is never simulated. The Ron row above adds the worst path (2.47 Ohm) to the worst simulated Ron, which overstates it, because the two occur in different channels. signoff/pending lists every open item with its reason, and CI prints it.
+
+![Drawn switch array](doc/velsel_array.png)
+
+The power-up bench also runs the sequence that the operating rule forbids, vdd33 last with the inputs live. There all eight channels conduct and up to 1.24 mA flows between two sources (late_channels_max and late_cross_ua, printed only). In the allowed order at most one channel conducts, judged by channel conductance. The largest current that an input source sinks there is 8.6 uA (ss_cold). It occurs 4.1 us into the vdd33 ramp, while every input is still held at 0 V, so it is charge moved by the ramp, averaged over 20 ns, and not a current between two live sources.
+
+The crossings that no locked corner reaches (slow and cold at the highest vdd33, fast and hot at the lowest, and the passive corners against the transistors) are recorded in doc/crossings.rst, from `make crossings`. Every block met its limits there.
 
 ## Running it
 
