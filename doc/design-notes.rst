@@ -565,6 +565,22 @@ Strap coupling across the open switch
    63.5 fF (about -69 dB by the same estimate), and the worst metal path rose
    from 1.6 to 2.5 Ohm.
 
+Metal path read low
+   The first path file went from the input strap straight to the Metal1
+   source strips, and from the drain strips straight to the bus vias, so it
+   left out the Via1 cuts between the strap and the sources, the contacts and
+   the Via1 cuts along the drains. The worst path read 2.16 Ohm. Every cut
+   layer on the way is now a step of its own (a via step may stand for
+   identical copies in parallel, as a run may), and the worst path reads
+   2.47 Ohm.
+
+Rule script refused as a bench
+   signoff refuses a command bench whose command never reads the netlist that
+   it hands over, and the rule script and the metal count only read the GDS.
+   Both now take ``--netlist`` and fail unless that netlist holds the cell with
+   every one of its ports labelled in the GDS, which ties the measured GDS to
+   the circuit that is simulated from it.
+
 Bus leakage attempt
    The drains were drawn on the inner diffusions at the narrowest strip that
    the PCell contacts, as the first recorded attempt at the leak_hot stretch

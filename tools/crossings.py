@@ -12,6 +12,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -153,6 +154,25 @@ class Limit:
         return all(self.low <= number <= self.high for number in numbers)
 
 
+def row_limit(name):
+    """The bounds of one [[spec]] row of the whole circuit's configuration or the limits that it includes."""
+    rows = []
+    for path in (ROOT / LOCKED, ROOT / "signoff" / "velsel.limits.toml"):
+        try:
+            rows += tomllib.loads(path.read_text()).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise CrossingError(f"cannot read the rows of {path}: {error}") from error
+    found = [row for row in rows if row.get("name") == name]
+    if len(found) != 1 or not {"min", "max"} & found[0].keys():
+        raise CrossingError(f"no single row {name} with a bound")
+    low, high = found[0].get("min", -math.inf), found[0].get("max", math.inf)
+    if "min" in found[0] and "max" in found[0]:
+        text = f"{low:g} to {high:g}"
+    else:
+        text = f"at least {low:g}" if "min" in found[0] else f"at most {high:g}"
+    return Limit(text, low, high)
+
+
 def limits(case, figures):
     vdd33 = case.crossing.vdd33
     band = 0.1 * vdd33
@@ -163,16 +183,16 @@ def limits(case, figures):
         },
         "dec": {"errors": Limit("0", 0, 0), "pu_enabled": Limit("at most 1", high=1)},
         "bbmcell": {
-            "t_close_ns": Limit("30 to 60", 30, 60),
+            "t_close_ns": row_limit("bbm_close_window"),
             "glitch_v": Limit("below 0.3", high=0.3, below_high=True),
         },
         "drv": {"t_close_ns": Limit("at most 5", high=5)},
         "tg": {
-            "ron_max_ohm": Limit("at most 150", high=150),
-            "ron_flat_ohm": Limit("at most 40", high=40),
-            "thd_dbc": Limit("at most -60", high=-60),
+            "ron_max_ohm": row_limit("ron_max"),
+            "ron_flat_ohm": row_limit("ron_flat"),
+            "thd_dbc": row_limit("thd"),
         },
-        "bbm": {"gap_ns": Limit("at least 20", low=20)},
+        "bbm": {"gap_ns": row_limit("bbm_gap")},
     }[case.bench]
 
     # Hold the opening edge ahead of the closing one
