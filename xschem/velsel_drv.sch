@@ -4,68 +4,123 @@ K {}
 V {}
 S {}
 E {}
-T {Wp 2.5u: 2.5x Wn} 60 -110 0 0 0.2 0.2 {}
-T {Wn 1u: light load on end} 60 50 0 0 0.2 0.2 {}
-T {Wp 6u: taper 2.5x} 380 -110 0 0 0.2 0.2 {}
-T {Wn 2.5u: taper 2.5x} 380 50 0 0 0.2 0.2 {}
-T {Wp 30u: opens, gp into 1 pF at 3.1 V} 700 -110 0 0 0.2 0.2 {}
-T {Wn 5u: closes, slower than opening} 700 50 0 0 0.2 0.2 {}
-T {Wp 2.5u: 2.5x Wn} 60 290 0 0 0.2 0.2 {}
-T {Wn 1u: light load on end} 60 450 0 0 0.2 0.2 {}
-T {Wp 8u: closes, gn into 0.4 pF} 380 290 0 0 0.2 0.2 {}
-T {Wn 4u: opens, about 2x the pull-up} 380 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=M1 l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -100 0 0 {name=p1 sig_type=std_logic lab=end}
-C {lab_pin.sym} 20 -130 0 0 {name=p2 sig_type=std_logic lab=vdd33}
-C {lab_pin.sym} 20 -100 0 0 {name=p3 sig_type=std_logic lab=vdd33}
-C {lab_pin.sym} 20 -70 0 0 {name=p4 sig_type=std_logic lab=gp_stage1}
+T {Wp 2.5u: 2.5x Wn} 90 -110 0 0 0.2 0.2 {}
+T {Wn 1u: light load on end} 90 50 0 0 0.2 0.2 {}
+T {Wp 6u: taper 2.5x} 410 -110 0 0 0.2 0.2 {}
+T {Wn 2.5u: taper 2.5x} 410 50 0 0 0.2 0.2 {}
+T {Wp 30u: opens, gp into 1 pF at 3.1 V} 730 -110 0 0 0.2 0.2 {}
+T {Wn 5u: closes, slower than opening} 730 50 0 0 0.2 0.2 {}
+T {Wp 2.5u: 2.5x Wn} 90 290 0 0 0.2 0.2 {}
+T {Wn 1u: light load on end} 90 450 0 0 0.2 0.2 {}
+T {Wp 8u: closes, gn into 0.4 pF} 410 290 0 0 0.2 0.2 {}
+T {Wn 4u: opens, about 2x the pull-up} 410 450 0 0 0.2 0.2 {}
+N -20 -60 -60 -60 {}
+N -60 -60 -60 0 {}
+N -60 0 -60 60 {}
+N -60 60 -20 60 {}
+N 20 -30 20 0 {}
+N 20 0 20 30 {}
+N 20 -90 20 -140 {}
+N 20 90 20 140 {}
+N 20 -60 60 -60 {}
+N 60 -60 60 -140 {}
+N 20 60 60 60 {}
+N 60 60 60 140 {}
+N 300 -60 260 -60 {}
+N 260 -60 260 0 {}
+N 260 0 260 60 {}
+N 260 60 300 60 {}
+N 340 -30 340 0 {}
+N 340 0 340 30 {}
+N 340 -90 340 -140 {}
+N 340 90 340 140 {}
+N 340 -60 380 -60 {}
+N 380 -60 380 -140 {}
+N 340 60 380 60 {}
+N 380 60 380 140 {}
+N 620 -60 580 -60 {}
+N 580 -60 580 0 {}
+N 580 0 580 60 {}
+N 580 60 620 60 {}
+N 660 -30 660 0 {}
+N 660 0 660 30 {}
+N 660 -90 660 -140 {}
+N 660 90 660 140 {}
+N 660 -60 700 -60 {}
+N 700 -60 700 -140 {}
+N 660 60 700 60 {}
+N 700 60 700 140 {}
+N -20 340 -60 340 {}
+N -60 340 -60 400 {}
+N -60 400 -60 460 {}
+N -60 460 -20 460 {}
+N 20 370 20 400 {}
+N 20 400 20 430 {}
+N 20 310 20 260 {}
+N 20 490 20 540 {}
+N 20 340 60 340 {}
+N 60 340 60 260 {}
+N 20 460 60 460 {}
+N 60 460 60 540 {}
+N 300 340 260 340 {}
+N 260 340 260 400 {}
+N 260 400 260 460 {}
+N 260 460 300 460 {}
+N 340 370 340 400 {}
+N 340 400 340 430 {}
+N 340 310 340 260 {}
+N 340 490 340 540 {}
+N 340 340 380 340 {}
+N 380 340 380 260 {}
+N 340 460 380 460 {}
+N 380 460 380 540 {}
+N 20 -140 60 -140 {}
+N 60 -140 340 -140 {}
+N 340 -140 380 -140 {}
+N 380 -140 660 -140 {}
+N 660 -140 700 -140 {}
+N 700 -140 960 -140 {}
+N 20 140 60 140 {}
+N 60 140 340 140 {}
+N 340 140 380 140 {}
+N 380 140 660 140 {}
+N 660 140 700 140 {}
+N 700 140 960 140 {}
+N 20 260 60 260 {}
+N 60 260 340 260 {}
+N 340 260 380 260 {}
+N 380 260 960 260 {}
+N 20 540 60 540 {}
+N 60 540 340 540 {}
+N 340 540 380 540 {}
+N 380 540 960 540 {}
+N -240 0 -60 0 {}
+N -60 60 -60 340 {}
+N 20 0 140 0 {}
+N 140 0 260 0 {}
+N 340 0 460 0 {}
+N 460 0 580 0 {}
+N 660 0 900 0 {}
+N 20 400 140 400 {}
+N 140 400 260 400 {}
+N 340 400 900 400 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -60 0 0 {name=M1 l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 60 0 0 {name=p5 sig_type=std_logic lab=end}
-C {lab_pin.sym} 20 30 0 0 {name=p6 sig_type=std_logic lab=gp_stage1}
-C {lab_pin.sym} 20 60 0 0 {name=p7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 90 0 0 {name=p8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 -100 0 0 {name=M3 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 300 -100 0 0 {name=p9 sig_type=std_logic lab=gp_stage1}
-C {lab_pin.sym} 340 -130 0 0 {name=p10 sig_type=std_logic lab=vdd33}
-C {lab_pin.sym} 340 -100 0 0 {name=p11 sig_type=std_logic lab=vdd33}
-C {lab_pin.sym} 340 -70 0 0 {name=p12 sig_type=std_logic lab=gp_stage2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 -60 0 0 {name=M3 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 60 0 0 {name=M4 l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 300 60 0 0 {name=p13 sig_type=std_logic lab=gp_stage1}
-C {lab_pin.sym} 340 30 0 0 {name=p14 sig_type=std_logic lab=gp_stage2}
-C {lab_pin.sym} 340 60 0 0 {name=p15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 90 0 0 {name=p16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 -100 0 0 {name=M5 l=0.45u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -100 0 0 {name=p17 sig_type=std_logic lab=gp_stage2}
-C {lab_pin.sym} 660 -130 0 0 {name=p18 sig_type=std_logic lab=vdd33}
-C {lab_pin.sym} 660 -100 0 0 {name=p19 sig_type=std_logic lab=vdd33}
-C {lab_pin.sym} 660 -70 0 0 {name=p20 sig_type=std_logic lab=gp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -60 0 0 {name=M5 l=0.45u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 60 0 0 {name=M6 l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 60 0 0 {name=p21 sig_type=std_logic lab=gp_stage2}
-C {lab_pin.sym} 660 30 0 0 {name=p22 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 660 60 0 0 {name=p23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 90 0 0 {name=p24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=M7 l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 300 0 0 {name=p25 sig_type=std_logic lab=end}
-C {lab_pin.sym} 20 270 0 0 {name=p26 sig_type=std_logic lab=vdd33}
-C {lab_pin.sym} 20 300 0 0 {name=p27 sig_type=std_logic lab=vdd33}
-C {lab_pin.sym} 20 330 0 0 {name=p28 sig_type=std_logic lab=gn_stage1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 340 0 0 {name=M7 l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 460 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 460 0 0 {name=p29 sig_type=std_logic lab=end}
-C {lab_pin.sym} 20 430 0 0 {name=p30 sig_type=std_logic lab=gn_stage1}
-C {lab_pin.sym} 20 460 0 0 {name=p31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 490 0 0 {name=p32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 300 0 0 {name=M9 l=0.45u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 300 300 0 0 {name=p33 sig_type=std_logic lab=gn_stage1}
-C {lab_pin.sym} 340 270 0 0 {name=p34 sig_type=std_logic lab=vdd33}
-C {lab_pin.sym} 340 300 0 0 {name=p35 sig_type=std_logic lab=vdd33}
-C {lab_pin.sym} 340 330 0 0 {name=p36 sig_type=std_logic lab=gn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 340 0 0 {name=M9 l=0.45u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 460 0 0 {name=M10 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 300 460 0 0 {name=p37 sig_type=std_logic lab=gn_stage1}
-C {lab_pin.sym} 340 430 0 0 {name=p38 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 340 460 0 0 {name=p39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 490 0 0 {name=p40 sig_type=std_logic lab=vss}
-C {ipin.sym} -300 -300 0 0 {name=p41 lab=end}
-C {opin.sym} -300 -270 0 0 {name=p42 lab=gn}
-C {opin.sym} -300 -240 0 0 {name=p43 lab=gp}
-C {iopin.sym} -300 -210 0 0 {name=p44 lab=vdd33}
-C {iopin.sym} -300 -180 0 0 {name=p45 lab=vss}
+C {lab_wire.sym} 140 0 0 0 {name=p1 sig_type=std_logic lab=gp_stage1}
+C {lab_wire.sym} 460 0 0 0 {name=p2 sig_type=std_logic lab=gp_stage2}
+C {lab_wire.sym} 140 400 0 0 {name=p3 sig_type=std_logic lab=gn_stage1}
+C {lab_pin.sym} 960 140 0 1 {name=p4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 960 260 0 1 {name=p5 sig_type=std_logic lab=vdd33}
+C {ipin.sym} -240 0 0 0 {name=p41 lab=end}
+C {opin.sym} 900 400 0 0 {name=p42 lab=gn}
+C {opin.sym} 900 0 0 0 {name=p43 lab=gp}
+C {iopin.sym} 960 -140 0 0 {name=p44 lab=vdd33}
+C {iopin.sym} 960 540 0 0 {name=p45 lab=vss}

@@ -4,57 +4,101 @@ K {}
 V {}
 S {}
 E {}
-T {Wp 1u: 1.2 V inverter, drives the 18 fF gate of M4} -840 -110 0 0 0.2 0.2 {}
-T {Wn 0.5u: half of Wp} -840 90 0 0 0.2 0.2 {}
-T {8u/0.45u, 36x the pMOS W/L: flips at vdd12 1.08 V, vdd33 3.465 V, ss, -40 C} -240 190 0 0 0.2 0.2 {}
-T {Same as M3} 560 190 0 0 0.2 0.2 {}
-T {0.5u/1u: weak, so the pull-down wins; sets the out rise time} -240 -210 0 0 0.2 0.2 {}
-T {Same as M5} 560 -210 0 0 0.2 0.2 {}
-T {Keeper 0.3u/3u: without vdd12 the cell still latches to full rails} -240 440 0 0 0.2 0.2 {}
-T {Same as M7} 560 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -900 -100 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -900 100 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 200 0 0 {name=M3 l=0.45u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 200 0 0 {name=M4 l=0.45u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 -200 0 0 {name=M5 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -200 0 0 {name=M6 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 450 0 0 {name=M7 l=3u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 450 0 0 {name=M8 l=3u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -880 -130 0 0 {name=p1 sig_type=std_logic lab=vdd12}
-C {lab_pin.sym} -880 -70 0 0 {name=p2 sig_type=std_logic lab=inb}
-C {lab_pin.sym} -920 -100 0 0 {name=p3 sig_type=std_logic lab=in}
-C {lab_pin.sym} -880 -100 0 0 {name=p4 sig_type=std_logic lab=vdd12}
-C {lab_pin.sym} -880 70 0 0 {name=p5 sig_type=std_logic lab=inb}
-C {lab_pin.sym} -920 100 0 0 {name=p6 sig_type=std_logic lab=in}
-C {lab_pin.sym} -880 130 0 0 {name=p7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -880 100 0 0 {name=p8 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -280 170 0 0 {name=p9 sig_type=std_logic lab=outb}
-C {lab_pin.sym} -320 200 0 0 {name=p10 sig_type=std_logic lab=in}
-C {lab_pin.sym} -280 230 0 0 {name=p11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -280 200 0 0 {name=p12 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 170 0 0 {name=p13 sig_type=std_logic lab=out}
-C {lab_pin.sym} 480 200 0 0 {name=p14 sig_type=std_logic lab=inb}
-C {lab_pin.sym} 520 230 0 0 {name=p15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 200 0 0 {name=p16 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -280 -230 0 0 {name=p17 sig_type=std_logic lab=vdd33}
-C {lab_pin.sym} -280 -170 0 0 {name=p18 sig_type=std_logic lab=outb}
-C {lab_pin.sym} -320 -200 0 0 {name=p19 sig_type=std_logic lab=out}
-C {lab_pin.sym} -280 -200 0 0 {name=p20 sig_type=std_logic lab=vdd33}
-C {lab_pin.sym} 520 -230 0 0 {name=p21 sig_type=std_logic lab=vdd33}
-C {lab_pin.sym} 520 -170 0 0 {name=p22 sig_type=std_logic lab=out}
-C {lab_pin.sym} 480 -200 0 0 {name=p23 sig_type=std_logic lab=outb}
-C {lab_pin.sym} 520 -200 0 0 {name=p24 sig_type=std_logic lab=vdd33}
-C {lab_pin.sym} -280 420 0 0 {name=p25 sig_type=std_logic lab=outb}
-C {lab_pin.sym} -320 450 0 0 {name=p26 sig_type=std_logic lab=out}
-C {lab_pin.sym} -280 480 0 0 {name=p27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -280 450 0 0 {name=p28 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 420 0 0 {name=p29 sig_type=std_logic lab=out}
-C {lab_pin.sym} 480 450 0 0 {name=p30 sig_type=std_logic lab=outb}
-C {lab_pin.sym} 520 480 0 0 {name=p31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 450 0 0 {name=p32 sig_type=std_logic lab=vss}
-C {ipin.sym} -1000 -400 0 0 {name=p33 lab=in}
-C {opin.sym} -1000 -370 0 0 {name=p34 lab=out}
-C {opin.sym} -1000 -340 0 0 {name=p35 lab=outb}
-C {iopin.sym} -1000 -310 0 0 {name=p36 lab=vdd12}
-C {iopin.sym} -1000 -280 0 0 {name=p37 lab=vdd33}
-C {iopin.sym} -1000 -250 0 0 {name=p38 lab=vss}
+T {Wp 1u: 1.2 V inverter, drives the 18 fF gate of M4} 90 320 0 0 0.2 0.2 {}
+T {Wn 0.5u: half of Wp} 90 470 0 0 0.2 0.2 {}
+T {M3 8u/0.45u, 36x the pMOS W/L: flips at vdd12 1.08 V, vdd33 3.465 V, ss, -40 C} 100 170 0 0 0.2 0.2 {}
+T {M7 keeper 0.3u/3u: without vdd12 the cell still latches to full rails} 100 200 0 0 0.2 0.2 {}
+T {M4 same as M3} 640 170 0 0 0.2 0.2 {}
+T {M8 same as M7} 640 200 0 0 0.2 0.2 {}
+T {M5 0.5u/1u: weak, so the pull-down wins; sets the out rise time} 100 -210 0 0 0.2 0.2 {}
+T {M6 same as M5} 640 -210 0 0 0.2 0.2 {}
+N -20 340 -60 340 {}
+N -60 340 -60 400 {}
+N -60 400 -60 460 {}
+N -60 460 -20 460 {}
+N 20 370 20 400 {}
+N 20 400 20 430 {}
+N 20 310 20 260 {}
+N 20 490 20 540 {}
+N 20 340 60 340 {}
+N 60 340 60 260 {}
+N 20 460 60 460 {}
+N 60 460 60 540 {}
+N -20 260 20 260 {}
+N 20 260 60 260 {}
+N 20 540 60 540 {}
+N 60 540 960 540 {}
+N -240 400 -100 400 {}
+N -100 400 -60 400 {}
+N -100 400 -100 60 {}
+N -100 60 140 60 {}
+N 20 400 400 400 {}
+N 400 400 900 400 {}
+N 900 400 900 60 {}
+N 900 60 860 60 {}
+N 380 -30 380 0 {}
+N 380 0 380 30 {}
+N 180 30 180 0 {}
+N 100 0 180 0 {}
+N 180 0 380 0 {}
+N 380 0 440 0 {}
+N 620 -30 620 0 {}
+N 620 0 620 30 {}
+N 820 30 820 0 {}
+N 560 0 620 0 {}
+N 620 0 820 0 {}
+N 820 0 1000 0 {}
+N 420 -60 440 -60 {}
+N 440 -60 560 0 {}
+N 580 -60 560 -60 {}
+N 560 -60 440 0 {}
+N 420 60 440 60 {}
+N 440 60 560 0 {}
+N 580 60 560 60 {}
+N 560 60 440 0 {}
+N 380 -90 380 -140 {}
+N 380 -60 340 -60 {}
+N 340 -60 340 -140 {}
+N 620 -90 620 -140 {}
+N 620 -60 660 -60 {}
+N 660 -60 660 -140 {}
+N 340 -140 380 -140 {}
+N 380 -140 620 -140 {}
+N 620 -140 660 -140 {}
+N 660 -140 1000 -140 {}
+N 180 90 180 140 {}
+N 180 60 220 60 {}
+N 220 60 220 140 {}
+N 380 60 340 60 {}
+N 340 60 340 140 {}
+N 380 90 380 140 {}
+N 620 90 620 140 {}
+N 620 60 660 60 {}
+N 660 60 660 140 {}
+N 820 60 780 60 {}
+N 780 60 780 140 {}
+N 820 90 820 140 {}
+N 180 140 220 140 {}
+N 220 140 340 140 {}
+N 340 140 380 140 {}
+N 380 140 620 140 {}
+N 620 140 660 140 {}
+N 660 140 780 140 {}
+N 780 140 820 140 {}
+N 820 140 960 140 {}
+N 960 140 960 540 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 340 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 60 0 0 {name=M3 l=0.45u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 60 0 1 {name=M4 l=0.45u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -60 0 1 {name=M5 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -60 0 0 {name=M6 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 60 0 1 {name=M7 l=3u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 60 0 0 {name=M8 l=3u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 400 400 0 0 {name=p1 sig_type=std_logic lab=inb}
+C {ipin.sym} -240 400 0 0 {name=p33 lab=in}
+C {opin.sym} 1000 0 0 0 {name=p34 lab=out}
+C {opin.sym} 100 0 0 1 {name=p35 lab=outb}
+C {iopin.sym} -20 260 0 1 {name=p36 lab=vdd12}
+C {iopin.sym} 1000 -140 0 0 {name=p37 lab=vdd33}
+C {iopin.sym} 960 540 0 0 {name=p38 lab=vss}
