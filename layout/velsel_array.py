@@ -180,10 +180,10 @@ def driver_band(cell, y, pmos, nmos_w, inner_left, inner_right):
 def switch(cell):
     """The transmission gate, with its drains tapped into the bus and its sources fed from the strap above."""
     place(cell, device("nmosHV", w="200u", l="0.45u", ng=4), N_X, SWITCH_Y)
-    place(cell, device("pmosHV", w="600u", l="0.40u", ng=12), P_X, SWITCH_Y)
+    place(cell, device("pmosHV", w="400u", l="0.40u", ng=8), P_X, SWITCH_Y)
     top = SWITCH_Y + SWITCH_W
     n_strips, n_gates = fingers(N_X, 0.45, 4)
-    p_strips, p_gates = fingers(P_X, 0.40, 12)
+    p_strips, p_gates = fingers(P_X, 0.40, 8)
 
     # Put the drains on the inner strips, the narrowest contacted diffusion the PCell draws, to keep the bus junction small
     drains = n_strips[1::2] + p_strips[1::2]
