@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+"""Velsel decoder logic benches"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "velsel_decode.sv"
+BENCHES = ROOT / "benches" / "logic"
+
+
+class LogicError(Exception):
+    pass
+
+
+def read_counts(log, names):
+    """Counts printed as "name = N", each exactly once and a whole number."""
+    found = {}
+    for line in log.splitlines():
+        text = line.strip()
+        name = re.split(r"[\s=]", text, maxsplit=1)[0]
+        if name not in names:
+            continue
+        match = re.fullmatch(rf"{name} = (\d+)", text)
+        if not match:
+            raise LogicError(f"{name} is not a count: {text!r}")
+        if name in found:
+            raise LogicError(f"{name} is printed twice")
+        found[name] = int(match.group(1))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise LogicError("not printed: " + " ".join(missing))
+    return found
+
+
+def run_errors(log):
+    """Lines of an Icarus run that void it."""
+    return [line for line in log.splitlines() if line.startswith(("ERROR", "FATAL", "VVP error", "internal error"))]
+
+
+def simulate(folder, name, bench, parameters=None):
+    """Compile one bench with the decoder, run it and return its log."""
+    program = folder / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(program)]
+    for key, value in (parameters or {}).items():
+        command += ["-P", f"{bench.stem}.{key}={value}"]
+    command += [str(bench), str(RTL)]
+    print(f"compiling {name}", flush=True)
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.compile.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not program.is_file():
+        raise LogicError(f"iverilog failed on {name}: {(done.stderr.strip() or 'exit code %d' % done.returncode).splitlines()[0]}")
+
+    print(f"running {name}", flush=True)
+    done = subprocess.run(["vvp", "-n", str(program)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    trouble = run_errors(log)
+    if done.returncode != 0 or trouble:
+        raise LogicError(f"vvp failed on {name}: {(trouble or ['exit code %d' % done.returncode])[0]}")
+    return log
+
+
+def decode_checks(width):
+    """Every code once, then both codes of every ordered pair."""
+    channels = 2 ** width
+    return channels + 2 * channels * (channels - 1)
+
+
+def main():
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise LogicError("not set: SIGNOFF_DIR")
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Self-checking bench at the product's width and at 16 channels
+    failures = 0
+    for width in (3, 4):
+        log = simulate(folder, f"decode_w{width}", BENCHES / "velsel_decode_tb.sv", {"WIDTH": width})
+        counts = read_counts(log, ["checks", "failures"])
+        if counts["checks"] != decode_checks(width):
+            raise LogicError(f"WIDTH {width} made {counts['checks']} checks, not {decode_checks(width)}")
+        print(f"WIDTH {width}: {counts['checks']} checks, {counts['failures']} failures", flush=True)
+        failures += counts["failures"]
+
+    # Reset test
+    log = simulate(folder, "reset", BENCHES / "velsel_decode_reset_tb.sv")
+    counts = read_counts(log, ["samples", "unknown_outputs"])
+    if counts["samples"] == 0:
+        raise LogicError("the reset test took no samples")
+    print(f"reset: {counts['samples']} samples", flush=True)
+
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {counts['unknown_outputs']}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except LogicError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        sys.exit(1)

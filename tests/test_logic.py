@@ -1,0 +1,131 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+import logic
+from logic import LogicError
+
+GOOD = """velsel_decode_tb: WIDTH = 3, 8 channels
+checks = 120
+failures = 0
+benches/logic/velsel_decode_tb.sv:55: $finish called at 1200000 (1ps)
+"""
+
+
+# Counts
+
+def test_reads_good_log():
+    assert logic.read_counts(GOOD, ["checks", "failures"]) == {"checks": 120, "failures": 0}
+
+
+def test_reads_failures():
+    log = GOOD.replace("failures = 0", "FAIL change 1 to 4: en = 00000010, expected 00010000\nfailures = 7")
+    assert logic.read_counts(log, ["failures"])["failures"] == 7
+
+
+def test_rejects_missing_line():
+    log = GOOD.replace("failures = 0\n", "")
+    with pytest.raises(LogicError, match="not printed: failures"):
+        logic.read_counts(log, ["checks", "failures"])
+
+
+@pytest.mark.parametrize("line", ["failures = ", "failures = x", "failures = -1", "failures = 2.5",
+                                  "failures=0", "failures = 0 of 120"])
+def test_rejects_garbled_line(line):
+    log = GOOD.replace("failures = 0", line)
+    with pytest.raises(LogicError, match="not a count"):
+        logic.read_counts(log, ["checks", "failures"])
+
+
+def test_rejects_repeated_line():
+    with pytest.raises(LogicError, match="twice"):
+        logic.read_counts(GOOD + "failures = 0\n", ["failures"])
+
+
+def test_ignores_other_names():
+    log = GOOD + "failures_seen = 3\n"
+    assert logic.read_counts(log, ["failures"])["failures"] == 0
+
+
+# Run errors
+
+def test_finds_run_errors():
+    log = GOOD + "ERROR: velsel_decode_tb.sv:30: assertion failed\n"
+    assert logic.run_errors(log) == ["ERROR: velsel_decode_tb.sv:30: assertion failed"]
+    assert logic.run_errors(GOOD) == []
+
+
+def test_check_count():
+    assert logic.decode_checks(3) == 120
+    assert logic.decode_checks(4) == 496
+
+
+# Flow reports
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "flow"))
+import velsel_flow  # noqa: E402
+from velsel_flow import FlowError  # noqa: E402
+
+SLACK = "".join(f"slack en[{channel}] {7 + channel / 100:.6f} {0.9 - channel / 100:.6f}\n" for channel in range(8))
+
+LYRDB = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <categories>
+  <category><name>M1.b</name><description>Min. Metal1 space or notch = 0.18</description></category>
+  <category><name>M1.j/k</name><description>Global Metal1 density [%] = 35.0 .. 60.0</description></category>
+ </categories>
+ <items>
+  {items}
+ </items>
+</report-database>
+"""
+
+
+def item(rule):
+    return f"<item><category>'{rule}'</category><values><value>box: (0,0;1,1)</value></values></item>"
+
+
+def test_reads_worst_slack():
+    assert velsel_flow.read_slack(SLACK, "slow") == (pytest.approx(7.0), pytest.approx(0.83))
+
+
+def test_rejects_unconstrained_output():
+    with pytest.raises(FlowError, match="unconstrained"):
+        velsel_flow.read_slack(SLACK.replace("7.030000", "1e+30"), "slow")
+
+
+def test_rejects_missing_output():
+    with pytest.raises(FlowError, match="7 outputs"):
+        velsel_flow.read_slack(SLACK.replace("slack en[3]", "note en[3]"), "fast")
+
+
+def test_rejects_garbled_slack():
+    with pytest.raises(FlowError, match="unreadable"):
+        velsel_flow.read_slack(SLACK.replace("7.020000", "INF?"), "fast")
+
+
+def test_sets_density_rules_apart(tmp_path):
+    (tmp_path / "6_drc.lyrdb").write_text(LYRDB.format(items=item("M1.b") + item("M1.j/k") + item("M1.b")))
+    (tmp_path / "6_drc_count.rpt").write_text("3\n")
+    assert velsel_flow.layout_violations(tmp_path) == ({"M1.b": 2}, {"M1.j/k": 1})
+
+
+def test_rejects_disagreeing_drc_count(tmp_path):
+    (tmp_path / "6_drc.lyrdb").write_text(LYRDB.format(items=item("M1.b")))
+    (tmp_path / "6_drc_count.rpt").write_text("2\n")
+    with pytest.raises(FlowError, match="6_drc_count.rpt"):
+        velsel_flow.layout_violations(tmp_path)
+
+
+def test_rejects_missing_route_report(tmp_path):
+    (tmp_path / "5_2_route.json").write_text('{"detailedroute__route__drc_errors": 0}')
+    with pytest.raises(FlowError, match="missing"):
+        velsel_flow.routing_violations(tmp_path, tmp_path)
+
+
+def test_rejects_missing_route_metric(tmp_path):
+    (tmp_path / "5_route_drc.rpt").write_text("")
+    (tmp_path / "5_2_route.json").write_text("{}")
+    with pytest.raises(FlowError, match="not a count"):
+        velsel_flow.routing_violations(tmp_path, tmp_path)
