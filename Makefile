@@ -1,5 +1,6 @@
 # Velsel build
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 export PDK := ihp-sg13g2
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
@@ -11,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/gds/velsel_array.gds
 
-.PHONY: all netlists gds layout-png setup demo test pending signoff crossings thd-long check clean
+.PHONY: all netlists gds layout-png setup demo test pending signoff crossings thd-long flow gap-temp curves model-run model-records datasheet-rows check clean
 
 all: netlists gds
 
@@ -38,7 +39,7 @@ setup:
 	DEBIAN_FRONTEND=noninteractive apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends make patch >/dev/null
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice xschem klayout magic netgen signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice xschem klayout magic netgen iverilog vvp yosys openroad signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # Step the whole circuit through its addresses at tt and plot the output
 demo: setup netlists gds
@@ -62,6 +63,31 @@ crossings: netlists gds
 # Compare the short THD record of CI with the 250 us one (outside CI)
 thd-long: netlists gds
 	signoff sim signoff/velsel.toml thd thd_long --corner $(CORNER) --out build/thd-long
+
+# Take the decoder through the stock OpenROAD flow and print its violations and slack
+flow:
+	$(PYTHON) flow/velsel_flow.py build/flow
+
+# Gap from -40 to 125 C at the slow and fast corners, for the datasheet (outside CI)
+gap-temp: netlists gds
+	$(PYTHON) tools/gap_temperature.py --out build/work/sheet --record doc/gap-temperature.rst --plot doc/gap_temperature.png
+
+# Ron at the locked corners and the settling waveform at tt, for the datasheet (outside CI)
+curves: netlists gds
+	$(PYTHON) tools/plot_curves.py --out build/work/sheet --record doc/curves.rst --ron-plot doc/ron_corners.png --settle-plot doc/settle_tt.png
+
+# Run the model bench once at CORNER and keep its folder for the model records (outside CI)
+model-run: netlists gds
+	rm -rf build/model-$(CORNER)
+	signoff sim signoff/velsel.toml model --corner $(CORNER) --out build/model-$(CORNER)
+
+# THD against amplitude and frequency, and Ron against voltage and temperature, from that run
+model-records: model-run
+	$(PYTHON) tools/model_records.py build/model-$(CORNER)/spec/model/$(CORNER) --doc doc --command "make model-records CORNER=$(CORNER)"
+
+# Datasheet rows from the tables that signoff run left in build/signoff; it runs no signoff itself
+datasheet-rows:
+	$(PYTHON) tools/datasheet_rows.py build/signoff --record doc/datasheet-rows.rst --run "signoff run on each configuration into build/signoff, checkout at commit $$(git rev-parse --short HEAD), tables read $$(date -u '+%Y-%m-%d %H:%M') UTC"
 
 # Everything that CI runs, in this order
 check: setup test pending signoff

@@ -16,7 +16,7 @@ for distortion and Ron flatness at the slow corners, and Ron then comes out
 far below its limit. The pMOS width is bounded from above by the bus
 leakage at 125 C. The sizing figures were taken on the first cut, whose
 switch was drawn as 20 and 60 fingers of 10 um with estimated wire loads.
-The drawn switch has 4 fingers of 50 um in the nMOS and 8 in the pMOS.
+The drawn switch has 3 fingers of 50 um in the nMOS and 8 in the pMOS.
 
 Sizing for distortion
 ~~~~~~~~~~~~~~~~~~~~~
@@ -114,12 +114,37 @@ ss_cold and ss_hot.
 200 / 600 um was chosen first, for 4 Ohm of margin on a 15 Ohm flatness
 target. Its pMOS drain junctions, into wells at vdd33, then leak 7.05 nA into
 the bus at 125 C, against 5 nA in the stretch row, and the leakage scales with
-the pMOS width (see Bus leakage at 125 C). The drawn switch is therefore
-200 / 400 um. It keeps the binding rows with margin (extracted array:
--64.2 dBc at ss_cold, flatness 19.5 Ohm) and meets the leakage row. A wider
-nMOS does not help: 300 / 400 um gave -62.6 dBc and 22.5 Ohm of flatness at
-the slow corners, because it lowers Ron at the low end of the range more
-than at the peak.
+the pMOS width (see Bus leakage at 125 C). 400 um is the widest pMOS that
+meets it. At 200 / 400 um the model's THD at tt fell to -69.0 dBc, against
+-72 dBc in the model's stretch row, because the pair lost the 3 to 1 ratio
+that keeps Ron flat over the upper half of the swing. Scaling the nMOS with
+it restores the shape at a higher Ron, and THD at tt follows Ron's slope
+rather than its level. On the extracted array:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wn / Wp
+     - THD, tt
+     - THD, ss_cold
+     - Flatness, worst
+     - Leakage, 125 C
+   * - 200 / 400 um
+     - -69.0 dBc
+     - -64.2 dBc
+     - 19.5 Ohm
+     - 4.69 nA
+   * - 150 / 400 um
+     - -74.5 dBc
+     - -64.3 dBc
+     - 17.9 Ohm
+     - 4.68 nA
+
+300 / 400 um gave -62.6 dBc and 22.5 Ohm at ss_cold on the schematic, and
+100 / 400 um -60.3 dBc at ss_hot, so 150 / 400 um (3 and 8 fingers of 50 um)
+is the drawn switch. With three nMOS fingers one nMOS drain is an outer
+strip. That costs nothing at 125 C, since the nMOS drains leak only a few
+picoamperes into the substrate.
 
 Capacitance
 ~~~~~~~~~~~
@@ -538,10 +563,11 @@ Attempt 3 narrowed it to 400 um (8 fingers). The leak bench gives 4.69 nA
 with the extracted array, and the slow corners keep -64.2 dBc, 19.5 Ohm of
 flatness and 30.5 Ohm of Ron (``signoff sim signoff/velsel.toml thd ron leak
 xtalk settle --corner ss_cold,ss_hot,ff_hot`` on a copy with the redrawn
-array). The switch was redrawn at this width. The open input also couples less
-into the bus, so crosstalk improved to -71.2 dB, and the drawn metal from an
-input to out rose to 3.04 Ohm (in7), because fewer source strips carry the
-current.
+array). The nMOS then went from 200 to 150 um to restore THD at tt (see
+Sizing for distortion), which leaves the leakage at 4.68 nA. The open input
+couples less into the bus, so crosstalk improved to -71.8 dB, and the drawn
+metal from an input to out rose to 3.04 Ohm (in7), because fewer source
+strips carry the current.
 
 CI time with the extracted array
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

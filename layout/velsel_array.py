@@ -179,13 +179,13 @@ def driver_band(cell, y, pmos, nmos_w, inner_left, inner_right):
 
 def switch(cell):
     """The transmission gate, with its drains tapped into the bus and its sources fed from the strap above."""
-    place(cell, device("nmosHV", w="200u", l="0.45u", ng=4), N_X, SWITCH_Y)
+    place(cell, device("nmosHV", w="150u", l="0.45u", ng=3), N_X, SWITCH_Y)
     place(cell, device("pmosHV", w="400u", l="0.40u", ng=8), P_X, SWITCH_Y)
     top = SWITCH_Y + SWITCH_W
-    n_strips, n_gates = fingers(N_X, 0.45, 4)
+    n_strips, n_gates = fingers(N_X, 0.45, 3)
     p_strips, p_gates = fingers(P_X, 0.40, 8)
 
-    # Put the drains on the inner strips, the narrowest contacted diffusion the PCell draws, to keep the bus junction small
+    # Put the drains on the odd strips: all inner for the even pMOS count, which carries the junction that leaks at 125 C
     drains = n_strips[1::2] + p_strips[1::2]
     sources = n_strips[0::2] + p_strips[0::2]
 

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {Wp 400u: 2x Wn, the widest whose drain junctions keep the bus leakage under 5 nA at 125 C} 150 -230 0 0 0.2 0.2 {}
-T {Wn 200u: a wider nMOS lowers Ron at the low end and costs flatness} 150 210 0 0 0.2 0.2 {}
-T {drains on y: 50u fingers, even ng} 150 -30 0 0 0.2 0.2 {}
+T {Wp 400u: the widest whose drain junctions keep the bus leakage under 5 nA at 125 C} 150 -230 0 0 0.2 0.2 {}
+T {Wn 150u: Wp/Wn near 3 keeps Ron flat across the swing; more nMOS costs THD at tt} 150 210 0 0 0.2 0.2 {}
+T {50u fingers; the pMOS drains are the inner strips} 150 -30 0 0 0.2 0.2 {}
 N -240 0 -120 0 {lab=a}
 N -120 0 -120 -140 {lab=a}
 N -120 -140 -30 -140 {lab=a}
@@ -23,7 +23,7 @@ N -240 220 0 220 {lab=gn}
 N 0 220 0 180 {lab=gn}
 N 0 -140 0 -100 {lab=vdd33}
 N 0 140 0 100 {lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 1 1 {name=M1 l=0.45u w=200u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 1 1 {name=M1 l=0.45u w=150u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -160 3 1 {name=M2 l=0.40u w=400u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 0 -100 3 0 {name=p1 sig_type=std_logic lab=vdd33}
 C {lab_pin.sym} 0 100 1 0 {name=p2 sig_type=std_logic lab=vss}

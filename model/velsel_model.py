@@ -1,0 +1,424 @@
+#!/usr/bin/env python3
+"""Velsel switch model"""
+
+import json
+import math
+import sys
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+SOURCE_OHM = 1e3
+LOAD_OHM = 10e3
+LOAD_FARAD = 5e-12
+SIGNAL_HZ = 20e3
+CENTRE_V = 1.65
+AMPLITUDE_V = 1.0
+SETTLE_FRACTION = 1e-4
+REFERENCE_KELVIN = 300.15
+ZERO_CELSIUS = 273.15
+
+# One period on the grid that measure.harmonics resamples to, so it reads the samples unchanged
+PERIOD_POINTS = 4096
+
+
+# Tables
+
+def sweep(voltage, value, name):
+    """A checked table of value against a rising voltage sweep."""
+    try:
+        voltage = np.asarray(voltage, dtype=float)
+        value = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name}: not a table of numbers") from None
+    if voltage.ndim != 1 or voltage.shape != value.shape or len(voltage) < 2:
+        raise MeasureError(f"{name}: voltage and value must be equal one-dimensional arrays of two or more points")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(value))):
+        raise MeasureError(f"{name}: a value is not finite")
+    if np.any(np.diff(voltage) <= 0):
+        raise MeasureError(f"{name}: the sweep does not rise strictly")
+    return voltage, value
+
+
+def lookup(table, voltage, name):
+    """Linear interpolation that refuses to extrapolate."""
+    axis, value = table
+    voltage = np.asarray(voltage, dtype=float)
+    if not np.all(np.isfinite(voltage)):
+        raise MeasureError(f"{name}: asked at a voltage that is not finite")
+    low, high = float(np.min(voltage)), float(np.max(voltage))
+    if low < axis[0] - 1e-9 or high > axis[-1] + 1e-9:
+        raise MeasureError(f"{name}: asked at {low:.3f} to {high:.3f} V, table covers {axis[0]:.3f} to {axis[-1]:.3f} V")
+    return np.interp(voltage, axis, value)
+
+
+def read_sweep(path, name):
+    """(voltage, value) from an ngspice wrdata file of two columns."""
+    data = measure.read_columns(path, 2)
+    if data.shape[1] != 2:
+        raise MeasureError(f"{path}: {data.shape[1]} columns, 2 expected")
+    return sweep(data[:, 0], data[:, 1], name)
+
+
+def ron_from_probe(path, probe_v):
+    """Ron against the switch's common-mode voltage from a sweep with probe_v across the switch."""
+    voltage, current = read_sweep(path, str(path))
+    conductance = -current / probe_v
+    if np.any(conductance <= 0):
+        raise MeasureError(f"{path}: the switch does not conduct at every point")
+    return sweep(voltage, 1 / conductance, str(path))
+
+
+# On-resistance against voltage and temperature
+
+@dataclass
+class Device:
+    """Triode conductance of one switch device with both gates at the rails.
+
+    cutoff is the terminal voltage at which the channel pinches off, body effect included.
+    The nMOS conducts below it, the pMOS above it."""
+    polarity: int
+    beta: float
+    mobility_exponent: float
+    cutoff: float
+    cutoff_drift: float
+    degradation: float
+    smoothing: float
+
+    def conductance(self, voltage, celsius):
+        kelvin = np.asarray(celsius, dtype=float) + ZERO_CELSIUS
+        ratio = kelvin / REFERENCE_KELVIN
+        cutoff = self.cutoff + self.cutoff_drift * (kelvin - REFERENCE_KELVIN)
+        drive = (cutoff - np.asarray(voltage, dtype=float)) * self.polarity
+        width = self.smoothing * ratio
+        overdrive = width * np.logaddexp(0.0, drive / width)
+        return self.beta * ratio ** -self.mobility_exponent * overdrive / (1 + self.degradation * overdrive)
+
+
+def ron_equation(nmos, pmos, voltage, celsius):
+    return 1.0 / (nmos.conductance(voltage, celsius) + pmos.conductance(voltage, celsius))
+
+
+def least_squares(residual, start, iterations=300):
+    """Levenberg-Marquardt with a forward-difference Jacobian."""
+    point = np.array(start, dtype=float)
+    error = residual(point)
+    if not np.all(np.isfinite(error)):
+        raise MeasureError("the fit starts at a residual that is not finite")
+    cost = float(error @ error)
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((error.size, point.size))
+        for k in range(point.size):
+            step = 1e-7 * max(abs(point[k]), 1e-3)
+            shifted = point.copy()
+            shifted[k] += step
+            jacobian[:, k] = (residual(shifted) - error) / step
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ error
+        scale = np.diag(np.diag(normal)) + 1e-12 * np.trace(normal) * np.eye(point.size)
+
+        # Raise the damping until a step lowers the cost
+        while True:
+            delta = np.linalg.lstsq(normal + damping * scale, -gradient, rcond=None)[0]
+            trial = point + delta
+            trial_error = residual(trial)
+            trial_cost = float(trial_error @ trial_error) if np.all(np.isfinite(trial_error)) else math.inf
+            if trial_cost < cost:
+                point, error, cost = trial, trial_error, trial_cost
+                damping = max(damping / 3, 1e-12)
+                break
+            damping *= 4
+            if damping > 1e12:
+                return point
+        if np.max(np.abs(delta) / np.maximum(np.abs(point), 1e-9)) < 1e-10:
+            break
+    return point
+
+
+def fit_device(polarity, voltage, celsius, conductance):
+    """Fit one device to conductance rows taken at several temperatures."""
+    voltage, celsius, conductance = (np.asarray(x, dtype=float).ravel() for x in (voltage, celsius, conductance))
+    if not (len(voltage) == len(celsius) == len(conductance)) or len(voltage) < 8:
+        raise MeasureError("the device fit needs equal rows of voltage, temperature and conductance")
+    if len(np.unique(celsius)) < 2:
+        raise MeasureError("the device fit needs two or more temperatures")
+    peak = float(np.max(conductance))
+    if not np.all(np.isfinite(conductance)) or peak <= 0:
+        raise MeasureError("the device never conducts")
+
+    # Start from where the conductance falls to a tenth of its peak
+    at_peak = float(voltage[np.argmax(conductance)])
+    away = (voltage - at_peak) * polarity > 0
+    faint = away & (conductance < 0.1 * peak)
+    cutoff = float(voltage[faint][np.argmin(np.abs(voltage[faint] - at_peak))]) if faint.any() else float(
+        voltage.max() if polarity > 0 else voltage.min())
+    span = max(abs(cutoff - at_peak), 0.2)
+    start = [math.log(peak * (1 + 0.3 * span) / span), 1.5, cutoff, 0.0, math.log(0.3), math.log(0.05)]
+
+    # Fit beta, degradation and smoothing by their logarithms, so they stay positive
+    def device(point):
+        beta, degradation, smoothing = (float(x) for x in np.exp(np.clip(point[[0, 4, 5]], -50, 50)))
+        return Device(polarity, beta, float(point[1]), float(point[2]), float(point[3]) * 1e-3,
+                      degradation, smoothing)
+
+    def residual(point):
+        return (device(point).conductance(voltage, celsius) - conductance) / peak
+
+    return device(least_squares(residual, start))
+
+
+# Divider of source, switch and load
+
+@dataclass
+class Divider:
+    """Source resistor, switch and load, with the bus charge as a function of the bus voltage."""
+    ron: object
+    bus_charge: object = None
+    source_ohm: float = SOURCE_OHM
+    load_ohm: float = LOAD_OHM
+    load_farad: float = LOAD_FARAD
+
+    def charge(self, voltage):
+        charge = self.load_farad * voltage
+        if self.bus_charge is not None:
+            charge = charge + self.bus_charge(voltage)
+        return charge
+
+    def branch_current(self, source, out):
+        """Current from the source through the switch, with Ron taken at the switch's midpoint."""
+        source, out = np.asarray(source, dtype=float), np.asarray(out, dtype=float)
+        ron = np.asarray(self.ron(out), dtype=float)
+        for _ in range(4):
+            current = (source - out) / (self.source_ohm + ron)
+            ron = np.asarray(self.ron(out + current * ron / 2), dtype=float)
+        if np.any(ron <= 0):
+            raise MeasureError("Ron is not positive along the swing")
+        return (source - out) / (self.source_ohm + ron)
+
+    def out_voltage(self, source):
+        """Bus voltage with the source held at each given level."""
+        source = np.asarray(source, dtype=float)
+        out = source * self.load_ohm / (self.source_ohm + self.load_ohm)
+        for _ in range(50):
+            ron = (source - out) / self.branch_current(source, out) - self.source_ohm
+            updated = source * self.load_ohm / (self.source_ohm + ron + self.load_ohm)
+            change = float(np.max(np.abs(updated - out)))
+            out = updated
+            if change < 1e-13:
+                return out
+        raise MeasureError("the divider does not converge")
+
+    def switch_voltage(self, source, out):
+        current = self.branch_current(source, out)
+        return out + current * ((source - out) / current - self.source_ohm) / 2
+
+    def operating_point(self, source=CENTRE_V):
+        """(bus voltage, switch voltage) with the source held at its DC level."""
+        out = float(self.out_voltage(source))
+        return out, float(self.switch_voltage(source, out))
+
+    def periodic(self, frequency=SIGNAL_HZ, centre=CENTRE_V, amplitude=AMPLITUDE_V, points=PERIOD_POINTS):
+        """One whole period of the bus voltage in steady state, with both ends of the period.
+
+        Each pass corrects the waveform by the current left over at the bus node, divided harmonic
+        by harmonic by the bus admittance with Ron and the capacitance held at their mean values."""
+        period = 1.0 / frequency
+        time = np.arange(points + 1) * (period / points)
+        source = centre + amplitude * np.sin(2 * np.pi * frequency * time[:-1])
+        omega = 2 * np.pi * frequency * np.arange(points // 2 + 1)
+
+        # Give the Nyquist bin no derivative, since its phase is unknown
+        if points % 2 == 0:
+            omega[-1] = 0.0
+
+        # Start from the resistive divider, with the linear parts at their mean values
+        out = self.out_voltage(source)
+        ron = float(np.mean((source - out) / self.branch_current(source, out))) - self.source_ohm
+        admittance = 1 / (self.source_ohm + ron) + 1 / self.load_ohm + 1j * omega * float(
+            np.mean(self.capacitance(out)))
+
+        for _ in range(200):
+            charge_rate = np.fft.irfft(1j * omega * np.fft.rfft(self.charge(out)), points)
+            leftover = self.branch_current(source, out) - out / self.load_ohm - charge_rate
+            correction = np.fft.irfft(np.fft.rfft(leftover) / admittance, points)
+            out = out + correction
+            if float(np.max(np.abs(correction))) < 1e-13:
+                return time, np.append(out, out[0])
+        raise MeasureError("the periodic solve does not converge")
+
+    def distortion(self, frequency=SIGNAL_HZ, centre=CENTRE_V, amplitude=AMPLITUDE_V, count=9):
+        """(THD in dBc, harmonic amplitudes) by the thd bench's own DFT over one period."""
+        time, out = self.periodic(frequency, centre, amplitude)
+        return measure.thd_dbc(time, out, frequency, periods=1, count=count)
+
+    def step_settling(self, start, final, fraction=SETTLE_FRACTION, points=2000):
+        """Time for the bus to come within fraction of the step of its final value after a source step.
+
+        The bus is one node, so dt = C(v) dv / i(v) along the way. Integrating over ln|v_final - v|
+        keeps the last, logarithmic part of the approach exact."""
+        begin = float(self.out_voltage(start))
+        end = float(self.out_voltage(final))
+        step = end - begin
+        if abs(step) < 1e-6:
+            raise MeasureError("the source step does not move the bus")
+        distance = np.exp(np.linspace(math.log(abs(step)), math.log(fraction * abs(step)), points))
+        out = end - np.sign(step) * distance
+        capacitance = self.capacitance(out)
+        current = self.branch_current(final, out) - out / self.load_ohm
+        if np.any(current * np.sign(step) <= 0):
+            raise MeasureError("the bus does not move towards its final value")
+        resistance = np.abs(end - out) / np.abs(current)
+        integrand = capacitance * resistance
+        return float(np.sum((integrand[1:] + integrand[:-1]) / 2 * -np.diff(np.log(distance))))
+
+    def capacitance(self, voltage, delta=1e-4):
+        return (self.charge(voltage + delta) - self.charge(voltage - delta)) / (2 * delta)
+
+    def time_constant(self, source):
+        """Single-pole time constant of the bus at the DC point of the given source voltage."""
+        out = float(self.out_voltage(source))
+        branch = (source - out) / float(self.branch_current(source, out))
+        return float(self.capacitance(out)) * branch * self.load_ohm / (branch + self.load_ohm)
+
+
+def settling_time(time_constant, fraction=SETTLE_FRACTION):
+    """Settling of a single pole to within fraction of its step."""
+    return time_constant * math.log(1 / fraction)
+
+
+def harmonic_dbc(amplitudes, order):
+    return 20 * math.log10(max(amplitudes[order - 1], 1e-30) / amplitudes[0])
+
+
+def charge_table(voltage, capacitance, name="bus capacitance"):
+    """Bus charge against voltage, the running integral of the small-signal capacitance."""
+    voltage, capacitance = sweep(voltage, capacitance, name)
+    if np.any(capacitance < 0):
+        raise MeasureError(f"{name}: a capacitance is negative")
+    charge = np.concatenate(([0.0], np.cumsum((capacitance[1:] + capacitance[:-1]) / 2 * np.diff(voltage))))
+    return voltage, charge
+
+
+# Crosstalk and charge injection
+
+def crosstalk_db(frequency, bus_ohm, bus_farad, coupling_farad, input_farad, source_ohm=SOURCE_OHM):
+    """Off input to bus: the aggressor's source drives its input node, which couples into the bus.
+
+    bus_ohm is the resistive part of the bus node (load beside the on channel's source),
+    bus_farad all its capacitance; input_farad is the off input's capacitance to ground."""
+    omega = 2 * math.pi * frequency
+    bus = 1 / (1 / bus_ohm + 1j * omega * bus_farad)
+    coupling = 1 / (1j * omega * coupling_farad)
+    node = 1 / (1j * omega * input_farad + 1 / (coupling + bus))
+    gain = node / (source_ohm + node) * bus / (coupling + bus)
+    return 20 * math.log10(abs(gain))
+
+
+def pedestal(charge, bus_farad):
+    """Bus step left by the charge that an opening switch pushes onto it."""
+    if bus_farad <= 0:
+        raise MeasureError("the bus capacitance must be positive")
+    return charge / bus_farad
+
+
+# Parameters of one corner
+
+@dataclass
+class Parameters:
+    corner: str
+    celsius: float
+    ron_voltage: list
+    ron_ohm: list
+    bus_voltage: list
+    bus_farad: list
+    nmos: dict
+    pmos: dict
+    off_bus_farad: float
+    coupling_farad: float
+    input_farad: float
+    injected_coulomb: float
+
+    def __post_init__(self):
+        self.ron_table = sweep(self.ron_voltage, self.ron_ohm, "Ron table")
+        if np.any(self.ron_table[1] <= 0):
+            raise MeasureError("Ron table: a value is not positive")
+        self.charge = charge_table(self.bus_voltage, self.bus_farad)
+        for name in ("celsius", "off_bus_farad", "coupling_farad", "input_farad", "injected_coulomb"):
+            if not isinstance(getattr(self, name), (int, float)) or not math.isfinite(getattr(self, name)):
+                raise MeasureError(f"{name} is not a finite number")
+        for name in ("off_bus_farad", "coupling_farad", "input_farad"):
+            if getattr(self, name) <= 0:
+                raise MeasureError(f"{name} is not positive")
+        if self.input_farad <= self.coupling_farad:
+            raise MeasureError("the off input's capacitance must exceed its coupling to the bus")
+        try:
+            self.nmos_device = Device(**self.nmos)
+            self.pmos_device = Device(**self.pmos)
+        except TypeError as error:
+            raise MeasureError(f"device parameters: {error}") from None
+
+    def ron(self, voltage):
+        return lookup(self.ron_table, voltage, "Ron table")
+
+    def bus_charge(self, voltage):
+        return lookup(self.charge, voltage, "bus capacitance")
+
+    def divider(self):
+        return Divider(self.ron, self.bus_charge)
+
+    def ron_equation(self, voltage, celsius=None):
+        return ron_equation(self.nmos_device, self.pmos_device, voltage,
+                            self.celsius if celsius is None else celsius)
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        try:
+            fields = json.loads(Path(path).read_text())
+        except OSError as error:
+            raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+        except ValueError as error:
+            raise MeasureError(f"{path}: not JSON: {error}") from None
+        try:
+            return cls(**fields)
+        except TypeError as error:
+            raise MeasureError(f"{path}: {error}") from None
+
+
+def figures(parameters):
+    """The model's figures at its corner, as (name, value) pairs."""
+    divider = parameters.divider()
+    out, switch = divider.operating_point()
+    thd, amplitudes = divider.distortion()
+    tau = divider.time_constant(3.1)
+    rise = divider.step_settling(0.2, 3.1)
+    fall = divider.step_settling(3.1, 0.2)
+
+    # Crosstalk at mid-rail: the load beside the on channel's branch, the on node's own capacitance
+    bus_ohm = 1 / (1 / LOAD_OHM + 1 / (SOURCE_OHM + float(parameters.ron(switch))))
+    bus_farad = float(divider.capacitance(out))
+    xtalk = crosstalk_db(1e6, bus_ohm, bus_farad, parameters.coupling_farad,
+                         parameters.input_farad - parameters.coupling_farad)
+
+    inside = (parameters.ron_table[0] >= 0.2) & (parameters.ron_table[0] <= 3.1)
+    fitted = parameters.ron_equation(parameters.ron_table[0][inside])
+    return [
+        ("switch_dc_v", switch),
+        ("ron_dc_ohm", float(parameters.ron(switch))),
+        ("thd_model_dbc", thd),
+        ("hd2_model_dbc", harmonic_dbc(amplitudes, 2)),
+        ("hd3_model_dbc", harmonic_dbc(amplitudes, 3)),
+        ("tau_model_ns", tau * 1e9),
+        ("settle_model_ns", max(rise, fall) * 1e9),
+        ("xtalk_model_db", xtalk),
+        ("charge_model_mv", pedestal(parameters.injected_coulomb, LOAD_FARAD + parameters.off_bus_farad) * 1e3),
+        ("ron_fit_error_ohm", float(np.max(np.abs(fitted - parameters.ron_table[1][inside])))),
+    ]

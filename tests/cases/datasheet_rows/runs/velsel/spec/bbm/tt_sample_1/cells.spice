@@ -1,0 +1,2 @@
+* The cells of bench bbm
+* velsel_array, extracted by Magic

@@ -1,0 +1,2 @@
+* The cells of bench leak
+* velsel_array, extracted by Magic

@@ -1,0 +1,2 @@
+* The cells of bench ron
+* velsel_array, extracted by Magic
