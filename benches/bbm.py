@@ -20,18 +20,18 @@ GATE_POINTS = 64
 PROBE = 0.01
 
 
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD12"]
+def environment(*extra):
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD12", *extra]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise measure.MeasureError("not set: " + " ".join(missing))
     return {name: os.environ[name] for name in names}
 
 
-def simulate(folder, name, body, settings):
+def simulate(folder, name, body, settings, title="velsel bbm"):
     """Run one deck with the corner's header and the cells, and fail on any ngspice error."""
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* velsel bbm {name}\n.include {settings['SIGNOFF_HEADER']}\n"
+    deck.write_text(f"* {title} {name}\n.include {settings['SIGNOFF_HEADER']}\n"
                     f".include {settings['SIGNOFF_NETLIST']}\n{body}\n.end\n")
     print(f"running {deck.name}", flush=True)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)

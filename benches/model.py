@@ -2,14 +2,13 @@
 """Velsel model against the transistors"""
 
 import argparse
-import os
-import subprocess
 import sys
 from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
 
+import bbm
 import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,29 +24,6 @@ AGGRESSOR = 4
 STEP_NS = 200
 EDGE_NS = 20
 OPEN_NS = 5
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise measure.MeasureError("not set: " + " ".join(missing))
-    return {name: os.environ[name] for name in names}
-
-
-def simulate(folder, name, body, settings):
-    """Run one deck with the corner's header and the cells, and fail on any ngspice error."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* velsel model {name}\n.include {settings['SIGNOFF_HEADER']}\n"
-                    f".include {settings['SIGNOFF_NETLIST']}\n{body}\n.end\n")
-    print(f"running {deck.name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    trouble = [line for line in log.splitlines()
-               if line.lower().startswith(("error", "fatal")) or "Timestep too small" in line or "aborted" in line]
-    if done.returncode != 0 or trouble:
-        raise measure.MeasureError(f"ngspice failed on {name}: {(trouble or ['exit code %d' % done.returncode])[0]}")
 
 
 # Ron sweeps of the leaf switch
@@ -232,18 +208,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Velsel model against the transistors")
     parser.add_argument("--thd-reltol", type=float, default=1e-5, help="reltol of the whole-circuit THD run")
     arguments = parser.parse_args(argv)
-    settings = environment()
+    settings = bbm.environment("SIGNOFF_TEMP", "SIGNOFF_CORNER")
     folder = Path(settings["SIGNOFF_DIR"])
     vdd, celsius = float(settings["SIGNOFF_VDD"]), float(settings["SIGNOFF_TEMP"])
 
     # Fit the switch from its leaf cell
-    simulate(folder, "blocks", blocks_deck(vdd), settings)
+    bbm.simulate(folder, "blocks", blocks_deck(vdd), settings, title="velsel model")
     ron_voltage, ron_ohm = model.ron_from_probe(folder / "ron_both.dat", PROBE)
     nmos = model.fit_device(1, *device_rows(folder, "nmos"))
     pmos = model.fit_device(-1, *device_rows(folder, "pmos"))
 
     # Take the capacitances and the charge from the extracted array
-    simulate(folder, "capacitance", capacitance_deck(vdd), settings)
+    bbm.simulate(folder, "capacitance", capacitance_deck(vdd), settings, title="velsel model")
     off_bus, coupling, single, on_node = read_capacitances(folder)
     charge = injected_charge(folder)
 
@@ -261,12 +237,12 @@ def main(argv=None):
     print(f"charge into the bus on opening: {charge * 1e15:.2f} fC", flush=True)
 
     # Measure the cheap transistor figures
-    simulate(folder, "signal", signal_deck(vdd), settings)
-    simulate(folder, "opening", opening_deck(vdd), settings)
+    bbm.simulate(folder, "signal", signal_deck(vdd), settings, title="velsel model")
+    bbm.simulate(folder, "opening", opening_deck(vdd), settings, title="velsel model")
     xtalk, settle, step = transistor_signals(folder)
 
     # Measure THD of the whole circuit
-    simulate(folder, "thd", thd_deck(arguments.thd_reltol), settings)
+    bbm.simulate(folder, "thd", thd_deck(arguments.thd_reltol), settings, title="velsel model")
     record = measure.read_columns(folder / "thd.dat", 2)
     thd, amplitudes = measure.thd_dbc(record[:, 0], record[:, 1], model.SIGNAL_HZ, periods=1)
 

@@ -675,3 +675,105 @@ The gap command bench could not find the address buffers
    The gap command bench builds its own decks from the cells that signoff
    hands it. sg13g2_buf_1 was not among them, so its transient stopped with
    "unknown subckt". The kit cell is now listed in the bench's cells.
+
+Model
+-----
+
+model/velsel_model.py is fitted at each corner from block runs in the model
+bench (benches/model.py): the DC sweep of velsel_tg with its gates at the
+rails for Ron, small-signal runs of the extracted array for the bus, input and
+coupling capacitances, and one opening edge of the extracted array for the
+charge.
+
+The 10 kOhm load draws about 149 uA through the 1 kOhm source, so the switch
+sits at 1.499 V (tt), not at 1.65 V. The model finds that point by solving
+the source, switch and load divider, tabulates Ron against the voltage at
+the switch, solves the divider in time over one whole period, and takes the
+THD bench's own DFT. For a Ron of 100 + 22 x^2 Ohm this gives HD2 =
+-57.48 dBc with x measured from the switch's DC point and -59.52 dBc with x
+measured from 1.65 V, the two known answers of the test.
+
+Settling is one pole, from Ron, the source, the load and the bus capacitance,
+to 0.01% in 9.21 time constants. Crosstalk is the coupling of an open input
+into the on-channel's bus impedance. Charge injection is the opening edge's
+charge over the load and bus capacitance. Ron(V, T) is a parallel nMOS and
+pMOS triode conductance with mobility and threshold terms in temperature,
+fitted to the tg sweep at -40, 27 and 125 C. Its worst error against the
+simulated Ron is about 0.8 Ohm, so the THD uses the simulated table rather
+than the equation.
+
+The transistor THD in the model bench runs at reltol 1e-5. At tt, reltol
+1e-6 moved it by 0.001 dB (-68.988 against -68.989 dBc, with the 200 / 400 um
+switch), and the two records differed in length, so the tolerance took
+effect.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+Charge taken from the schematic leaf
+   The first charge figure came from velsel_tg's schematic and gave 36 mV,
+   against 4.9 mV on the extracted array. The schematic devices carry the
+   kit's estimated pre-layout capacitances, so the charge is now taken from
+   the extracted array.
+
+Fit overflow
+   The first fit looked for the cut-off voltage on the wrong side of the Ron
+   peak and overflowed. It now starts on the correct side and fits the
+   positive parameters through their logarithms.
+
+Periodic solve diverged above 50 kHz
+   A fixed-point loop on the capacitor current was unstable at high
+   frequency. Each harmonic is now corrected through the linear bus
+   admittance, which converges up to 5 MHz for the frequency record.
+
+Bus capacitance moves with the signal
+   The on-channel's node goes from 2.67 to 3.53 pF as the pMOS turns on, which
+   moved THD by about 0.5 dB at tt when held constant. The model uses a
+   capacitance table against voltage from 33 small-signal runs.
+
+Loops in the ngspice control block
+   A ``while`` loop with ``alter`` wrote no output, and a nested ``dc ... temp``
+   sweep writes no temperature column. The bench unrolls its runs from Python
+   and gives each temperature its own ``option temp`` and file.
+
+Charge injection only roughly modelled
+   The model takes the charge with both switch terminals held, so it leaves
+   out how the source impedance splits it. With the 150 / 400 um switch the
+   nMOS and pMOS charges nearly cancel, and the model's step reads -0.10 mV at
+   tt against -3.68 mV from the transistors. Both are printed by the model
+   bench; no row uses them, and the datasheet quotes the transistor figure.
+
+Decoder logic and flow
+----------------------
+
+rtl/velsel_decode.sv matches each address bit, true or complement, against
+each channel's code, as the NAND3 decoder does, and synthesises to 12 cells.
+The flow script (flow/velsel_flow.py) runs the stock flow with CORNERS =
+slow fast and then times the routed block one corner at a time with the 5%
+derate.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+Floorplan too small for the power grid
+   Dies of 70 to 90 um stopped with PDN-0185, because the platform's TopMetal
+   straps need a core about 54 um wide. A 95 um die routes cleanly.
+
+Synthesis period not found
+   The platform reads ABC's clock period from the SDC's text, which fails for
+   a virtual clock. ABC_CLOCK_PERIOD_IN_PS is set in flow/config.mk.
+
+Density rules on a bare block
+   The kit's KLayout deck flags 15 global density and coverage rules once
+   each on the 95 um block. Metal fill cleared only the two TopMetal rules.
+   These rules judge a whole chip, whose fill is done at the top level, so
+   the flow script leaves them out of its violation count and prints them on
+   a line of their own. Every other rule of the deck is counted.
+
+Icarus limits
+   ``$isunknown`` on a bit of an unpacked array element reported every bit
+   unknown, and a variable index into a packed two-dimensional array was
+   refused. The reset test uses flat vectors and explicit tests against 0
+   and 1. An enable left uninitialised gave 64 unknown outputs, so the test
+   does catch them.
+

@@ -120,9 +120,9 @@ cut added the address-skew case A1.
      - serious
      - Magic extracts every finger as its own device. Switches of 20 and 60 fingers would
        grow the whole circuit from 321 to about 990 devices and push CI past 30 minutes.
-     - The drawn switch has 4 nMOS and 12 pMOS fingers of 50 um, drains inside, so the
-       extracted array has 256 devices. The THD record is a 1 us lead and one whole period,
-       and the 250 us record is the make target ``thd-long``.
+     - The drawn switch has 3 nMOS and 8 pMOS fingers of 50 um, with the pMOS drains
+       inside, so the extracted array has 216 devices. The THD record is a 1 us lead and one
+       whole period, and the 250 us record is the make target ``thd-long``.
      - At tt on the schematic, the short and the long record give the same THD within
        0.01 dB (-77.73 dBc, ``make thd-long``). The per-bench times of the first CI run with
        the extracted array are in the design notes.
@@ -131,29 +131,36 @@ cut added the address-skew case A1.
      - The switch sits near 1.50 V, not 1.65 V, because the DC through the load drops across
        the source, and the model's known answer for Ron = 100 + 22 x^2 depends on where x is
        measured from.
-     - The model solves the divider for the switch's own DC point and carries both known
-       answers.
-     - Not built yet (model).
+     - The model solves the divider for the switch's own DC point (1.499 V at tt),
+       tabulates Ron against the switch's terminal voltage and takes the THD bench's DFT.
+     - tests/test_model.py: -57.48 dBc with x from the DC point and -59.52 dBc with x from
+       1.65 V, each held within 0.3 dB; a factor of 2 in r2 or a swapped r1 falls outside.
+       model_agree in CI at every corner.
    * - R11
      - serious
      - A circuit slip moves the model and the transistors together, so the agreement row
        alone catches nothing.
-     - A row of the project's own holds the model's THD to -60 dBc at every corner, and the
-       model fault is a slip in what the model is fitted from.
-     - Not built yet (model, model-fault).
+     - A row of the project's own (model_thd) holds the model's THD to -60 dBc at every
+       corner, and the model fault is a slip in what the model is fitted from.
+     - The faults check in CI: the pMOS switch of velsel_tg entered as 40 um instead of
+       400 um (build ``make netlists``) moves the model's THD past -60 dBc and fails
+       model_thd.
    * - R12
      - serious
      - A fault patched into a file that is built into another (a layout script, an .sch) is
        never seen, because signoff builds nothing in the copy.
      - Every such fault has a build that remakes the view in the copy.
      - The layout fault (ntap ring tied to vss) has ``build = "make gds"``. The copy's GDS
-       was checked to change, and LVS catches the fault in CI.
+       was checked to change, and LVS catches the fault in CI. The model fault, a patch to
+       xschem/velsel_tg.sch, has ``build = "make netlists"``, and its copy's netlist was
+       checked to carry the 40 um pMOS.
    * - R13
      - moderate
      - The model bench's transistor THD at the header's reltol of 1e-4 is too coarse for the
        harmonics it must match at tt.
      - The model bench runs its transistor THD at reltol 1e-5.
-     - Not built yet (model).
+     - At tt, reltol 1e-6 moved the transistor THD by 0.001 dB (-68.988 against -68.989 dBc,
+       with the 200 / 400 um switch), recorded in the design notes.
    * - R14
      - moderate
      - Extraction is capacitance only, so the bus and input-line resistance is never

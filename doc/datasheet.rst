@@ -1,0 +1,251 @@
+Velsel datasheet
+================
+
+Velsel is an 8-to-1 analog monitor multiplexer for an optical-link
+transceiver on IHP SG13G2. It routes laser-bias, photodiode and
+supply-monitor voltages from 0.2 to 3.1 V to the housekeeping ADC through
+one shared output. When the address changes, the switch being left opens at
+once and the new one closes only after a delay set by a 2 uA bias current, so
+two sources are never joined, even for a moment. Nothing is trimmed, and
+every figure in this datasheet is untrimmed.
+
+.. image:: velsel_array.png
+   :width: 100%
+
+The figure shows the drawn switch array with its gate drivers (193.6 x 89.5 um).
+
+Block diagram
+-------------
+
+::
+
+   a0..a2 (1.2 V) --> velsel_ls x3 --> velsel_dec (3.3 V) --> en0..en7 --> velsel_bbm x8 --> end0..end7
+                                                                            ^
+   ibias (2 uA) --> velsel_bias ---------------- vbn ---------------------+
+
+   end0..end7 --> velsel_drv x8 --> gn, gp --> velsel_tg x8 --> out (one shared bus)
+                                               in0..in7 ---^
+
+The address is shifted to 3.3 V and decoded into one enable per channel. Each
+velsel_bbm passes the falling edge of its enable at once and delays the
+rising edge by a current-starved stage mirrored from vbn. Each velsel_drv
+drives the two gates of its complementary transmission gate (velsel_tg). The
+level shifters latch to full rails even while vdd12 is absent, and the
+decoder takes both polarities of each bit from one shifter output, so exactly
+one enable is high whatever state the shifters hold.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Range
+     - Function
+   * - in0 to in7
+     - analog
+     - 0.2 to 3.1 V
+     - monitor inputs
+   * - out
+     - analog
+     - 0.2 to 3.1 V
+     - shared output to the ADC
+   * - a0, a1, a2
+     - digital input
+     - 1.2 V CMOS
+     - binary address, a0 is the LSB; channel k is on when the address equals k
+   * - ibias
+     - analog input
+     - vss + Vgs (0.78 to 0.96 V)
+     - 2 uA reference current sunk into the IP
+   * - vdd33
+     - supply
+     - 3.135 to 3.465 V
+     - switches, decoder, delay cells, drivers, shifter outputs
+   * - vdd12
+     - supply
+     - 1.08 to 1.32 V
+     - shifter input inverters
+   * - vss
+     - ground
+     - 0 V
+     - substrate and both domains
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply vdd33
+     - 3.135 to 3.465 V
+   * - Supply vdd12
+     - 1.08 to 1.32 V
+   * - Junction temperature
+     - -40 to 125 C
+   * - Input signal
+     - 0.2 to 3.1 V, from a source of about 1 kOhm
+   * - Load on out
+     - 10 kOhm in parallel with 5 pF (the ADC's input), returned to vss
+   * - Reference current
+     - 2 uA sunk into ibias
+
+Every figure below was taken at these conditions, at the five corners
+listed under Electrical characteristics.
+
+Power-up and power-down
+~~~~~~~~~~~~~~~~~~~~~~~
+
+vdd33 must come up before vdd12 and before any input rises above 0.3 V, and
+must go down after them. With vdd33 absent, the wells of the pMOS switches
+sit at 0 V, and every pMOS switch conducts from an input above about 0.6 V.
+In the allowed order at most one channel conducts at any time (the power-up
+testbench). In the forbidden order, vdd33 last with the inputs live, all
+eight channels conduct and up to 1.24 mA flows between two sources.
+
+Without the reference current the delay cells never close a switch, so
+every channel stays open until ibias is applied.
+
+Using Velsel
+------------
+
+Change the address with all three bits together where you can. The old
+switch opens a few nanoseconds after the address edge (the shifter, decoder
+and driver delays), the new one closes 30 to 60 ns after that, and the output then settles to 0.01% of a full-range step
+within 200 ns of the edge. Bits that arrive up to 15 ns apart are
+tolerated: a code passed on the way lasts shorter than the closing delay, so
+its switch never closes, and the gap grows by the skew.
+
+Drive ibias from a current source to vss that can take the 2 uA at about
+0.9 V. The output has no buffer, so the ADC's input sets the load, and the
+source impedance of each input adds to the switch's Ron.
+
+Electrical characteristics
+--------------------------
+
+The tables below are generated from one sign-off run (tools/datasheet_rows.py,
+``make datasheet-rows``). They give every row of the specification and every
+row of the project's own, with its limit, its lowest, typical (tt) and
+highest value over the corners, the corner of the worst value, and its
+source. The corners are tt (27 C, 3.3 V and 1.2 V), ss_hot and ss_cold
+(slow process, 125 C and -40 C, 3.135 V and 1.08 V, slow passives), and
+ff_cold and ff_hot (fast process, -40 C and 125 C, 3.465 V and 1.32 V, fast
+passives). "Extracted array" means that the drawn switch array, extracted
+with its capacitance, is simulated with the other blocks as schematics.
+
+.. include:: datasheet-rows.rst
+
+signoff labels every row of the whole-circuit configuration "on the
+schematic", even where its testbench simulates the extracted array, because
+that configuration is of the kind that judges schematics. The source column
+above is taken from each run's own netlist instead.
+
+On-resistance
+-------------
+
+Ron is the drop across the selected switch over its current, with every
+input swept together from 0.2 to 3.1 V, and flatness is the spread of Ron
+over that range. Extraction is capacitance only, so the simulated Ron leaves
+out the resistance of the drawn metal. layout/resistance.py counts it on the
+GDS from each input pin through its switch to the out pin. The worst path
+is in7, at the far end of the bus, and the worst Ron with that metal added is
+given below.
+
+@@RON@@
+
+.. image:: ron_corners.png
+
+The plot shows the channel with the highest Ron at each corner, from
+``make curves`` (doc/curves.rst names the run). Ron against temperature, from
+the model's fitted equation at tt, is in doc/model-records.rst.
+
+Distortion
+----------
+
+The THD row is taken at 20 kHz and 2 Vpp around 1.65 V on one channel,
+from a 1 kOhm source into 10 kOhm and 5 pF. The switch's Ron changes over
+the swing, and the 149 uA that flows into the load turns that change into
+harmonics, mostly HD2 and HD3. The slow corners are worst. Longer records come
+from the model, which agrees with the transistors within a small fraction of a
+decibel at every corner (model_agree above).
+
+.. image:: model_thd_amplitude.png
+
+The model's THD against amplitude and against frequency at tt is tabulated
+in doc/model-records.rst, which names the run that fitted it.
+
+Break-before-make gap
+---------------------
+
+The gap is the time from the old switch opening to the new one closing, judged
+by channel conductance on the extracted array. It is set by the closing delay
+of velsel_bbm, which is a capacitor charged by the mirrored 2 uA, so it
+moves little with temperature.
+
+@@GAP@@
+
+.. image:: gap_temperature.png
+
+Settling
+--------
+
+Settling is timed from the address edge to the last time the output leaves a
+band of 0.01% of the 2.9 V step (0.29 mV), for a step from 0.2 V on one
+channel to 3.1 V on another and back. The closing delay takes about 45 ns of
+it, and the rest is the switch and source resistance against the bus and load
+capacitance, about 7 ns per time constant.
+
+.. image:: settle_tt.png
+
+Crosstalk, charge injection and leakage
+---------------------------------------
+
+Crosstalk is coupled from an open input to the output through the drawn
+switch's source and drain straps and its channel capacitance, and is measured
+at 1 MHz. Leakage into the output at 125 C comes
+from the pMOS switches' drain junctions into their wells at vdd33, which is why
+the pMOS is no wider than 400 um.
+
+@@CHARGE@@
+
+Switch-array area
+-----------------
+
+@@AREA@@
+
+Decoder logic
+-------------
+
+rtl/velsel_decode.sv is the decoder's synthesisable model, with the address
+width as a parameter (3 for Velsel, 4 for a 16-channel version). A
+self-checking Icarus testbench checks every code and every change between two
+codes at widths 3 and 4, and a reset test counts unknown outputs from time
+zero. flow/velsel_flow.py takes it through the kit's stock OpenROAD flow on
+ihp-sg13g2 with the slow and fast libraries, a 20 ns virtual clock for the
+housekeeping registers that drive the address, and a 5% derate, and times the
+routed block one corner at a time. The kit's KLayout deck flags 15 global
+density and coverage rules once each on the bare 95 um block. They judge a
+whole chip, whose fill is done at the top level, so they are printed but not
+counted as violations. Every other rule of the deck is counted.
+
+Stability and start-up
+----------------------
+
+Velsel has no feedback amplifier and no self-biased block, so no stability or
+start-up row applies. The output is a passive switch network, and the only
+bias, velsel_bias, is a diode-connected mirror driven by the external 2 uA
+reference, which sets its operating point directly and has no second stable
+state. Without the reference every switch stays open (see Power-up and
+power-down).
+
+Open items
+----------
+
+signoff/pending lists every item that is not met, with its reason, and CI
+prints it.
+
+@@OPEN@@

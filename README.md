@@ -89,6 +89,11 @@ make gds          # draw the switch array into build/gds and print each channel'
 make layout-png   # redraw doc/velsel_array.png from the GDS
 make crossings    # each block's shortest bench at the crossings that no locked corner reaches; writes doc/crossings.rst
 make thd-long     # the THD bench against the 250 us record, at CORNER (default tt)
+make flow         # the decoder through the stock OpenROAD flow into build/flow, with its violations and slack
+make gap-temp     # the break-before-make gap from -40 to 125 C at the slow and fast process; writes doc/gap-temperature.rst
+make curves       # Ron at the five corners and the settling waveform at tt; writes doc/curves.rst and its plots
+make model-records CORNER=tt   # THD against amplitude and frequency, Ron against voltage and temperature, from the model
+make datasheet-rows            # the datasheet's row tables, from the tables that signoff run left in build/signoff
 ```
 
 doc/mux_tt.png is a copy of the demo's plot, made by tools/plot_mux.py.
@@ -105,7 +110,9 @@ doc/mux_tt.png is a copy of the demo's plot, made by tools/plot_mux.py.
 | Magic and Netgen | extraction and LVS, run by signoff |
 | ngspice 45 with the kit's OSDI models | every simulation |
 | signoff | the project's sign-off; only SIGNOFF PASS on its last line is signed off |
-| Python 3 with numpy, pytest, matplotlib and klayout | measurements, layout checks, tests and plots |
+| Python 3 with numpy, pytest, matplotlib, pillow and klayout | the switch model, measurements, layout checks, tests and plots |
+| Icarus Verilog | the decoder's self-checking testbench and reset test |
+| OpenROAD-flow-scripts in $FLOW_HOME, with Yosys and OpenROAD | the decoder through the kit's stock flow |
 | GNU make, patch | the build, and the planted faults |
 
 ## Layout of the repository
@@ -114,9 +121,12 @@ doc/mux_tt.png is a copy of the demo's plot, made by tools/plot_mux.py.
 |---|---|
 | xschem/ | leaf cells: velsel_tg, velsel_drv, velsel_ls, velsel_nand3, velsel_inv, velsel_bias, velsel_bbm |
 | spice/ | the decoder, the switch array and the top cell velsel |
+| rtl/ | the decoder's synthesisable SystemVerilog |
+| flow/ | the script, configuration and constraints that take the decoder through the stock OpenROAD flow |
+| model/ | the Python model of the switch: Ron(V, T), distortion, settling, crosstalk and charge injection |
 | layout/ | the switch array's layout script, the rule script (LU.b and wide-metal spacing) and the metal-resistance count |
-| benches/ | ngspice testbenches, the shared rig, and the measurements |
+| benches/ | ngspice testbenches, the shared rig, the measurements, the model bench and the Icarus testbenches |
 | signoff/ | the sign-off configurations (velsel.toml for the whole circuit, velsel_array.toml for the drawn array), the locked limits and the pending list |
 | tests/ | tests of the measurements and layout checks, the gap test case and the planted faults |
-| tools/ | plots, the layout picture and the crossings run |
-| doc/ | design notes and the design review |
+| tools/ | plots, the layout picture, the crossings run, the datasheet's sweeps and its row tables |
+| doc/ | the datasheet, design notes, design review and the generated records behind the datasheet |
