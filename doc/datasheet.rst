@@ -105,7 +105,7 @@ must go down after them. With vdd33 absent, the wells of the pMOS switches
 sit at 0 V, and every pMOS switch conducts from an input above about 0.6 V.
 In the allowed order at most one channel conducts at any time (the power-up
 testbench). In the forbidden order, vdd33 last with the inputs live, all
-eight channels conduct and up to 1.24 mA flows between two sources.
+eight channels conduct and up to 1.23 mA flows between two sources (ff_cold).
 
 Without the reference current the delay cells never close a switch, so
 every channel stays open until ibias is applied.
@@ -155,7 +155,28 @@ GDS from each input pin through its switch to the out pin. The worst path
 is in7, at the far end of the bus, and the worst Ron with that metal added is
 given below.
 
-@@RON@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - Worst simulated Ron
+     - 31.2 Ohm (in0, ss_hot)
+     - extracted array, the CI run above
+   * - Worst drawn metal from an input pin to out
+     - 3.04 Ohm (in7)
+     - layout/resistance.py on the GDS, the CI run above
+   * - Ron with the drawn metal, upper bound
+     - 34.2 Ohm
+     - the sum of the two
+   * - Ron at tt, channel in0
+     - 20.8 Ohm, 23.8 Ohm with the metal of in7
+     - the same
+
+The sum is an upper bound, because the worst Ron and the longest metal path
+are in different channels. The metal count uses the kit's typical sheet and
+via resistance, so it does not follow the corners.
 
 .. image:: ron_corners.png
 
@@ -186,7 +207,33 @@ by channel conductance on the extracted array. It is set by the closing delay
 of velsel_bbm, which is a capacitor charged by the mirrored 2 uA, so it
 moves little with temperature.
 
-@@GAP@@
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Slow process, ss_hot supplies
+     - Fast process, ff_hot supplies
+   * - -40 C
+     - 44.2 ns
+     - 42.7 ns
+   * - 0 C
+     - 43.8 ns
+     - 42.3 ns
+   * - 27 C
+     - 43.6 ns
+     - 42.1 ns
+   * - 85 C
+     - 43.1 ns
+     - 41.6 ns
+   * - 125 C
+     - 42.8 ns
+     - 41.4 ns
+
+These figures are from the extracted array, with mismatch left out, made by
+``make gap-temp`` from commit 00f0f11 (the switch and layout of this release)
+on 2026-12-25; doc/gap-temperature.rst names each run. The limit is at least
+20 ns, and mismatch lowers the gap by about 1 ns (the 20-sample row in the
+table above).
 
 .. image:: gap_temperature.png
 
@@ -210,12 +257,50 @@ at 1 MHz. Leakage into the output at 125 C comes
 from the pMOS switches' drain junctions into their wells at vdd33, which is why
 the pMOS is no wider than 400 um.
 
-@@CHARGE@@
+Charge injection is the step that one opening edge leaves on the output,
+with the 1 kOhm source, the 10 kOhm and 5 pF load and the bus of the extracted
+array. The model bench measures it at every corner in the CI run above. The
+step then decays with the load's 50 ns time constant, or is overwritten when
+the next switch closes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output step, transistors
+     - Output step, model
+   * - tt
+     - -3.7 mV
+     - -0.1 mV
+   * - ss_hot
+     - 2.9 mV
+     - 5.0 mV
+   * - ss_cold
+     - -0.8 mV
+     - 2.5 mV
+   * - ff_cold
+     - -5.8 mV
+     - -4.8 mV
+   * - ff_hot
+     - -3.6 mV
+     - -2.1 mV
+
+The nMOS and pMOS charges have opposite signs and nearly cancel, so the step is
+small and changes sign between corners. The model takes the charge with both
+switch terminals held and leaves out how the source impedance splits it, so it
+is only a rough estimate here (within 3.6 mV). Use the transistor figures.
+
+The leakage row above is taken with every input and the output at 3.1 V. At
+125 C it is 4.68 nA at the fast corners and 0.55 nA at the slow corners.
 
 Switch-array area
 -----------------
 
-@@AREA@@
+The switch array with its eight gate drivers measures 193.6 x 89.5 um,
+17,327 um2, from the LVS check of the drawn array (signoff/velsel_array.toml
+in the CI run above). Each slice is 23.7 um wide. The level shifters,
+decoder, bias and delay cells are not drawn yet, so the area of the whole IP
+is not given.
 
 Decoder logic
 -------------
@@ -248,4 +333,18 @@ Open items
 signoff/pending lists every item that is not met, with its reason, and CI
 prints it.
 
-@@OPEN@@
+The CI run above met every row of the specification, the rows of the
+project's own and both stretch rows, and caught all four planted faults, so
+signoff/pending lists no row. These points are written down rather than
+judged:
+
+* signoff words the status of every whole-circuit row "on the schematic",
+  although its testbenches simulate the extracted array (see Electrical
+  characteristics).
+* The flow's violation count leaves out the 15 chip-level density and
+  coverage rules of the kit's KLayout deck (see Decoder logic).
+* The model's charge injection is only a rough estimate (see Crosstalk,
+  charge injection and leakage).
+* Only the switch array with its drivers is drawn. The level shifters,
+  decoder, bias and delay cells are simulated from their schematics, with
+  estimated wire loads.

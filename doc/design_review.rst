@@ -167,7 +167,7 @@ cut added the address-skew case A1.
        simulated and the datasheet would understate Ron.
      - The layout script writes each channel's path, and layout/resistance.py measures the
        drawn metal from the input pin through the switch to the out pin on the GDS.
-     - The metal_path row of the array's configuration in CI (at most 5 Ohm; 2.47 Ohm for
+     - The metal_path row of the array's configuration in CI (at most 5 Ohm; 3.04 Ohm for
        in7), with known-answer tests of the square count on small generated layouts.
    * - A1
      - serious
