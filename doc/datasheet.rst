@@ -115,8 +115,9 @@ Using Velsel
 
 Change the address with all three bits together where you can. The old
 switch opens a few nanoseconds after the address edge (the shifter, decoder
-and driver delays), the new one closes 30 to 60 ns after that, and the output then settles to 0.01% of a full-range step
-within 200 ns of the edge. Bits that arrive up to 15 ns apart are
+and driver delays), the new one closes 30 to 60 ns after that, and the
+output then settles to 0.01% of a full-range step within 200 ns of the
+edge. Bits that arrive up to 15 ns apart are
 tolerated: a code passed on the way lasts shorter than the closing delay, so
 its switch never closes, and the gap grows by the skew.
 
@@ -138,11 +139,6 @@ passives). "Extracted array" means that the drawn switch array, extracted
 with its capacitance, is simulated with the other blocks as schematics.
 
 .. include:: datasheet-rows.rst
-
-signoff labels every row of the whole-circuit configuration "on the
-schematic", even where its testbench simulates the extracted array, because
-that configuration is of the kind that judges schematics. The source column
-above is taken from each run's own netlist instead.
 
 On-resistance
 -------------
@@ -232,8 +228,8 @@ moves little with temperature.
 These figures are from the extracted array, with mismatch left out, made by
 ``make gap-temp`` from commit 00f0f11 (the switch and layout of this release)
 on 2026-12-25; doc/gap-temperature.rst names each run. The limit is at least
-20 ns, and mismatch lowers the gap by about 1 ns (the 20-sample row in the
-table above).
+20 ns. Mismatch moves the gap by up to about 2.6 ns at tt (the 20-sample row
+in the tables above, 40.4 to 45.2 ns against 43.0 ns without mismatch).
 
 .. image:: gap_temperature.png
 
@@ -253,9 +249,9 @@ Crosstalk, charge injection and leakage
 
 Crosstalk is coupled from an open input to the output through the drawn
 switch's source and drain straps and its channel capacitance, and is measured
-at 1 MHz. Leakage into the output at 125 C comes
-from the pMOS switches' drain junctions into their wells at vdd33, which is why
-the pMOS is no wider than 400 um.
+at 1 MHz. Leakage into the output at 125 C comes from the pMOS switches'
+drain junctions into their wells at vdd33, which is why the pMOS is no wider
+than 400 um.
 
 Charge injection is the step that one opening edge leaves on the output,
 with the 1 kOhm source, the 10 kOhm and 5 pF load and the bus of the extracted
@@ -339,8 +335,8 @@ signoff/pending lists no row. These points are written down rather than
 judged:
 
 * signoff words the status of every whole-circuit row "on the schematic",
-  although its testbenches simulate the extracted array (see Electrical
-  characteristics).
+  although its testbenches simulate the extracted array. The source column
+  of the tables is taken from each run's own netlist.
 * The flow's violation count leaves out the 15 chip-level density and
   coverage rules of the kit's KLayout deck (see Decoder logic).
 * The model's charge injection is only a rough estimate (see Crosstalk,

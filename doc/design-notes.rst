@@ -171,15 +171,17 @@ gates held by their own driver:
 The a-to-y figure is the 10 fF coupling estimate of the first cut. The
 devices themselves give 0.02 fF at tt (the same bench with that element
 taken out of the netlist), so the drawn switch must keep the a and y straps
-apart. The drawn straps give 63.5 fF (see the layout section), above the
-50 fF of the -70 dB design target but well inside the roughly 170 fF that
-the -60 dB limit allows. Eight switches put about 2.4 pF on
-the bus at the slow corners, inside the 5 pF budget.
+apart. The first drawn switch (200 / 600 um) gave 63.5 fF, and the drawn
+150 / 400 um switch gives 43.7 fF (model bench at tt), inside the 50 fF of the
+-70 dB design target and well inside the roughly 170 fF that the -60 dB limit
+allows. The eight open switches put 1.56 pF on the bus at tt, inside the 5 pF
+budget.
 
-The gate charge of the two devices, from gate ramps on bare devices at tt,
-is equivalent to 0.15 to 0.38 pF on gn and 0.47 to 0.99 pF on gp over the
+The gate charge of the first cut's 200 / 600 um devices, from gate ramps on
+bare devices at tt, is equivalent to 0.15 to 0.38 pF on gn and 0.47 to 0.99 pF on gp over the
 0.2 to 3.1 V input range. With the wire estimates, the driver sees at most
-0.39 pF on gn and 1.0 pF on gp.
+0.39 pF on gn and 1.0 pF on gp. The 150 / 400 um switch scales both down
+by about a third, so the driver's edges only get faster.
 
 Gate driver
 ~~~~~~~~~~~
@@ -636,6 +638,13 @@ The array's own configuration (DRC, LVS, extraction, its rows and the layout
 fault) took under a minute. At tt on the schematic the short THD record gives
 -77.73 dBc, the same as the 250 us record to 0.01 dB (``make thd-long``), which
 took 105 s against 19 s.
+
+The CI run with the model, the logic and the flow (``.ci/run`` on a clean
+clone of commit 45eb77d, 8 cores) took 17 minutes. The model bench took 265 s
+over its five runs (61 s the longest), the flow 59 s, and the logic bench
+under a second. The faults check, which reruns the bbm, logic and model
+benches with their faults, took 235 s. The extracted array has 216 devices
+with the 3 and 8 fingers of the drawn switch.
 
 Design failures
 ~~~~~~~~~~~~~~~
