@@ -177,8 +177,8 @@ via resistance, so it does not follow the corners.
 .. image:: ron_corners.png
 
 The plot shows the channel with the highest Ron at each corner, from
-``make curves`` (doc/curves.rst names the run). Ron against temperature, from
-the model's fitted equation at tt, is in doc/model-records.rst.
+``make curves`` (doc/curves.rst names the run). Ron against temperature is
+given under Distortion, from the model.
 
 Distortion
 ----------
@@ -192,8 +192,36 @@ decibel at every corner (model_agree above).
 
 .. image:: model_thd_amplitude.png
 
-The model's THD against amplitude and against frequency at tt is tabulated
-in doc/model-records.rst, which names the run that fitted it.
+From the model at tt (``make model-records CORNER=tt``, fitted by one run of
+the model bench at commit 00f0f11; doc/model-records.rst tabulates every
+point and names the run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - THD
+   * - 1 Vpp at 20 kHz
+     - -79.0 dBc
+   * - 2 Vpp at 20 kHz
+     - -74.5 dBc
+   * - 2.8 Vpp (0.25 to 3.05 V) at 20 kHz
+     - -69.1 dBc
+   * - 2 Vpp at 100 kHz
+     - -72.6 dBc
+   * - 2 Vpp at 500 kHz
+     - -62.6 dBc
+   * - 2 Vpp at 1 MHz
+     - -56.8 dBc
+
+Above a few hundred kHz the bus capacitance, which changes with voltage as the
+pMOS switch turns on, adds its own distortion, so keep the input below about
+500 kHz where -60 dBc matters. The model is compared with the transistors at
+20 kHz and 2 Vpp only, so the other points are the model's alone.
+
+Ron rises with temperature, as the carriers' mobility falls. From -40 to
+125 C the model's fitted equation at tt gives 7.5 to 13.2 Ohm at 0.2 V and
+18.0 to 23.3 Ohm at 2 V, near the peak.
 
 Break-before-make gap
 ---------------------

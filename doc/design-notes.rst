@@ -7,6 +7,12 @@ are checked against name the bench and corner that made them. The figures
 of the specification's rows, with their sources and runs, are in the
 datasheet (doc/datasheet.rst).
 
+The leaf schematics are drawn with wires: signal from left to right,
+supplies on rails at the top and bottom, series stacks upright and the
+shifter's latch crossed. When they were redrawn from the earlier label-only
+drawings, each cell was netlisted before and after, and the seven netlists
+were the same apart from xschem's path comment.
+
 Switch and gate driver
 ----------------------
 

@@ -1,6 +1,6 @@
 # Velsel
 
-Velsel is an 8-to-1 analog monitor multiplexer for an optical-link transceiver on IHP SG13G2. It routes laser-bias, photodiode and supply-monitor voltages from 0.2 to 3.1 V to the housekeeping ADC. A plain transmission-gate mux briefly joins two sources when the address changes, because the new switch closes before the old one has opened. Velsel uses break-before-make gate timing instead: the switch being left opens at once, and the new one closes only after a delay set by a 2 uA bias current, so two delicate sources are never shorted. Nothing is trimmed.
+Velsel is an 8-to-1 analog monitor multiplexer for an optical-link transceiver on IHP SG13G2. It routes laser-bias, photodiode and supply-monitor voltages from 0.2 to 3.1 V to the housekeeping ADC. A plain transmission-gate mux briefly joins two sources when the address changes, because the new switch closes before the old one has opened. Velsel uses break-before-make gate timing instead: the switch being left opens at once, and the new one closes only after a delay set by a 2 uA bias current, so two delicate sources are never shorted. Nothing is trimmed. The datasheet, doc/datasheet.rst, is the guide for integrating it.
 
 ## Block diagram
 
@@ -74,7 +74,7 @@ Extraction is capacitance only, so the metal resistance is never simulated. The 
 
 The power-up bench also runs the sequence that the operating rule forbids, vdd33 last with the inputs live. There all eight channels conduct and up to 1.23 mA flows between two sources (late_channels_max and late_cross_ua, printed only). In the allowed order at most one channel conducts, judged by channel conductance. The largest current that an input source sinks there is 7.0 uA (ss_cold), averaged over 20 ns while vdd33 ramps and every input is held at 0 V, so it is charge moved by the ramp and not a current between two live sources.
 
-The crossings that no locked corner reaches (slow and cold at the highest vdd33, fast and hot at the lowest, and the passive corners against the transistors) are recorded in doc/crossings.rst, from `make crossings` on the first drawn array (600 um pMOS switch); every block met its limits there. They were not rerun on the 150 / 400 um switch.
+The crossings that no locked corner reaches (slow and cold at the highest vdd33, fast and hot at the lowest, and the passive corners against the transistors) are recorded in doc/crossings.rst, from `make crossings` on commit 2c51c5a (the drawn 150 / 400 um switch), 2026-12-25 09:58 to 10:28 UTC. Every block met its limits there.
 
 ## Running it
 
