@@ -2,11 +2,9 @@
 """Velsel gap against temperature"""
 
 import argparse
-import csv
 import dataclasses
 import datetime
 import io
-import math
 import shlex
 import subprocess
 import sys
@@ -21,7 +19,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from PIL import Image
 
+import datasheet_rows
 from crossings import CrossingError, row_limit, rst_table
+from datasheet_rows import RowsError
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/velsel.toml"
@@ -147,24 +147,10 @@ def provenance(runs):
 def read_values(path):
     """{(row, where): value} from a values.csv that signoff sim wrote."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise SheetError(f"cannot read {path}: {error.strerror}") from None
-    reader = csv.DictReader(text.splitlines())
-    if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-        raise SheetError(f"{path} has no row, where and value columns")
-    values = {}
-    for number, record in enumerate(reader, 2):
-        key = (record["row"], record["where"])
-        try:
-            value = float(record["value"])
-        except (TypeError, ValueError):
-            raise SheetError(f"{path}:{number}: value {record['value']!r} is not a number") from None
-        if not math.isfinite(value):
-            raise SheetError(f"{path}:{number}: value {record['value']!r} is not finite")
-        if key in values:
-            raise SheetError(f"{path}:{number}: {key[0]} at {key[1]} appears twice")
-        values[key] = value
+        rows = datasheet_rows.read_values(Path(path))
+    except RowsError as error:
+        raise SheetError(str(error)) from None
+    values = {(name, entry.where): entry.value for name, entries in rows.items() for entry in entries}
     if not values:
         raise SheetError(f"{path} holds no figure")
     return values

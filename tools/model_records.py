@@ -4,7 +4,6 @@
 import argparse
 import datetime
 import shlex
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,6 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import velsel_model as model  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from crossings import rst_table  # noqa: E402
+from gap_temperature import SheetError, save_png, tree  # noqa: E402
 
 AMPLITUDES = np.round(np.arange(0.1, 1.401, 0.1), 2)
 FREQUENCIES = np.array([1e3, 2e3, 5e3, 10e3, 20e3, 50e3, 100e3, 200e3, 500e3, 1e6, 2e6])
@@ -27,32 +28,17 @@ FIGURE_SIZE = (5.0, 3.2)
 PNG_LIMIT = 80_000
 
 
-
-def checkout():
-    """Short commit of the checkout, and whether it had uncommitted changes."""
-    root = Path(__file__).resolve().parent.parent
-    head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True)
-    if head.returncode or status.returncode:
-        raise MeasureError("git could not name the checkout")
-    return head.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
-
 def save(figure, path):
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    save_png(figure, path)
     size = path.stat().st_size
     if size > PNG_LIMIT:
         raise MeasureError(f"{path} is {size} bytes, over {PNG_LIMIT}")
-    print(f"wrote {path} ({size // 1000} kB)", flush=True)
 
 
-def rst_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        for index, cell in enumerate(row):
-            lines.append(("   * - " if index == 0 else "     - ") + str(cell))
-    return lines
+def checkout():
+    """Short commit of the checkout, and how many paths were uncommitted."""
+    head, changed = tree()
+    return head[:12] + (f" with {len(changed)} uncommitted paths" if changed else "")
 
 
 def main(argv=None):
@@ -184,6 +170,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except MeasureError as error:
+    except (MeasureError, SheetError) as error:
         print(f"model_records: {error}", file=sys.stderr)
         sys.exit(1)
