@@ -193,7 +193,7 @@ decibel at every corner (model_agree above).
 .. image:: model_thd_amplitude.png
 
 From the model at tt (``make model-records CORNER=tt``, fitted by one run of
-the model bench at commit 00f0f11; doc/model-records.rst tabulates every
+the model bench at commit ecc0a60; doc/model-records.rst tabulates every
 point and names the run):
 
 .. list-table::

@@ -792,3 +792,29 @@ Icarus limits
    and 1. An enable left uninitialised gave 64 unknown outputs, so the test
    does catch them.
 
+Datasheet records
+-----------------
+
+The records behind the datasheet are written by make targets (gap-temp,
+curves, model-records, datasheet-rows), each naming the commit and run that
+made it.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+Plots too large
+   The first Ron plot came out at 57 KB. Every plot is now written through one
+   PNG writer that reduces it to a 64-colour palette, which brings each to 8 to
+   15 KB.
+
+Model records counted their own files
+   The model records named the checkout after writing their plots, so a clean
+   checkout was reported with uncommitted paths. The checkout is now named
+   before anything is written.
+
+Planted fault lost its context
+   The model fault's patch carried the nMOS line of velsel_tg.sch as context,
+   so it stopped applying when the nMOS went from 200 to 150 um. It was made
+   again from the new schematic, and every fault patch was checked with
+   ``patch --dry-run`` on a copy.
+
