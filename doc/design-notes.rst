@@ -803,9 +803,9 @@ Design failures
 ~~~~~~~~~~~~~~~
 
 Plots too large
-   The first Ron plot came out at 57 KB. Every plot is now written through one
-   PNG writer that reduces it to a 64-colour palette, which brings each to 8 to
-   15 KB.
+   The first Ron plot came out at 57 KB. Every plot of these records is now
+   written through one PNG writer that reduces it to a 64-colour palette,
+   which brings each to 8 to 15 KB.
 
 Model records counted their own files
    The model records named the checkout after writing their plots, so a clean
