@@ -87,10 +87,10 @@ def levels(swapped):
     return {channel: ends[index % 2] for index, channel in enumerate(CHANNELS)}
 
 
-def two_runs(vdd, vdd12, waves, first, second, channels, stop_ns):
+def two_runs(vdd, vdd12, waves, first, second, channels, stop_ns, extra=()):
     """Two transients of the whole circuit with the same address, the inputs at first and then at second."""
     gates = [f"v(xdut.xarray.g{kind}{channel})" for channel in channels for kind in "np"]
-    probes = "v(a0) v(a1) v(a2) " + " ".join(gates)
+    probes = " ".join(["v(a0) v(a1) v(a2)", *gates, *extra])
     lines = [f".include {ROOT}/benches/rig.spice",
              f"vdd33 vdd33 0 {vdd}", f"vdd12 vdd12 0 {vdd12}", f"vlogic logic 0 {vdd12}",
              *[f"vad{bit} ad{bit} 0 {wave}" for bit, wave in enumerate(waves)],
@@ -105,13 +105,47 @@ def two_runs(vdd, vdd12, waves, first, second, channels, stop_ns):
     return "\n".join(lines)
 
 
-def transient_deck(vdd, vdd12):
+def well_net(netlist, channel):
+    """Probe of a switch's well: flat in the extracted array, hierarchical in the schematic one."""
+    text = Path(netlist).read_text().lower()
+    start = text.find(".subckt velsel_array ")
+    if start < 0:
+        raise measure.MeasureError(f"{netlist} does not define velsel_array")
+    body = text[start:text.find(".ends", start)]
+    if " velsel_tg" in body:
+        return f"xdut.xarray.xtg{channel}.nw"
+    if f"xtg{channel}_nw" not in body:
+        raise measure.MeasureError(f"the extracted array has no net xtg{channel}_nw")
+    return f"xdut.xarray.xtg{channel}_nw"
+
+
+def well_probes(netlist):
+    """Each sequenced channel's well and input, then the bus."""
+    return [f"v({well_net(netlist, channel)})" for channel in CHANNELS] + [f"v(in{channel})" for channel in CHANNELS] + ["v(out)"]
+
+
+def transient_deck(vdd, vdd12, netlist):
     waves = [bit_wave(bit, vdd12) for bit in range(3)]
-    return two_runs(vdd, vdd12, waves, levels(False), levels(True), CHANNELS, len(SEQUENCE) * STEP_NS)
+    return two_runs(vdd, vdd12, waves, levels(False), levels(True), CHANNELS, len(SEQUENCE) * STEP_NS,
+                    well_probes(netlist))
+
+
+def read_run(folder, swapped):
+    return measure.read_columns(folder / ("run_b.dat" if swapped else "run_a.dat"), 5 + 4 * len(CHANNELS))
+
+
+def well_forward(data):
+    """Largest forward bias of a sequenced switch's well junctions, to its input or to the bus."""
+    first = 4 + 2 * len(CHANNELS)
+    wells = data[:, first:first + len(CHANNELS)].T
+    inputs = data[:, first + len(CHANNELS):first + 2 * len(CHANNELS)].T
+    out = data[:, -1]
+    return measure.largest([(f"channel {channel}", measure.forward_bias(wells[index], [inputs[index], out]))
+                            for index, channel in enumerate(CHANNELS)])
 
 
 def run_gaps(folder, tables, swapped):
-    data = measure.read_columns(folder / ("run_b.dat" if swapped else "run_a.dat"), 4 + 2 * len(CHANNELS))
+    data = read_run(folder, swapped)
     time, bits = data[:, 0], data[:, 1:4].T
     codes = measure.address_codes(bits, measure.logic_threshold(bits))
     steps = measure.stable_steps(time, codes, HOLD)
@@ -146,11 +180,16 @@ def main():
     for level, table in tables.items():
         print(f"on-conductance at {level} V: {on_conductance(table) * 1e3:.3f} mS")
 
-    simulate(folder, "transient", transient_deck(vdd, vdd12), settings)
+    simulate(folder, "transient", transient_deck(vdd, vdd12, settings["SIGNOFF_NETLIST"]), settings)
     gaps = run_gaps(folder, tables, False) + run_gaps(folder, tables, True)
     label, worst = measure.smallest(gaps)
     print(f"smallest gap at {label}")
     print(f"gap_ns = {worst * 1e9:.3f}")
+
+    # Forward bias of the wells over both runs
+    where, forward = measure.largest([well_forward(read_run(folder, swapped)) for swapped in (False, True)])
+    print(f"largest well forward bias at {where}")
+    print(f"well_forward_v = {forward:.4f}")
 
 
 if __name__ == "__main__":

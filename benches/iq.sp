@@ -25,10 +25,26 @@ cload out 0 5p
 
 * Average both supplies once settled; the reference comes from vdd33
 .save i(vdd33) i(vdd12)
-.tran 2n 3u
-.meas tran i33 avg i(vdd33) from=2u to=3u
-.meas tran i12 avg i(vdd12) from=2u to=3u
-.meas tran iq33_ua param='-i33 * 1e6'
-.meas tran iq12_ua param='-i12 * 1e6'
-.meas tran iq_ua param='-(i33 + i12) * 1e6'
+.control
+tran 2n 3u
+meas tran i33 avg i(vdd33) from=2u to=3u
+meas tran i12 avg i(vdd12) from=2u to=3u
+let iq33_ua = -i33 * 1e6
+let iq12_ua = -i12 * 1e6
+let iq_ua = -(i33 + i12) * 1e6
+echo iq: code 5
+print iq33_ua iq12_ua iq_ua
+
+* Hold code 0, whose switch passes 0.2 V with its well held above the input
+alter vad0 dc = 0
+alter vad2 dc = 0
+tran 2n 3u
+meas tran i33 avg i(vdd33) from=2u to=3u
+meas tran i12 avg i(vdd12) from=2u to=3u
+let iq33_ua = -i33 * 1e6
+let iq12_ua = -i12 * 1e6
+let iq_ua = -(i33 + i12) * 1e6
+echo iq: code 0
+print iq33_ua iq12_ua iq_ua
+.endc
 .end

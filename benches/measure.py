@@ -264,6 +264,20 @@ def gap(time, old, new, old_on, new_on, edge, share=0.01):
     return closed - opened
 
 
+def forward_bias(well, terminals):
+    """Largest voltage by which any P+ terminal in an n-well rises above the well."""
+    well = np.asarray(well, dtype=float)
+    if well.ndim != 1 or well.size == 0:
+        raise MeasureError("no samples of the well")
+    rows = [np.asarray(terminal, dtype=float) for terminal in terminals]
+    if not rows or any(row.shape != well.shape for row in rows):
+        raise MeasureError("every terminal needs one sample for each sample of the well")
+    excess = np.max(np.stack(rows) - well, axis=0)
+    if not np.all(np.isfinite(excess)):
+        raise MeasureError("a well or terminal sample is not finite")
+    return float(np.max(excess))
+
+
 def most_conducting(ratios, share=0.01):
     """Most channels at once whose conductance is above share of their on-conductance.
 

@@ -4,7 +4,10 @@ Velsel switch bench
 vdd vdd 0 {vdd}
 ven on 0 {vdd}
 xdrv on gn gp vdd 0 velsel_drv
-xdut a y gn gp vdd 0 velsel_tg
+xdut a y gn gp vsw 0 velsel_tg
+
+* Feed the switch's own supply apart, so its well current can be read
+vsw vsw 0 {vdd}
 
 * Drive the input through 1 kOhm and read its current
 vsrc src 0 dc 1.65 sin(1.65 1 20k)
@@ -47,7 +50,7 @@ vac ac 0 dc 1.65 ac 1
 vyc yc 0 dc 1.65 ac 0
 
 .control
-save a y vmeas#branch vac#branch vyc#branch
+save a y xdut.nw vmeas#branch vac#branch vyc#branch vsw#branch
 
 * Sweep the source for Ron
 echo tg: Ron sweep, 0.2 to 3.1 V
@@ -58,6 +61,13 @@ meas dc ron_min_ohm min ron
 meas dc ron_mid_ohm find ron at=1.65
 let ron_flat_ohm = ron_max_ohm - ron_min_ohm
 print ron_flat_ohm
+
+* Current from vdd33 into the closed switch, which its well devices must keep off
+let well_supply_pa = abs(i(vsw)) * 1e12
+meas dc supply_closed_pa max well_supply_pa
+let well_lag = v(xdut.nw) - v(a)
+meas dc well_lag_max_v max well_lag
+meas dc well_lag_min_v min well_lag
 
 * Take the ends by index, since at=3.1 can fall just outside the sweep
 let ron_low = ron[0]

@@ -387,3 +387,32 @@ def test_powerup_fails_when_vdd33_never_settles():
     tables = {level: gate_table(vdd) for level in powerup.INPUTS}
     with pytest.raises(MeasureError):
         powerup.allowed_channels(time, 0.9 * vdd * np.ones_like(time), vdd, powerup_gates(time, vdd, 5), tables)
+
+
+# Well junctions
+
+def test_forward_bias_of_a_terminal_above_its_well():
+    well = np.array([3.3, 3.3, 0.8, 0.8, 3.3])
+    pin = np.array([3.1, 3.1, 0.2, 0.2, 0.2])
+    bus = np.array([3.1, 3.4, 0.5, 1.1, 0.2])
+    assert measure.forward_bias(well, [pin, bus]) == pytest.approx(0.3)
+
+
+def test_forward_bias_takes_the_worst_terminal_in_either_order():
+    well = np.zeros(3)
+    low, high = np.array([-0.1, 0.05, -1.0]), np.array([0.2, -0.5, 0.12])
+    assert measure.forward_bias(well, [low, high]) == pytest.approx(0.2)
+    assert measure.forward_bias(well, [high, low]) == pytest.approx(0.2)
+
+
+def test_forward_bias_is_negative_for_a_reverse_biased_well():
+    assert measure.forward_bias(np.full(4, 3.3), [np.full(4, 3.1)]) == pytest.approx(-0.2)
+
+
+def test_forward_bias_rejects_unequal_or_missing_samples():
+    with pytest.raises(MeasureError):
+        measure.forward_bias(np.zeros(3), [np.zeros(2)])
+    with pytest.raises(MeasureError):
+        measure.forward_bias(np.zeros(3), [])
+    with pytest.raises(MeasureError):
+        measure.forward_bias(np.array([0.0, np.nan]), [np.zeros(2)])
