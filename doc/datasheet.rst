@@ -59,7 +59,7 @@ Ports
    * - ibias
      - analog input
      - vss + Vgs (0.78 to 0.96 V)
-     - 2 uA reference current sunk into the IP
+     - 2 uA reference current flowing into the pin, from a source tied to vdd33
    * - vdd33
      - supply
      - 3.135 to 3.465 V
@@ -92,7 +92,7 @@ Operating conditions
    * - Load on out
      - 10 kOhm in parallel with 5 pF (the ADC's input), returned to vss
    * - Reference current
-     - 2 uA sunk into ibias
+     - 2 uA into ibias, from a source tied to vdd33
 
 Every figure below was taken at these conditions, at the five corners
 listed under Electrical characteristics.
@@ -121,8 +121,10 @@ edge. Bits that arrive up to 15 ns apart are
 tolerated: a code passed on the way lasts shorter than the closing delay, so
 its switch never closes, and the gap grows by the skew.
 
-Drive ibias from a current source to vss that can take the 2 uA at about
-0.9 V. The output has no buffer, so the ADC's input sets the load, and the
+Feed ibias with 2 uA flowing into the pin, from a current source tied to
+vdd33 that keeps its output current with the pin at about 0.9 V. The
+reference is sunk to vss by the diode-connected nMOS inside velsel_bias.
+The output has no buffer, so the ADC's input sets the load, and the
 source impedance of each input adds to the switch's Ron.
 
 Electrical characteristics

@@ -20,7 +20,7 @@ The address is shifted to 3.3 V before it is decoded. Each shifter latches to fu
 | in0 to in7 | analog | 0.2 to 3.1 V | monitor inputs |
 | out | analog | 0.2 to 3.1 V | common bus to the ADC |
 | a0, a1, a2 | digital in | 1.2 V CMOS | binary address, a0 is the LSB; channel k is on when the address equals k |
-| ibias | analog in | vss + Vgs | 2 uA reference current sunk into the IP |
+| ibias | analog in | vss + Vgs | 2 uA reference current into the pin, from a source tied to vdd33 |
 | vdd33 | supply | 3.135 to 3.465 V | switches, decoder, delays, drivers, shifter outputs |
 | vdd12 | supply | 1.08 to 1.32 V | shifter input inverters |
 | vss | ground | 0 V | substrate and both domains |
