@@ -43,6 +43,13 @@ r5 mid in5 1k
 r6 mid in6 1k
 r7 mid in7 1k
 
+* Close one more switch onto 0.2 V held at both ends, for the charge that its well returns into the input
+venq enq 0 pwl(0 0 5n 0 6n {vdd})
+xdrvq enq gnq gpq vdd 0 velsel_drv
+xtgq aq yq gnq gpq vdd 0 velsel_tg
+vaq aq 0 0.2
+vyq yq 0 0.2
+
 * Hold one open switch apart for its capacitances at 1 MHz
 xdrvc off gnc gpc vdd 0 velsel_drv
 xtgc ac yc gnc gpc vdd 0 velsel_tg
@@ -50,7 +57,7 @@ vac ac 0 dc 1.65 ac 1
 vyc yc 0 dc 1.65 ac 0
 
 .control
-save a y xdut.nw vmeas#branch vac#branch vyc#branch vsw#branch
+save a y xdut.nw vmeas#branch vac#branch vyc#branch vsw#branch vaq#branch xtgq.nw
 
 * Sweep the source for Ron
 echo tg: Ron sweep, 0.2 to 3.1 V
@@ -98,6 +105,14 @@ alter vyc acmag = 1
 ac lin 1 1meg 1meg
 let c_drain_ff = 1e15 * mag(i(vyc)) / (2 * pi * 1e6)
 print c_drain_ff
+
+* Close the extra switch; the well swings from vdd33 down to about one threshold above 0.2 V
+echo tg: closing edge onto 0.2 V
+tran 20p 60n 0 20p
+meas tran closing_charge integ i(vaq) from=4n to=60n
+let closing_charge_pc = closing_charge * 1e12
+print closing_charge_pc
+meas tran well_closed_v find v(xtgq.nw) at=60n
 
 * Settle one period, then four whole periods for the THD
 echo tg: 20 kHz transient, five periods
