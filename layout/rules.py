@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Latch-up and wide-metal spacing rules"""
+"""Latch-up, wide-metal spacing and well spacing rules"""
 
 import argparse
 import math
@@ -23,6 +23,20 @@ SPACING_RULES = [
     *[(f"M{n}.f", f"Metal{n}", 0.6, 10.0, 10.0) for n in range(2, 6)],
     ("TM2.bR", "TopMetal2", 5.0, 5.0, 50.0),
 ]
+
+# Rule NW.b1 (section 5.1) and rules NBL.c and NBL.d (section 5.3). The kit's deck forms nets through whole
+# Activ shapes, so a transistor that bridges two wells makes them one net there and these rules go unchecked.
+# Here every separate NWell is taken as a net of its own, with the nBuLay that lies in it.
+WELL_RULES = [
+    # name, layer, other layer, space (um)
+    ("NW.b1", "NWell", "NWell", 1.8),
+    ("NBL.c", "nBuLay", "nBuLay", 3.2),
+    ("NBL.d", "nBuLay", "NWell", 2.2),
+]
+
+# The kit's deck derives nBuLay under every NWell: sized down by this, then up by NBULAY_GROW (um)
+NBULAY_SHRINK = 1.495
+NBULAY_GROW = 0.495
 
 # Bisection on the tie distance stops below this step (um)
 DISTANCE_STEP_UM = 0.005
@@ -225,6 +239,33 @@ def wide_spacing(metal, space, width, run, dbu, exclude=None):
     return markers.merged()
 
 
+# Well spacing rules
+
+def tagged_wells(shapes):
+    """NWell and nBuLay (drawn and derived), each polygon tagged with the NWell that holds it"""
+    wells = shapes.region("NWell.drawing")
+    derived = wells.sized(-shapes.to_dbu(NBULAY_SHRINK)).sized(shapes.to_dbu(NBULAY_GROW))
+    buried = derived + shapes.region("nBuLay.drawing")
+    tagged_layers = {"NWell": db.Region(), "nBuLay": db.Region()}
+    for number, well in enumerate(wells.each()):
+        tagged_layers["NWell"].insert(db.PolygonWithProperties(well, {1: number}))
+        for piece in (buried & db.Region(well)).merged().each():
+            tagged_layers["nBuLay"].insert(db.PolygonWithProperties(piece, {1: number}))
+    return tagged_layers
+
+
+def well_spacing(layers, first, second, space, dbu):
+    """Markers where shapes of two different wells lie closer than space"""
+    pairs = layers[first].separation_check(
+        layers[second], int(round(space / dbu)), False, db.Metrics.Euclidian, 90, None, None, True,
+        db.Region.NoOppositeFilter, db.Region.NoRectFilter, False, db.Region.DifferentPropertiesConstraint)
+    markers = db.Region()
+    for pair in pairs.each():
+        markers.insert(pair.polygon(1))
+    markers.remove_properties()
+    return markers.merged()
+
+
 def check(shapes):
     figures = {}
 
@@ -255,12 +296,29 @@ def check(shapes):
         total += markers.count()
         print(f"{key} = {markers.count()}", flush=True)
     figures["spacing_violations"] = total
-    print(f"spacing_violations = {total}")
+    print(f"spacing_violations = {total}", flush=True)
+
+    # Count each well spacing rule
+    layers = tagged_wells(shapes)
+    print(f"wells: {layers['NWell'].count()} NWells, {layers['nBuLay'].count()} nBuLay areas in them", flush=True)
+    total = 0
+    for name, layer, other, space in WELL_RULES:
+        markers = well_spacing(layers, layer, other, space, shapes.dbu)
+        for marker in list(markers.each())[:5]:
+            box = marker.bbox()
+            print(f"{name}: {layer} under {space} um from {other} of another well at ({box.left * shapes.dbu:.3f}, "
+                  f"{box.bottom * shapes.dbu:.3f}) to ({box.right * shapes.dbu:.3f}, {box.top * shapes.dbu:.3f})")
+        key = "well_" + name.replace(".", "_")
+        figures[key] = markers.count()
+        total += markers.count()
+        print(f"{key} = {markers.count()}", flush=True)
+    figures["well_violations"] = total
+    print(f"well_violations = {total}")
     return figures
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Measure LU.b and the wide-metal spacing rules on a GDS")
+    parser = argparse.ArgumentParser(description="Measure LU.b, the wide-metal spacing and the well spacing on a GDS")
     parser.add_argument("gds")
     parser.add_argument("--cell")
     parser.add_argument("--netlist", help="extracted netlist whose .subckt must match the cell's labelled ports")

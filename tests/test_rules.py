@@ -1,4 +1,4 @@
-"""Tests of the latch-up and wide-metal spacing script"""
+"""Tests of the latch-up, wide-metal spacing and well spacing script"""
 
 import re
 import subprocess
@@ -178,6 +178,56 @@ def test_notch_in_one_polygon_is_not_counted(tmp_path):
     found = spacing(tmp_path, boxes)
     print(f"0.1 um notch between two arms of one Metal2 shape: {found['spacing_M2_e']:.0f}")
     assert found["spacing_M2_e"] == 0
+
+
+# Well spacing
+
+def well(x0, width, buried=None):
+    """An NWell 2 um high from x0, with an nBuLay box (left, right) inside it if given"""
+    boxes = [("NWell.drawing", x0, 0, x0 + width, 2)]
+    if buried:
+        boxes.append(("nBuLay.drawing", x0 + buried[0], 0.5, x0 + buried[1], 1.5))
+    return boxes
+
+
+@pytest.mark.parametrize("gap, count", [(1.7, 1), (1.9, 0)])
+def test_two_wells(tmp_path, gap, count):
+    found = figures(draw(tmp_path, [*well(0, 2), *well(2 + gap, 2)]))
+    print(f"two 2 um NWells {gap} um apart: NW.b1 {found['well_NW_b1']:.0f}, total {found['well_violations']:.0f}")
+    assert found["well_NW_b1"] == count
+    assert found["well_violations"] == count
+
+
+@pytest.mark.parametrize("gap, count", [(2.1, 1), (2.3, 0)])
+def test_buried_layers_of_two_wells(tmp_path, gap, count):
+    # Each nBuLay box sits 0.5 um inside its well, so the boxes are gap + 1 um apart
+    found = figures(draw(tmp_path, [*well(0, 2, (0.5, 1.5)), *well(2 + gap, 2, (0.5, 1.5))]))
+    print(f"nBuLay {gap + 1:.1f} um apart: NBL.c {found['well_NBL_c']:.0f}, total {found['well_violations']:.0f}")
+    assert found["well_NBL_c"] == count
+    assert found["well_violations"] == count
+
+
+def test_buried_layer_near_another_well(tmp_path):
+    found = figures(draw(tmp_path, [*well(0, 2, (1.7, 1.9)), *well(4.0, 2)]))
+    print(f"nBuLay 2.1 um from the next NWell: NBL.d {found['well_NBL_d']:.0f}, total {found['well_violations']:.0f}")
+    assert (found["well_NBL_d"], found["well_violations"]) == (1, 1)
+
+
+@pytest.mark.parametrize("gap, count", [(1.1, 1), (1.3, 0)])
+def test_derived_buried_layer(tmp_path, gap, count):
+    # The deck derives nBuLay 1 um inside every NWell wider than about 3 um
+    found = figures(draw(tmp_path, [("NWell.drawing", 0, 0, 10, 10), *well(10 + gap, 2)]))
+    print(f"10 um NWell {gap} um from a narrow one: NBL.d {found['well_NBL_d']:.0f}")
+    assert found["well_NBL_d"] == count
+
+
+def test_one_well_is_not_counted(tmp_path):
+    # Two arms 1 um apart of one U-shaped NWell, and an nBuLay box in each arm
+    boxes = [("NWell.drawing", 0, 0, 2, 10), ("NWell.drawing", 3, 0, 5, 10), ("NWell.drawing", 0, 10, 5, 12),
+             ("nBuLay.drawing", 0.5, 1, 1.5, 9), ("nBuLay.drawing", 3.5, 1, 4.5, 9)]
+    found = figures(draw(tmp_path, boxes))
+    print(f"one U-shaped NWell with 1 um between its arms: {found['well_violations']:.0f} violations")
+    assert found["well_violations"] == 0
 
 
 # Inputs that must fail
