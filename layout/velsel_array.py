@@ -7,7 +7,7 @@ import pya
 SLICES = 8
 PITCH = 23.7
 
-# Columns of a slice: ptap ring with the nMOS, then the NWell with its ntap ring and the pMOS
+# Columns of a slice: ptap ring with the nMOS, then the two NWells with their ntap rings and the pMOS
 PTAP = 0.78
 NTAP = 1.0
 PTAP_LEFT = 0.4
@@ -20,11 +20,15 @@ P_RIGHT = P_X + 9.66
 NTAP_RIGHT = P_RIGHT + 1.0
 NWELL_RIGHT = NTAP_RIGHT + NTAP + 0.7
 
-# Rows: supply rails, ring, driver bands, switch, source strap, input
+# Rows: supply rails, driver well with the drivers and the well tie, switch well, source strap, input
 VDD_RAIL = (0.0, 2.0)
 VSS_RAIL = (2.5, 4.5)
 RING_BOTTOM = 5.2
-SWITCH_Y = 35.0
+TIE_Y = 34.7
+DRIVER_RING_TOP = TIE_Y + 2.0 + 1.0 + NTAP
+WELL_GAP = 2.3
+SWITCH_RING_BOTTOM = DRIVER_RING_TOP + 0.7 + WELL_GAP + 0.7
+SWITCH_Y = SWITCH_RING_BOTTOM + NTAP + 1.5
 SWITCH_W = 50.0
 RING_TOP = SWITCH_Y + SWITCH_W + 1.0
 STRAP = (SWITCH_Y + SWITCH_W - 2.0, SWITCH_Y + SWITCH_W + 3.5)
@@ -177,7 +181,27 @@ def driver_band(cell, y, pmos, nmos_w, inner_left, inner_right):
     return (gate_y, [n_gate, *p_gates]), (out_y, [n_drain, *p_drains]), y + max(nmos_w, finger)
 
 
-def switch(cell):
+def well_tie(cell, inner_right):
+    """The tie in the driver's well: source to the ring, drain up to the switch's well, and its gate track."""
+    x = P_RIGHT - 2 * STRIP - (0.40 + DIFFUSION)
+    place(cell, device("pmosHV", w="2u", l="0.40u", ng=1), x, TIE_Y)
+    (drain, source), (gate,) = fingers(x, 0.40, 1)
+    middle = TIE_Y + 1.0
+    box(cell, "Metal1", source - 0.08, middle - 0.15, inner_right, middle + 0.15)
+    tap_strip(cell, drain, middle)
+
+    # Cross the driver ring on Metal2 and land on the switch ring's bottom side
+    well_y = SWITCH_RING_BOTTOM + NTAP / 2
+    box(cell, "Metal2", drain - 0.15, middle - 0.2, drain + 0.15, well_y + 0.2)
+    box(cell, "Via1", drain - CUT / 2, well_y - CUT / 2, drain + CUT / 2, well_y + CUT / 2)
+
+    gate_y = TIE_Y - 0.42
+    gate_strap(cell, [gate], TIE_Y, 0.40 / 2)
+    box(cell, "Via1", gate - CUT / 2, gate_y - CUT / 2, gate + CUT / 2, gate_y + CUT / 2)
+    return gate_y, [gate]
+
+
+def switch(cell, inner_right):
     """The transmission gate, with its drains tapped into the bus and its sources fed from the strap above."""
     place(cell, device("nmosHV", w="150u", l="0.45u", ng=3), N_X, SWITCH_Y)
     place(cell, device("pmosHV", w="400u", l="0.40u", ng=8), P_X, SWITCH_Y)
@@ -207,9 +231,17 @@ def switch(cell):
     input_x = (p_strips[0] + p_strips[-1]) / 2
     box(cell, "Metal2", input_x - 1.5, STRAP[1] - 0.01, input_x + 1.5, TOP)
 
-    # Gates from the drivers below, through a via stack at each riser
+    # Place the well follower beside the outer source strip, its drain jogging to the well's ring
+    follower_x = P_RIGHT - 2 * STRIP - (0.40 + DIFFUSION)
+    place(cell, device("pmosHV", w="1u", l="0.40u", ng=1), follower_x, SWITCH_Y)
+    (follower_source, follower_drain), (follower_gate,) = fingers(follower_x, 0.40, 1)
+    middle = SWITCH_Y + 0.5
+    box(cell, "Metal1", p_strips[-1], middle - 0.15, follower_source + 0.08, middle + 0.15)
+    box(cell, "Metal1", follower_drain - 0.08, middle - 0.15, inner_right, middle + 0.15)
+
+    # Gates from the drivers below, through a via stack at each riser; the follower shares the pMOS strap
     gate_strap(cell, n_gates, SWITCH_Y, 0.45 / 2, strap=(0.79, 0.25))
-    gate_strap(cell, p_gates, SWITCH_Y, 0.40 / 2, strap=(0.79, 0.25))
+    gate_strap(cell, p_gates + [follower_gate], SWITCH_Y, 0.40 / 2, strap=(0.79, 0.25))
     return input_x, sources, drains
 
 
@@ -218,11 +250,18 @@ def slice_cell():
 
     # Cover the whole slice with thick oxide, so the PCells' own pieces leave no gaps under TGO.e
     box(cell, "ThickGateOx", 0, VSS_RAIL[1] - 0.1, PITCH, RING_TOP + 2.0)
-    box(cell, "NWell", NWELL_LEFT, VSS_RAIL[1], NWELL_RIGHT, RING_TOP + NTAP + 0.7)
     p_inner = ring(cell, "ptap1", PTAP, PTAP_LEFT, RING_BOTTOM, PTAP_RIGHT + PTAP, RING_TOP + PTAP, 0.14)
-    n_inner = ring(cell, "ntap1", NTAP, NTAP_LEFT, RING_BOTTOM, NTAP_RIGHT + NTAP, RING_TOP + NTAP, 0.08)
 
-    # Tie the rings down to the rails
+    # Give the drivers and the well tie a vdd33 well, and the pMOS switch with its follower a well of its own.
+    # The wells sit at different potentials and must be 1.8 um apart (NW.b1), but the gap is set by the
+    # nBuLay that ntap1 draws 0.24 um around each ring, which must be 3.2 um from the other ring's (NBL.c).
+    # The kit's deck sees both wells as one net through the tie's Activ, so layout/rules.py checks both rules.
+    box(cell, "NWell", NWELL_LEFT, RING_BOTTOM - 0.7, NWELL_RIGHT, DRIVER_RING_TOP + 0.7)
+    box(cell, "NWell", NWELL_LEFT, SWITCH_RING_BOTTOM - 0.7, NWELL_RIGHT, RING_TOP + NTAP + 0.7)
+    n_inner = ring(cell, "ntap1", NTAP, NTAP_LEFT, RING_BOTTOM, NTAP_RIGHT + NTAP, DRIVER_RING_TOP, 0.08)
+    well_inner = ring(cell, "ntap1", NTAP, NTAP_LEFT, SWITCH_RING_BOTTOM, NTAP_RIGHT + NTAP, RING_TOP + NTAP, 0.08)
+
+    # Tie the ptap ring and the driver ring down to the rails
     box(cell, "Metal1", p_inner[0] + 0.2, VSS_RAIL[0] + 0.1, p_inner[2] - 0.2, RING_BOTTOM + 0.3)
     cuts(cell, "Via1", p_inner[0] + 0.3, VSS_RAIL[0] + 0.2, p_inner[2] - 0.3, VSS_RAIL[1] - 0.2)
     box(cell, "Metal1", n_inner[0] + 0.2, VDD_RAIL[0] + 0.1, n_inner[2] - 0.2, RING_BOTTOM + 0.3)
@@ -236,8 +275,9 @@ def slice_cell():
         taps.setdefault(gate_net, []).append(gate)
         taps.setdefault(out_net, []).append(out)
         y = band_top + 1.5
-    if y > SWITCH_Y + 0.3:
-        raise LayoutError("the driver bands run into the switch")
+    if y > TIE_Y + 1e-6:
+        raise LayoutError("the driver bands run into the well tie")
+    taps["gn"].append(well_tie(cell, n_inner[2]))
 
     # Join the bands with Metal2 tracks and Metal3 risers
     gate_y = SWITCH_Y - 0.55
@@ -254,7 +294,7 @@ def slice_cell():
         low = VDD_RAIL[0] if net == "end" else min(stop[0] for stop in stops) - 0.2
         box(cell, "Metal3", x - 0.15, low, x + 0.15, max(stop[0] for stop in stops) + 0.2)
 
-    input_x, sources, drains = switch(cell)
+    input_x, sources, drains = switch(cell, well_inner[2])
     return cell, input_x, sources, drains
 
 
