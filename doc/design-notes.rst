@@ -242,8 +242,9 @@ layout/velsel_array.py draws the eight drivers and switches as eight copies of
 one slice at a 23.7 um pitch, with the bus on Metal3 and Metal4 across the
 middle of the fingers and each input on one straight Metal2 line. The bus
 does not use Metal2, because Metal2 carries the drain straps and the source
-strap under it. The extracted array has 256 devices (one per finger),
-against 768 for the finger counts of the first cut.
+strap under it. The extracted array has 232 devices (one per finger, with
+each slice's well follower and tie), against 768 for the finger counts of
+the first cut.
 
 Metal path
 ~~~~~~~~~~
@@ -286,6 +287,23 @@ Rule script refused as a bench
    Both now take ``--netlist`` and fail unless that netlist holds the cell with
    every one of its ports labelled in the GDS, which ties the measured GDS to
    the circuit that is simulated from it.
+
+Well spacing not seen by the kit's deck
+   Each switch's well (nw) and the driver's vdd33 well are joined through
+   the tie's diffusion, so the kit's DRC deck takes them for one net and
+   never applies NW.b1, NBL.c or NBL.d between them. A 1.7 um gap passed its
+   DRC, and a 0.5 um gap was reported only under the same-net rule NW.b.
+   With the tie's drain link cut in a test copy, NW.b1 fired at 1.7 um and
+   NBL.c at 1.8 and 2.25 um. layout/rules.py now treats every separate NWell,
+   with the nBuLay drawn around it, as a net of its own and measures both
+   rules (the well_spacing row of the array's configuration).
+
+Wells 2.3 um apart, not 1.8 um
+   The kit's ntap1 PCell draws nBuLay 0.24 um around itself, and where the
+   two tie rings face each other those strips sit at different potentials
+   and must be 3.2 um apart (NBL.c). At 1.8 um between the wells they were
+   2.72 um apart. The wells are 2.3 um apart, which gives 3.22 um, and the
+   slice grew in height (89.5 to 99.4 um) at the same 23.7 um pitch.
 
 Level shifter and decoder
 -------------------------
@@ -576,6 +594,99 @@ Sizing for distortion), which leaves the leakage at 4.68 nA. The open input
 couples less into the bus, so crosstalk improved to -71.8 dB, and the drawn
 metal from an input to out rose to 3.04 Ohm (in7), because fewer source
 strips carry the current.
+
+The switch's well
+~~~~~~~~~~~~~~~~~
+
+With the pMOS switch in the common vdd33 well, worst THD (-64.3 dBc at
+ss_cold) and the bus leakage at 125 C were both set by the pMOS width, so no
+size won both. Near mid-range both devices see about 1.5 V between source
+and body, which raises their thresholds exactly where they share the
+current, and that peak of Ron is what distorts. Each channel's pMOS switch
+now sits in a well of its own (nw) with two small pMOS devices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Connection
+     - Reason
+   * - Well follower
+     - 1 / 0.40 um
+     - in nw, between the input and nw, gate gp
+     - pulls nw to the input while the channel is closed; small, so the
+       crowbar with the tie at the opening edge moves little charge
+   * - Well tie
+     - 2 / 0.40 um
+     - in the driver's vdd33 well, vdd33 to nw, gate gn
+     - holds nw at vdd33 while the channel is open, so the open switch and
+       the bus see the same junctions as before; lifts nw within a few
+       nanoseconds of the opening edge
+
+The tie must touch nw by its drain alone. A tie drawn inside nw puts its
+vdd33 source, a P+ diffusion, in a well that follows a lower input, so the
+junction forward-biases and clamps nw near 2.2 V. Below about 1 V the
+follower is off and nw keeps the level that it last had, about one threshold
+above the input, where the nMOS carries the current.
+
+The tg bench (``signoff sim signoff/velsel.toml tg`` at each corner,
+schematic switch, commit f1257aa) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - THD
+     - Ron, max
+     - Flatness
+     - Current from vdd33, closed
+   * - tt
+     - -72.2 dBc
+     - 15.6 Ohm
+     - 5.9 Ohm
+     - 0.40 pA
+   * - ss_hot
+     - -71.2 dBc
+     - 23.3 Ohm
+     - 8.7 Ohm
+     - 39 pA
+   * - ss_cold
+     - -70.9 dBc
+     - 18.3 Ohm
+     - 10.0 Ohm
+     - 0.003 pA
+   * - ff_cold
+     - -74.2 dBc
+     - 10.7 Ohm
+     - 3.8 Ohm
+     - 1.6 pA
+   * - ff_hot
+     - -76.2 dBc
+     - 14.3 Ohm
+     - 2.6 Ohm
+     - 363 pA
+
+With the old switch the same bench gave -64.3 dBc, 26.3 Ohm and 17.9 Ohm at
+ss_cold. The current from vdd33 at ff_hot is the tie's off current with up
+to 3.1 V across it, and it flows through the follower into the input, not
+onto the bus.
+
+The well costs some charge. Closing onto an input held at 0.2 V, the
+follower returns the well's charge into that input: the tg bench reads
+0.24 pC at tt, 0.18 pC at ss_cold and 0.32 pC at ff_hot, against 0.23, 0.20
+and 0.27 pC with the old switch (the same bench on a copy with the old
+velsel_tg). The well then holds 0.54 V (ff_hot) to 0.80 V (ss_cold). On
+opening, the tie lifts nw back to vdd33, and the bus-side drain junction
+couples that swing onto the bus during the gap (see the model's charge).
+In the bbm bench, with the address changing between 0.2 V and 3.1 V
+inputs in both orders, no well junction came closer than 0.04 V to forward
+bias (schematic array, ss_cold, tt and ff_hot).
+
+On the extracted array (``signoff sim`` at commit d8252a1, one bench at one
+corner each), THD at ss_cold is -70.9 dBc, the leakage at ff_hot and 125 C
+3.85 nA (4.68 nA before, since the closed channel's drain junction now sits
+at zero bias) and crosstalk at ss_hot -71.9 dB (-71.8 dB before).
 
 CI time with the extracted array
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
