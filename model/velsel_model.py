@@ -8,6 +8,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
@@ -104,43 +105,6 @@ def ron_equation(nmos, pmos, voltage, celsius):
     return 1.0 / (nmos.conductance(voltage, celsius) + pmos.conductance(voltage, celsius))
 
 
-def least_squares(residual, start, iterations=300):
-    """Levenberg-Marquardt with a forward-difference Jacobian."""
-    point = np.array(start, dtype=float)
-    error = residual(point)
-    if not np.all(np.isfinite(error)):
-        raise MeasureError("the fit starts at a residual that is not finite")
-    cost = float(error @ error)
-    damping = 1e-3
-    for _ in range(iterations):
-        jacobian = np.empty((error.size, point.size))
-        for k in range(point.size):
-            step = 1e-7 * max(abs(point[k]), 1e-3)
-            shifted = point.copy()
-            shifted[k] += step
-            jacobian[:, k] = (residual(shifted) - error) / step
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ error
-        scale = np.diag(np.diag(normal)) + 1e-12 * np.trace(normal) * np.eye(point.size)
-
-        # Raise the damping until a step lowers the cost
-        while True:
-            delta = np.linalg.lstsq(normal + damping * scale, -gradient, rcond=None)[0]
-            trial = point + delta
-            trial_error = residual(trial)
-            trial_cost = float(trial_error @ trial_error) if np.all(np.isfinite(trial_error)) else math.inf
-            if trial_cost < cost:
-                point, error, cost = trial, trial_error, trial_cost
-                damping = max(damping / 3, 1e-12)
-                break
-            damping *= 4
-            if damping > 1e12:
-                return point
-        if np.max(np.abs(delta) / np.maximum(np.abs(point), 1e-9)) < 1e-10:
-            break
-    return point
-
-
 def fit_device(polarity, voltage, celsius, conductance):
     """Fit one device to conductance rows taken at several temperatures."""
     voltage, celsius, conductance = (np.asarray(x, dtype=float).ravel() for x in (voltage, celsius, conductance))
@@ -170,7 +134,13 @@ def fit_device(polarity, voltage, celsius, conductance):
     def residual(point):
         return (device(point).conductance(voltage, celsius) - conductance) / peak
 
-    return device(least_squares(residual, start))
+    if not np.all(np.isfinite(residual(np.array(start)))):
+        raise MeasureError("the fit starts at a residual that is not finite")
+    found = optimize.least_squares(residual, start, method="lm", x_scale="jac", xtol=1e-12, ftol=1e-12, gtol=1e-12,
+                                   max_nfev=20000)
+    if not np.all(np.isfinite(found.x)):
+        raise MeasureError(f"the device fit failed: {found.message}")
+    return device(found.x)
 
 
 # Divider of source, switch and load
