@@ -5,6 +5,8 @@ export PDK := ihp-sg13g2
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CORNER ?= tt
+# Give SIM_FLAGS=--schematic to run the records' benches on the array's schematic
+SIM_FLAGS ?=
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
@@ -12,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/gds/velsel_array.gds
 
-.PHONY: all netlists gds layout-png setup demo test pending signoff crossings thd-long flow gap-temp curves model-run model-records datasheet-rows check clean
+.PHONY: all netlists gds layout-png setup demo test pending signoff crossings thd-long flow gap-temp curves model-run model-records hold-record datasheet-rows check clean
 
 all: netlists gds
 
@@ -76,14 +78,20 @@ gap-temp: netlists gds
 curves: netlists gds
 	$(PYTHON) tools/plot_curves.py --out build/work/sheet --record doc/curves.rst --ron-plot doc/ron_corners.png --settle-plot doc/settle_tt.png
 
-# Run the model bench once at CORNER and keep its folder for the model records (outside CI)
+# Run the model bench and the charge sweep once at CORNER and keep their folders for the model records (outside CI)
 model-run: netlists gds
 	rm -rf build/model-$(CORNER)
-	signoff sim signoff/velsel.toml model --corner $(CORNER) --out build/model-$(CORNER)
+	signoff sim signoff/velsel.toml model charge_sweep --corner $(CORNER) $(SIM_FLAGS) --out build/model-$(CORNER)
 
-# THD against amplitude and frequency, and Ron against voltage and temperature, from that run
+# THD against amplitude and frequency, Ron against voltage and temperature, and the opening charge, from those runs
 model-records: model-run
-	$(PYTHON) tools/model_records.py build/model-$(CORNER)/spec/model/$(CORNER) --doc doc --command "make model-records CORNER=$(CORNER)"
+	$(PYTHON) tools/model_records.py build/model-$(CORNER)/spec/model/$(CORNER) --sweep build/model-$(CORNER)/spec/charge_sweep/$(CORNER) --doc doc --command "make model-records CORNER=$(CORNER)$(if $(SIM_FLAGS), SIM_FLAGS=$(SIM_FLAGS))"
+
+# Well's held level and opening charge after 1 us and 100 us holds at 0.2 V and 125 C (outside CI)
+hold-record: netlists gds
+	rm -rf build/hold
+	signoff sim signoff/velsel.toml hold --corner ss_hot,ff_hot $(SIM_FLAGS) --out build/hold
+	$(PYTHON) tools/hold_record.py build/hold/spec/hold --record doc/hold-record.rst --command "make hold-record$(if $(SIM_FLAGS), SIM_FLAGS=$(SIM_FLAGS))"
 
 # Datasheet rows from the tables that signoff run left in build/signoff; it runs no signoff itself
 datasheet-rows:

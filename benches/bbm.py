@@ -105,7 +105,7 @@ def two_runs(vdd, vdd12, waves, first, second, channels, stop_ns, extra=()):
     return "\n".join(lines)
 
 
-def well_net(netlist, channel):
+def well_net(netlist, channel, array="xdut.xarray"):
     """Probe of a switch's well: flat in the extracted array, hierarchical in the schematic one."""
     text = Path(netlist).read_text().lower()
     start = text.find(".subckt velsel_array ")
@@ -113,10 +113,10 @@ def well_net(netlist, channel):
         raise measure.MeasureError(f"{netlist} does not define velsel_array")
     body = text[start:text.find(".ends", start)]
     if " velsel_tg" in body:
-        return f"xdut.xarray.xtg{channel}.nw"
+        return f"{array}.xtg{channel}.nw"
     if f"xtg{channel}_nw" not in body:
         raise measure.MeasureError(f"the extracted array has no net xtg{channel}_nw")
-    return f"xdut.xarray.xtg{channel}_nw"
+    return f"{array}.xtg{channel}_nw"
 
 
 def well_probes(netlist):

@@ -23,6 +23,7 @@ AMPLITUDE_V = 1.0
 SETTLE_FRACTION = 1e-4
 REFERENCE_KELVIN = 300.15
 ZERO_CELSIUS = 273.15
+CHARGE_LEVELS = {"low": 0.2, "mid": 1.65, "high": 3.1}
 
 # One period on the grid that measure.harmonics resamples to, so it reads the samples unchanged
 PERIOD_POINTS = 4096
@@ -91,10 +92,14 @@ class Device:
     degradation: float
     smoothing: float
 
+    def cutoff_at(self, celsius):
+        kelvin = np.asarray(celsius, dtype=float) + ZERO_CELSIUS
+        return self.cutoff + self.cutoff_drift * (kelvin - REFERENCE_KELVIN)
+
     def conductance(self, voltage, celsius):
         kelvin = np.asarray(celsius, dtype=float) + ZERO_CELSIUS
         ratio = kelvin / REFERENCE_KELVIN
-        cutoff = self.cutoff + self.cutoff_drift * (kelvin - REFERENCE_KELVIN)
+        cutoff = self.cutoff_at(celsius)
         drive = (cutoff - np.asarray(voltage, dtype=float)) * self.polarity
         width = self.smoothing * ratio
         overdrive = width * np.logaddexp(0.0, drive / width)
@@ -297,6 +302,112 @@ def pedestal(charge, bus_farad):
     return charge / bus_farad
 
 
+def integral(function, low, high, points=101):
+    """Trapezoidal integral of a capacitance table over a voltage span."""
+    if high <= low:
+        return 0.0
+    axis = np.linspace(low, high, points)
+    value = function(axis)
+    return float(np.sum((value[1:] + value[:-1]) / 2 * np.diff(axis)))
+
+
+def channel_charge(channel_farad, cutoff, level, polarity, slope=1.0):
+    """Inversion charge of one closed device at the input level: electrons in the nMOS, holes in the pMOS.
+
+    The overdrive grows from zero at the device's cutoff by slope per volt of input, where slope is
+    1 + Cbc / Cgc for a device whose body stays put, and 1 for one whose body follows the input."""
+    overdrive = slope * np.maximum(0.0, polarity * (cutoff - np.asarray(level, dtype=float)))
+    return -polarity * channel_farad * overdrive
+
+
+def gate_charge(nmos_overlap, pmos_overlap, level, supply):
+    """Charge through the bus-side overlaps as the nMOS gate falls and the pMOS gate rises by the supply.
+
+    Each overlap is a function of the input level with the switch open, that is of a gate-to-drain
+    bias from 0 to -supply for the nMOS and from -supply to 0 for the pMOS. Where the gate sits on the
+    other side of the drain, the overlap region is inverted and keeps its value at zero bias."""
+    level = float(level)
+    nmos = integral(nmos_overlap, 0.0, level) + (supply - level) * float(nmos_overlap(0.0))
+    pmos = integral(pmos_overlap, level, supply) + level * float(pmos_overlap(supply))
+    return pmos - nmos
+
+
+def well_charge(junction, level, start, supply):
+    """Charge through the pMOS's bus-side drain junction as its well rises from start to the supply.
+
+    junction(v) is the junction's capacitance with the bus at v and the well at the supply, that is at a
+    reverse bias of supply - v. With the bus held at level, a well at w is at bias w - level, which the
+    table gives at v = supply + level - w, so the swing integrates the table from level to
+    level + supply - start."""
+    level, start = float(level), float(start)
+    if start < level - 1e-9:
+        raise MeasureError("the well cannot start below the input")
+    return integral(junction, level, level + supply - start)
+
+
+@dataclass
+class Opening:
+    """Small-signal terms of one switch, as the bus sees them, for its opening edge.
+
+    The overlaps and the junction are tabulated against the input level with the switch open and the
+    well at the supply. The channel capacitances are W L Cox of each device, from its gate's
+    capacitance to both terminals, closed less open; the slopes carry the body effect. bus_share is
+    the part of each channel's charge that leaves through the bus."""
+    supply_v: float
+    level_v: list
+    nmos_overlap_farad: list
+    pmos_overlap_farad: list
+    junction_farad: list
+    nmos_channel_farad: float
+    pmos_channel_farad: float
+    nmos_slope: float = 1.0
+    pmos_slope: float = 1.0
+    bus_share: float = 0.5
+
+    def __post_init__(self):
+        for name in ("supply_v", "nmos_channel_farad", "pmos_channel_farad", "nmos_slope", "pmos_slope",
+                     "bus_share"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise MeasureError(f"opening: {name} is not a positive finite number")
+        if self.bus_share >= 1:
+            raise MeasureError("opening: bus_share must lie between 0 and 1")
+        if not (1 <= self.nmos_slope < 2 and 1 <= self.pmos_slope < 2):
+            raise MeasureError("opening: a slope lies outside 1 to 2")
+        self.tables = {}
+        for name in ("nmos_overlap_farad", "pmos_overlap_farad", "junction_farad"):
+            table = sweep(self.level_v, getattr(self, name), f"opening {name}")
+            if np.any(table[1] <= 0):
+                raise MeasureError(f"opening {name}: a capacitance is not positive")
+            self.tables[name] = table
+        if self.level_v[0] > 1e-6 or self.level_v[-1] < self.supply_v - 1e-6:
+            raise MeasureError(f"opening: the levels cover {self.level_v[0]:.3f} to {self.level_v[-1]:.3f} V, "
+                               f"not 0 to the supply")
+
+    def table(self, name):
+        return lambda level: lookup(self.tables[name], level, f"opening {name}")
+
+    def terms(self, level, nmos_cutoff, pmos_cutoff, held=None):
+        """Charge into the held bus from each part of the opening edge, as a dict in coulomb.
+
+        held is the well's level before the edge. The follower stops where the pMOS switch does, since
+        its well sits at its source too, so the well is taken to keep the pMOS's cutoff unless given."""
+        level = float(level)
+        start = max(level, pmos_cutoff if held is None else float(held))
+        return {
+            "nmos_channel": self.bus_share * float(channel_charge(
+                self.nmos_channel_farad, nmos_cutoff, level, 1, self.nmos_slope)),
+            "pmos_channel": self.bus_share * float(channel_charge(
+                self.pmos_channel_farad, pmos_cutoff, level, -1, self.pmos_slope)),
+            "gates": gate_charge(self.table("nmos_overlap_farad"), self.table("pmos_overlap_farad"),
+                                 level, self.supply_v),
+            "well": well_charge(self.table("junction_farad"), level, start, self.supply_v),
+        }
+
+    def charge(self, level, nmos_cutoff, pmos_cutoff, held=None):
+        return sum(self.terms(level, nmos_cutoff, pmos_cutoff, held).values())
+
+
 # Parameters of one corner
 
 @dataclass
@@ -313,6 +424,7 @@ class Parameters:
     coupling_farad: float
     input_farad: float
     injected_coulomb: float
+    opening: dict = None
 
     def __post_init__(self):
         self.ron_table = sweep(self.ron_voltage, self.ron_ohm, "Ron table")
@@ -332,6 +444,12 @@ class Parameters:
             self.pmos_device = Device(**self.pmos)
         except TypeError as error:
             raise MeasureError(f"device parameters: {error}") from None
+        self.opening_terms = None
+        if self.opening is not None:
+            try:
+                self.opening_terms = Opening(**self.opening)
+            except TypeError as error:
+                raise MeasureError(f"opening terms: {error}") from None
 
     def ron(self, voltage):
         return lookup(self.ron_table, voltage, "Ron table")
@@ -345,6 +463,20 @@ class Parameters:
     def ron_equation(self, voltage, celsius=None):
         return ron_equation(self.nmos_device, self.pmos_device, voltage,
                             self.celsius if celsius is None else celsius)
+
+    def cutoffs(self):
+        return (float(self.nmos_device.cutoff_at(self.celsius)), float(self.pmos_device.cutoff_at(self.celsius)))
+
+    def opening_charge(self, level, held=None):
+        """Charge that the opening edge pushes into the held bus at an input level."""
+        if self.opening_terms is None:
+            raise MeasureError("the parameters hold no opening terms")
+        return self.opening_terms.charge(level, *self.cutoffs(), held)
+
+    def opening_parts(self, level, held=None):
+        if self.opening_terms is None:
+            raise MeasureError("the parameters hold no opening terms")
+        return self.opening_terms.terms(level, *self.cutoffs(), held)
 
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
@@ -380,6 +512,12 @@ def figures(parameters):
 
     inside = (parameters.ron_table[0] >= 0.2) & (parameters.ron_table[0] <= 3.1)
     fitted = parameters.ron_equation(parameters.ron_table[0][inside])
+
+    # Parameter files without the opening terms carry only the measured mid-rail charge
+    if parameters.opening_terms is None:
+        charge = parameters.injected_coulomb
+    else:
+        charge = parameters.opening_charge(CENTRE_V)
     return [
         ("switch_dc_v", switch),
         ("ron_dc_ohm", float(parameters.ron(switch))),
@@ -389,6 +527,6 @@ def figures(parameters):
         ("tau_model_ns", tau * 1e9),
         ("settle_model_ns", max(rise, fall) * 1e9),
         ("xtalk_model_db", xtalk),
-        ("charge_model_mv", pedestal(parameters.injected_coulomb, LOAD_FARAD + parameters.off_bus_farad) * 1e3),
+        ("charge_model_mv", pedestal(charge, LOAD_FARAD + parameters.off_bus_farad) * 1e3),
         ("ron_fit_error_ohm", float(np.max(np.abs(fitted - parameters.ron_table[1][inside])))),
     ]

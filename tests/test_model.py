@@ -236,3 +236,197 @@ def test_swing_beyond_the_table_fails():
     fields["ron_ohm"] = fields["ron_ohm"][50:250]
     with pytest.raises(MeasureError):
         model.Parameters(**fields).divider().distortion()
+
+
+# Opening charge against input level
+
+FEMTO = 1e-15
+
+
+def approx_fc(expected, rel=1e-6):
+    """Approximate comparison in coulomb with no absolute tolerance, which would hide femtocoulombs."""
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
+def test_channel_charge_of_each_device():
+    nmos = model.channel_charge(300 * FEMTO, 2.1, 0.2, 1, slope=1.2)
+    pmos = model.channel_charge(600 * FEMTO, 0.7, 3.1, -1)
+    assert nmos == approx_fc(-300 * FEMTO * 1.2 * 1.9)
+    assert pmos == approx_fc(600 * FEMTO * 2.4)
+
+
+def test_channel_charge_is_zero_beyond_cutoff():
+    assert model.channel_charge(300 * FEMTO, 2.1, 2.5, 1) == 0
+    assert model.channel_charge(600 * FEMTO, 0.7, 0.5, -1) == 0
+
+
+def test_gate_charge_of_flat_overlaps():
+    nmos = lambda level: np.full(np.shape(level), 45 * FEMTO)  # noqa: E731
+    pmos = lambda level: np.full(np.shape(level), 68 * FEMTO)  # noqa: E731
+    for level in (0.2, 1.65, 3.1):
+        assert model.gate_charge(nmos, pmos, level, 3.3) == approx_fc((68 - 45) * 3.3 * FEMTO)
+
+
+def test_gate_charge_follows_each_overlap_over_its_own_swing():
+    nmos = lambda level: (40 + 10 * np.asarray(level)) * FEMTO  # noqa: E731
+    pmos = lambda level: np.full(np.shape(level), 68 * FEMTO)  # noqa: E731
+
+    # The nMOS gate falls from 2.3 V above its drain to 1 V below it: 40 + 5 over the lower volt, 40 above
+    expected = (68 * 3.3 - (40 + 5 + 2.3 * 40)) * FEMTO
+    assert model.gate_charge(nmos, pmos, 1.0, 3.3) == approx_fc(expected, rel=1e-4)
+    assert abs(model.gate_charge(pmos, nmos, 1.0, 3.3) + expected) > 0.05 * expected
+
+
+def test_well_charge_of_a_flat_junction():
+    junction = lambda level: np.full(np.shape(level), 50 * FEMTO)  # noqa: E731
+    assert model.well_charge(junction, 0.2, 0.6, 3.3) == approx_fc(50 * 2.7 * FEMTO)
+    assert model.well_charge(junction, 3.1, 3.1, 3.3) == approx_fc(50 * 0.2 * FEMTO)
+    assert model.well_charge(junction, 3.3, 3.3, 3.3) == 0
+
+
+def test_well_charge_takes_the_junction_at_its_bias():
+    junction = lambda level: (40 + 10 * np.asarray(level)) * FEMTO  # noqa: E731
+
+    # The bus at 0.2 V sees the well from 0.4 to 3.1 V of bias, which the table holds from 0.2 to 2.9 V
+    expected = (40 * 2.7 + 5 * (2.9 ** 2 - 0.2 ** 2)) * FEMTO
+    found = model.well_charge(junction, 0.2, 0.6, 3.3)
+    assert found == approx_fc(expected, rel=1e-4)
+    assert abs(found - (40 * 2.7 + 5 * (3.3 ** 2 - 0.6 ** 2)) * FEMTO) > 0.05 * expected
+
+
+def test_well_cannot_start_below_the_input():
+    junction = lambda level: np.full(np.shape(level), 50 * FEMTO)  # noqa: E731
+    with pytest.raises(MeasureError):
+        model.well_charge(junction, 1.0, 0.5, 3.3)
+
+
+def opening_fields():
+    levels = np.round(np.append(np.arange(0.0, 3.25, 0.2), 3.3), 4)
+    return dict(supply_v=3.3, level_v=levels.tolist(),
+                nmos_overlap_farad=[45 * FEMTO] * len(levels), pmos_overlap_farad=[68 * FEMTO] * len(levels),
+                junction_farad=[50 * FEMTO] * len(levels),
+                nmos_channel_farad=270 * FEMTO, pmos_channel_farad=650 * FEMTO, nmos_slope=1.2)
+
+
+def test_opening_charge_sums_its_terms():
+    fields = good_parameters()
+    fields["opening"] = opening_fields()
+    parameters = model.Parameters(**fields)
+    nmos_cutoff, pmos_cutoff = parameters.cutoffs()
+    assert (nmos_cutoff, pmos_cutoff) == pytest.approx((2.1, 1.29))
+    gates = (68 - 45) * 3.3
+
+    # At 0.2 V the nMOS alone carries charge, and the well starts from the pMOS's cutoff unless told
+    low = -0.5 * 270 * 1.2 * (nmos_cutoff - 0.2) + gates + 50 * (3.3 - pmos_cutoff)
+    assert parameters.opening_charge(0.2) == approx_fc(low * FEMTO, rel=1e-6)
+    held = -0.5 * 270 * 1.2 * (nmos_cutoff - 0.2) + gates + 50 * (3.3 - 0.45)
+    assert parameters.opening_charge(0.2, held=0.45) == approx_fc(held * FEMTO, rel=1e-6)
+
+    # At 3.1 V the pMOS alone carries charge, and a held level below the input changes nothing
+    high = 0.5 * 650 * (3.1 - pmos_cutoff) + gates + 50 * 0.2
+    assert parameters.opening_charge(3.1) == approx_fc(high * FEMTO, rel=1e-6)
+    assert parameters.opening_charge(3.1, held=1.0) == approx_fc(high * FEMTO, rel=1e-6)
+    assert sum(parameters.opening_parts(3.1).values()) == approx_fc(high * FEMTO, rel=1e-6)
+
+
+def test_opening_terms_survive_the_parameter_file(tmp_path):
+    fields = good_parameters()
+    fields["opening"] = opening_fields()
+    model.Parameters(**fields).save(tmp_path / "model.json")
+    loaded = model.Parameters.load(tmp_path / "model.json")
+    assert loaded.opening_charge(1.65) == approx_fc(model.Parameters(**fields).opening_charge(1.65))
+    found = dict(model.figures(loaded))
+    assert found["charge_model_mv"] == pytest.approx(loaded.opening_charge(1.65) / 7.1e-12 * 1e3)
+
+
+def test_opening_charge_needs_its_terms():
+    with pytest.raises(MeasureError):
+        model.Parameters(**good_parameters()).opening_charge(0.2)
+
+
+@pytest.mark.parametrize("change", [
+    {"nmos_channel_farad": 0.0},
+    {"pmos_channel_farad": float("nan")},
+    {"pmos_channel_farad": "650f"},
+    {"bus_share": 1.0},
+    {"nmos_slope": 0.8},
+    {"junction_farad": "short"},
+    {"nmos_overlap_farad": "nan"},
+    {"pmos_overlap_farad": "negative"},
+    {"level_v": "from 0.2"},
+    {"supply_v": 3.465},
+    {"junction_farad": None},
+])
+def test_garbled_opening_terms_fail(change):
+    fields = good_parameters()
+    opening = opening_fields()
+    for key, value in change.items():
+        if value == "short":
+            value = opening[key][:-1]
+        elif value == "nan":
+            value = [*opening[key][:-1], float("nan")]
+        elif value == "negative":
+            value = [-x for x in opening[key]]
+        elif value == "from 0.2":
+            value = [x + 0.2 for x in opening[key]]
+        if value is None:
+            del opening[key]
+        else:
+            opening[key] = value
+    fields["opening"] = opening
+    with pytest.raises(MeasureError):
+        model.Parameters(**fields)
+
+
+def test_opening_outside_the_tables_fails():
+    fields = good_parameters()
+    fields["opening"] = opening_fields()
+    parameters = model.Parameters(**fields)
+    with pytest.raises(MeasureError):
+        parameters.opening_charge(3.4)
+    with pytest.raises(MeasureError):
+        parameters.opening_charge(float("nan"))
+
+
+# Opening edge of the transistors
+
+def edge_bench():
+    import importlib
+    return importlib.import_module("model")
+
+
+def write_edge(path, charge, leak, held, hold_ns):
+    """A run of the edge deck: a steady leak, then a triangular pulse of the given charge at the opening."""
+    bench = edge_bench()
+    opens = (bench.CLOSE_NS + hold_ns) * 1e-9
+    time = np.concatenate((np.linspace(0, opens, 400), opens + np.linspace(0, bench.AFTER_NS, 401)[1:] * 1e-9))
+    width = 2e-9
+    pulse = np.clip(1 - np.abs(time - opens - width) / width, 0, None) * charge / width
+    well = np.where(time < opens + 0.5e-9, held, 3.3)
+    np.savetxt(path, np.column_stack((time, leak + pulse, well)))
+    return path
+
+
+def test_edge_charge_takes_out_the_leak(tmp_path):
+    bench = edge_bench()
+    path = write_edge(tmp_path / "edge_0.dat", -90 * FEMTO, 2e-9, 0.49, bench.HOLD_NS)
+    charge, held = bench.edge_charge(path)
+    assert charge == approx_fc(-90 * FEMTO, rel=1e-3)
+    assert held == pytest.approx(0.49)
+
+
+@pytest.mark.parametrize("text", ["", "0 1e-9 0.5\n1e-9 garbled 0.5\n", "0 1e-9\n1e-9 1e-9\n"])
+def test_garbled_edge_record_fails(tmp_path, text):
+    with pytest.raises(MeasureError):
+        edge_bench().edge_charge(write(tmp_path / "edge_0.dat", text))
+
+
+def test_missing_or_short_edge_record_fails(tmp_path):
+    bench = edge_bench()
+    with pytest.raises(MeasureError):
+        bench.edge_charge(tmp_path / "absent.dat")
+    short = write_edge(tmp_path / "edge_0.dat", -90 * FEMTO, 2e-9, 0.49, bench.HOLD_NS)
+    data = np.loadtxt(short)
+    np.savetxt(short, data[data[:, 0] < (bench.CLOSE_NS + bench.HOLD_NS + 5) * 1e-9])
+    with pytest.raises(MeasureError):
+        bench.edge_charge(short)
