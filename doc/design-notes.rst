@@ -696,9 +696,9 @@ Model
 
 model/velsel_model.py is fitted at each corner from block runs in the model
 bench (benches/model.py): the DC sweep of velsel_tg with its gates at the
-rails for Ron, small-signal runs of the extracted array for the bus, input and
-coupling capacitances, and one opening edge of the extracted array for the
-charge.
+rails for Ron, and small-signal runs of the extracted array for the bus,
+input and coupling capacitances and for the terms of the opening charge. The
+same bench opens the array's switch after a hold to check that charge.
 
 The 10 kOhm load draws about 149 uA through the 1 kOhm source, so the switch
 sits at 1.499 V (tt), not at 1.65 V. The model finds that point by solving
@@ -713,9 +713,123 @@ to 0.01% in 9.21 time constants. Crosstalk is the coupling of an open input
 into the on-channel's bus impedance. Charge injection is the opening edge's
 charge over the load and bus capacitance. Ron(V, T) is a parallel nMOS and
 pMOS triode conductance with mobility and threshold terms in temperature,
-fitted to the tg sweep at -40, 27 and 125 C. Its worst error against the
-simulated Ron is about 0.8 Ohm, so the THD uses the simulated table rather
-than the equation.
+fitted to the tg sweep at -40, 27 and 125 C by scipy's least_squares. The
+pMOS is fitted to the pair's conductance less the nMOS's, because its well
+then follows the input as it does in use. The worst error against the
+simulated Ron is 0.86 Ohm (ss_hot, schematic array), so the THD uses the
+simulated table rather than the equation.
+
+Opening charge
+~~~~~~~~~~~~~~
+
+When a switch opens, each device's inversion charge leaves through its two
+terminals, the gate swings couple through the overlaps, and the pMOS's well
+rises to vdd33 and couples through its bus-side drain junction. With the bus
+held at the input level V, the charge pushed into the bus is
+
+   Q = s (Qp - Qn) + Qov + Qwell
+
+   Qn = Cn kn max(0, Vcn - V), Qp = Cp max(0, V - Vcp)
+
+   Qov = V Covp(Vdd) + int(V..Vdd) Covp - (Vdd - V) Covn(0) - int(0..V) Covn
+
+   Qwell = int(V..V + Vdd - max(V, Vheld)) Cjd
+
+Cn and Cp are W L Cox of each device, the gate's capacitance to both
+terminals with the switch closed less that with it open, at 0.2 V for the
+nMOS and 3.1 V for the pMOS. Vcn and Vcp are the cutoffs of the Ron fit at the
+corner's temperature. The nMOS's overdrive grows by kn = 1 + Cbc / Cgc per
+volt below its cutoff, where Cbc is its channel's capacitance to vss at
+0.2 V. The pMOS has no such term because its well follows the input. Covn and
+Covp are the bus-side overlaps and Cjd the well-to-bus junction, each
+tabulated against the input level with the switch open and the well at vdd33,
+so that each is integrated over the gate-to-drain or well-to-bus bias that the
+edge sweeps. Where the gate passes the drain, the overlap region is inverted
+and keeps its zero-bias value. s = 1/2 is the share of the channel charge
+that leaves through the bus. Both terminals are held, and the kit's models
+split the inversion charge evenly at zero drain-source voltage.
+
+Vheld is the well's level when the edge starts. Above about 1 V it equals the
+input. Below, the follower turns off near the pMOS's own cutoff and then
+leaks the well toward the input, faster when hot (0.49 V after 1 us at tt,
+0.28 V at ff_hot, 0.20 V after 100 us at 125 C, doc/hold-record.rst). The model
+takes Vheld from the transistor run and falls back to Vcp without one.
+
+The bench reaches gn5, gp5 and channel 5's well from the deck through
+capacitors, each 1 F while its net is driven or held at AC ground and
+1e-24 F while the net must float, and reads the vss current through a 0 V
+source. At tt on the schematic array this gives Cn = 266 fF, Cp = 643 fF,
+kn = 1.18, Vcn = 2.106 V and Vcp = 0.676 V. The overlaps run from 46 fF
+(0.2 V) to 35 fF (3.1 V) for the nMOS and stay at 67 to 68 fF for the pMOS.
+The junction runs from 43 fF at 3.1 V of reverse bias to 72 fF near zero.
+At 0.2 V, with the well held at 0.49 V, the terms are -300 fC from the nMOS
+channel, +69 fC from the overlaps and +145 fC from the well, so the charge is
+a small difference of large terms.
+
+The bench opens channel 5 after a 1 us hold at 0.2, 1.65 and 3.1 V with
+every input and the bus held by ideal sources, and takes the charge into the
+bus from the edge on, less the hold's steady leakage. Two rows of the
+project's own hold the model within 25% of the transistors at 0.2 and 3.1 V
+and within 100 fC at 1.65 V. From the model bench at each corner on the
+schematic array (signoff sim with --schematic, commit 5ff3276):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.2 V, transistors
+     - 0.2 V, model
+     - Well held at
+     - 1.65 V, transistors
+     - 1.65 V, model
+     - 3.1 V, transistors
+     - 3.1 V, model
+   * - tt
+     - -89.0 fC
+     - -87.2 fC
+     - 0.490 V
+     - 395.4 fC
+     - 415.3 fC
+     - 875.6 fC
+     - 884.2 fC
+   * - ss_hot
+     - -41.6 fC
+     - -39.2 fC
+     - 0.425 V
+     - 411.9 fC
+     - 400.1 fC
+     - 825.8 fC
+     - 800.1 fC
+   * - ss_cold
+     - -64.7 fC
+     - -61.6 fC
+     - 0.643 V
+     - 376.5 fC
+     - 372.2 fC
+     - 800.7 fC
+     - 783.8 fC
+   * - ff_cold
+     - -134.3 fC
+     - -136.1 fC
+     - 0.495 V
+     - 390.1 fC
+     - 406.7 fC
+     - 937.9 fC
+     - 947.5 fC
+   * - ff_hot
+     - -113.9 fC
+     - -111.0 fC
+     - 0.283 V
+     - 426.4 fC
+     - 452.8 fC
+     - 964.9 fC
+     - 979.7 fC
+
+The worst errors are 5.9% at the ends (ss_hot, 0.2 V) and 26 fC at 1.65 V
+(ff_hot). At 1.65 V the model reads high at every fast corner, because the
+Ron fit puts the nMOS cutoff about 0.1 V below the level where its channel
+charge vanishes. The opening terms and the edge add 4 to 10 s to the bench at
+each corner on the schematic array.
 
 The transistor THD in the model bench runs at reltol 1e-5. At tt, reltol
 1e-6 moved it by 0.001 dB (-68.988 against -68.989 dBc, with the 200 / 400 um
@@ -752,11 +866,57 @@ Loops in the ngspice control block
    and gives each temperature its own ``option temp`` and file.
 
 Charge injection only roughly modelled
-   The model takes the charge with both switch terminals held, so it leaves
+   The model took the charge with both switch terminals held, so it left
    out how the source impedance splits it. With the 150 / 400 um switch the
-   nMOS and pMOS charges nearly cancel, and the model's step reads -0.10 mV at
-   tt against -3.68 mV from the transistors. Both are printed by the model
-   bench; no row uses them, and the datasheet quotes the transistor figure.
+   nMOS and pMOS charges nearly cancel, and the model's step read -0.10 mV at
+   tt against -3.68 mV from the transistors. The model now gives the held
+   bus's charge as a function of the input level (Opening charge), and the
+   floating-bus step stays a transistor figure.
+
+pMOS fitted through the well devices
+   With the well tie and follower in the switch, the pMOS-only Ron sweep had
+   gn and gp both low, so both well devices conducted and vdd33 drove about
+   0.18 mA into the input. The probe read it as negative conductance, the pMOS
+   fit stopped at a 1.5 V cutoff with no smoothing, and the fitted Ron was
+   11.5 Ohm off at tt. The pMOS is now fitted to the pair less the nMOS, with
+   gn held at vdd33, which gives 0.39 Ohm.
+
+Injection capacitors grounded the nets
+   The capacitors that reach gn5, gp5 and the well were first left at 1 F
+   with their sources at zero, which tied those nets to AC ground in every
+   other run and moved the closed node's capacitance (tau from 6.69 to
+   7.07 ns at tt). They now sit at 1e-24 F except in their own runs.
+
+nMOS channel charge without the body effect
+   With the overdrive taken as Vcn - V alone, the nMOS gate's edge read
+   -406 fC at 0.2 V (tt) against -456 fC from a slow ramp of the bare
+   devices. The nMOS threshold rises with its source, so its charge grows
+   faster than its distance to cutoff. The slope kn = 1 + Cbc / Cgc, from the
+   channel's capacitance to vss, closes the gap to about 1 fC.
+
+Overlap taken at one bias
+   The nMOS overlap measured with the gate at 0 V is 35 fF at 3.1 V, but it
+   grows to 48 fF as the gate passes the drain, so the gate term was 19 fC
+   short at 3.1 V. Each overlap is now integrated over the bias that the edge
+   sweeps.
+
+Held well level taken from the pMOS cutoff
+   With the well taken to stop at the pMOS's cutoff, the model was 56% off at
+   0.2 V at ss_hot, where the well had leaked from 0.77 V to 0.43 V within the
+   1 us hold. The held level depends on the hold and the leakage, so the
+   model takes it from the transistor run.
+
+Known answers hidden by the test's tolerance
+   The first known-answer tests of the charge terms passed with the gate
+   term's sign reversed, because pytest.approx adds an absolute tolerance of
+   1e-12, larger than femtocoulombs. The tests compare with no absolute
+   tolerance, and reversing the sign, dropping the body slope or doubling a
+   channel now fails them.
+
+Long hold read one sample of leakage
+   The 100 us hold runs with 500 ns steps, which left one sample in the 50 ns
+   before the edge from which the steady leakage is taken. The window is now
+   a fiftieth of the hold, at least 50 ns.
 
 Decoder logic and flow
 ----------------------

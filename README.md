@@ -95,9 +95,12 @@ make thd-long     # the THD bench against the 250 us record, at CORNER (default 
 make flow         # the decoder through the stock OpenROAD flow into build/flow, with its violations and slack
 make gap-temp     # the break-before-make gap from -40 to 125 C at the slow and fast process; writes doc/gap-temperature.rst
 make curves       # Ron at the five corners and the settling waveform at tt; writes doc/curves.rst and its plots
-make model-records CORNER=tt   # THD against amplitude and frequency, Ron against voltage and temperature, from the model
+make model-records CORNER=tt   # THD against amplitude and frequency, Ron against voltage and temperature, and the opening charge against input level
+make hold-record               # the well's held level and the opening charge after 1 us and 100 us holds at 0.2 V and 125 C; writes doc/hold-record.rst
 make datasheet-rows            # the datasheet's row tables, from the tables that signoff run left in build/signoff
 ```
+
+While the drawn array lags the schematic, give model-records and hold-record SIM_FLAGS=--schematic to simulate the array's schematic. Each record names the array that it used.
 
 doc/mux_tt.png is a copy of the demo's plot, made by tools/plot_mux.py.
 
@@ -113,7 +116,7 @@ doc/mux_tt.png is a copy of the demo's plot, made by tools/plot_mux.py.
 | Magic and Netgen | extraction and LVS, run by signoff |
 | ngspice 45 with the kit's OSDI models | every simulation |
 | signoff | the project's sign-off; only SIGNOFF PASS on its last line is signed off |
-| Python 3 with numpy, pytest, matplotlib, pillow and klayout | the switch model, measurements, layout checks, tests and plots |
+| Python 3 with numpy, scipy, pytest, matplotlib, pillow and klayout | the switch model, measurements, layout checks, tests and plots |
 | Icarus Verilog | the decoder's self-checking testbench and reset test |
 | OpenROAD-flow-scripts in $FLOW_HOME, with Yosys and OpenROAD | the decoder through the kit's stock flow |
 | GNU make, patch | the build, and the planted faults |
