@@ -100,7 +100,7 @@ make hold-record               # the well's held level and the opening charge af
 make datasheet-rows            # the datasheet's row tables, from the tables that signoff run left in build/signoff
 ```
 
-While the drawn array lags the schematic, give model-records and hold-record SIM_FLAGS=--schematic to simulate the array's schematic. Each record names the array that it used.
+model-records and hold-record simulate the extracted array. Give them SIM_FLAGS=--schematic to simulate the array's schematic instead. Each record names the array that it used.
 
 doc/mux_tt.png is a copy of the demo's plot, made by tools/plot_mux.py.
 
