@@ -1,10 +1,6 @@
 * Velsel bench rig
 .include ../spice/velsel.spice
 
-* Give every node a 1 TOhm path and every junction 10 pS. Without them the step control stalled
-* in a few runs, with the shifters' 1.2 V inverters unpowered or a delay cell's Schmitt trigger flipping.
-.options rshunt=1e12 gmin=1e-11
-
 xdut in0 in1 in2 in3 in4 in5 in6 in7 out a0 a1 a2 ibias vdd33 vdd12 0 velsel
 
 * Feed the 2 uA reference from vdd33
