@@ -12,7 +12,7 @@ every figure in this datasheet is untrimmed.
 .. image:: velsel_array.png
    :width: 100%
 
-The figure shows the drawn switch array with its gate drivers (193.6 x 89.5 um).
+The figure shows the drawn switch array with its gate drivers (193.6 x 99.4 um).
 
 Block diagram
 -------------
@@ -30,7 +30,10 @@ The address is shifted to 3.3 V and decoded into one enable per channel. Each
 velsel_bbm passes the falling edge of its enable at once and delays the
 rising edge by a current-starved stage mirrored from vbn. Each velsel_drv
 drives the two gates of its complementary transmission gate (velsel_tg). The
-level shifters latch to full rails even while vdd12 is absent, and the
+pMOS of each transmission gate sits in a well of its own, which a small tie
+holds at vdd33 while the channel is open and a small follower pulls to the
+input while it is closed, so the pMOS conducts without body effect and Ron
+stays flat. The level shifters latch to full rails even while vdd12 is absent, and the
 decoder takes both polarities of each bit from one shifter output, so exactly
 one enable is high whatever state the shifters hold.
 
@@ -101,11 +104,11 @@ Power-up and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 vdd33 must come up before vdd12 and before any input rises above 0.3 V, and
-must go down after them. With vdd33 absent, the wells of the pMOS switches
+must go down after them. With vdd33 absent, the gates of the pMOS switches
 sit at 0 V, and every pMOS switch conducts from an input above about 0.6 V.
 In the allowed order at most one channel conducts at any time (the power-up
 testbench). In the forbidden order, vdd33 last with the inputs live, all
-eight channels conduct and up to 1.23 mA flows between two sources (ff_cold).
+eight channels conduct and up to 1.21 mA flows between two sources (ff_cold).
 
 Without the reference current the delay cells never close a switch, so
 every channel stays open until ibias is applied.
@@ -160,16 +163,16 @@ given below.
      - Value
      - Source
    * - Worst simulated Ron
-     - 31.2 Ohm (in0, ss_hot)
+     - 23.3 Ohm (in0, ss_hot)
      - extracted array, the CI run above
    * - Worst drawn metal from an input pin to out
-     - 3.04 Ohm (in7)
+     - 3.03 Ohm (in7)
      - layout/resistance.py on the GDS, the CI run above
    * - Ron with the drawn metal, upper bound
-     - 34.2 Ohm
+     - 26.4 Ohm
      - the sum of the two
    * - Ron at tt, channel in0
-     - 20.8 Ohm, 23.8 Ohm with the metal of in7
+     - 15.6 Ohm, 18.6 Ohm with the metal of in7
      - the same
 
 The sum is an upper bound, because the worst Ron and the longest metal path
@@ -195,7 +198,7 @@ decibel at every corner (model_agree above).
 .. image:: model_thd_amplitude.png
 
 From the model at tt (``make model-records CORNER=tt``, fitted by one run of
-the model bench at commit ecc0a60; doc/model-records.rst tabulates every
+the model bench at commit 264b39c; doc/model-records.rst tabulates every
 point and names the run):
 
 .. list-table::
@@ -204,26 +207,25 @@ point and names the run):
    * - Signal
      - THD
    * - 1 Vpp at 20 kHz
-     - -79.0 dBc
+     - -73.9 dBc
    * - 2 Vpp at 20 kHz
-     - -74.5 dBc
+     - -72.2 dBc
    * - 2.8 Vpp (0.25 to 3.05 V) at 20 kHz
-     - -69.1 dBc
+     - -74.9 dBc
    * - 2 Vpp at 100 kHz
-     - -72.6 dBc
+     - -72.2 dBc
    * - 2 Vpp at 500 kHz
-     - -62.6 dBc
+     - -71.6 dBc
    * - 2 Vpp at 1 MHz
-     - -56.8 dBc
+     - -70.1 dBc
 
 Above a few hundred kHz the bus capacitance, which changes with voltage as the
-pMOS switch turns on, adds its own distortion, so keep the input below about
-500 kHz where -60 dBc matters. The model is compared with the transistors at
+pMOS switch turns on, adds its own distortion, which reaches -67 dBc at 2 MHz. The model is compared with the transistors at
 20 kHz and 2 Vpp only, so the other points are the model's alone.
 
 Ron rises with temperature, as the carriers' mobility falls. From -40 to
 125 C the model's fitted equation at tt gives 7.5 to 13.2 Ohm at 0.2 V and
-18.0 to 23.3 Ohm at 2 V, near the peak.
+12.7 to 16.8 Ohm at 2 V, near the peak.
 
 Break-before-make gap
 ---------------------
@@ -279,51 +281,81 @@ Crosstalk, charge injection and leakage
 
 Crosstalk is coupled from an open input to the output through the drawn
 switch's source and drain straps and its channel capacitance, and is measured
-at 1 MHz. Leakage into the output at 125 C comes from the pMOS switches'
-drain junctions into their wells at vdd33, which is why the pMOS is no wider
-than 400 um.
+at 1 MHz. Leakage into the output at 125 C comes from the open pMOS switches'
+drain junctions into their wells, which sit at vdd33, which is why the pMOS is
+no wider than 400 um. The closed channel's well follows its input, so its own
+drain junction leaks nothing onto the bus.
 
-Charge injection is the step that one opening edge leaves on the output,
-with the 1 kOhm source, the 10 kOhm and 5 pF load and the bus of the extracted
-array. The model bench measures it at every corner in the CI run above. The
-step then decays with the load's 50 ns time constant, or is overwritten when
-the next switch closes.
+Charge injection
+~~~~~~~~~~~~~~~~
+
+When a switch opens, its channel charge, its gate swings and the rise of its
+pMOS well from the input back to vdd33 push charge onto the output. With the
+output held at the input level, the charge runs from about -0.17 pC at 0.2 V,
+where the nMOS carries it alone, through zero near 0.9 V, to about +0.57 pC
+at 3.1 V (tt, extracted array, ``make model-records CORNER=tt`` on commit
+264b39c). The figure shows the transistors and the model, and
+doc/model-records.rst lists the points.
+
+.. image:: model_charge_level.png
+
+At every corner the model bench of the CI run above gives, transistors
+against the model (model/velsel_model.py), channel 5 of the extracted array
+opened after a 1 us hold:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Output step, transistors
-     - Output step, model
+     - 0.2 V
+     - 1.65 V
+     - 3.1 V
    * - tt
-     - -3.7 mV
-     - -0.1 mV
+     - -0.167 / -0.166 pC
+     - 0.227 / 0.243 pC
+     - 0.567 / 0.574 pC
    * - ss_hot
-     - 2.9 mV
-     - 5.0 mV
+     - -0.111 / -0.109 pC
+     - 0.254 / 0.248 pC
+     - 0.534 / 0.517 pC
    * - ss_cold
-     - -0.8 mV
-     - 2.5 mV
+     - -0.136 / -0.133 pC
+     - 0.227 / 0.226 pC
+     - 0.516 / 0.505 pC
    * - ff_cold
-     - -5.8 mV
-     - -4.8 mV
+     - -0.223 / -0.224 pC
+     - 0.205 / 0.217 pC
+     - 0.607 / 0.614 pC
    * - ff_hot
-     - -3.6 mV
-     - -2.1 mV
+     - -0.199 / -0.198 pC
+     - 0.233 / 0.254 pC
+     - 0.627 / 0.639 pC
 
-The nMOS and pMOS charges have opposite signs and nearly cancel, so the step is
-small and changes sign between corners. The model takes the charge with both
-switch terminals held and leaves out how the source impedance splits it, so it
-is only a rough estimate here (within 3.6 mV). Use the transistor figures.
+Below about 1 V the well keeps the level that it had when the channel
+closed, and it leaks toward the input over time, so the charge at a low
+input depends on how long the channel was held closed. After a 100 us hold at
+0.2 V and 125 C it is -0.09 pC (ss_hot) and -0.19 pC (ff_hot), against -0.11
+and -0.20 pC after 1 us (doc/hold-record.rst, extracted array).
+
+The well costs charge in two places. On a floating output (5 pF, every input
+at 1.65 V, no load resistor) one opening edge leaves a step of +41 to +51 mV
+over the corners, where the switch without a well of its own left -5.8 to
++2.9 mV (CI run of commit 45eb77d), because its nMOS and pMOS charges
+nearly cancelled. In use the
+10 kOhm load discharges that step with a 50 ns time constant, and the next
+switch closes onto it, so it costs no settling margin (112.8 ns worst, against
+111.9 ns before). When a channel closes onto a 0.2 V input, the follower
+returns the well's charge into that input: 0.17 to 0.32 pC over the corners
+(tg bench, schematic switch), against 0.20 to 0.27 pC without the well.
 
 The leakage row above is taken with every input and the output at 3.1 V. At
-125 C it is 4.68 nA at the fast corners and 0.55 nA at the slow corners.
+125 C it is 3.85 nA at the fast corners and 0.43 nA at the slow corners.
 
 Switch-array area
 -----------------
 
-The switch array with its eight gate drivers measures 193.6 x 89.5 um,
-17,327 um2, from the LVS check of the drawn array (signoff/velsel_array.toml
+The switch array with its eight gate drivers measures 193.6 x 99.4 um,
+19,244 um2, from the LVS check of the drawn array (signoff/velsel_array.toml
 in the CI run above). Each slice is 23.7 um wide. The level shifters,
 decoder, bias and delay cells are not drawn yet, so the area of the whole IP
 is not given.

@@ -688,6 +688,21 @@ corner each), THD at ss_cold is -70.9 dBc, the leakage at ff_hot and 125 C
 3.85 nA (4.68 nA before, since the closed channel's drain junction now sits
 at zero bias) and crosstalk at ss_hot -71.9 dB (-71.8 dB before).
 
+Step control after the well devices came in
+   The first CI run with the wells drawn (commit 328420f) stopped 5 of
+   its 103 whole-circuit runs with "timestep too small": the mux bench at
+   tt, the bbm bench at tt samples 1 and 16, and the powerup bench at tt
+   and ff_cold. Each stopped where a delay cell's Schmitt trigger flips,
+   with the new switch closing about 44 ns later, or with the shifters'
+   1.2 V inverters unpowered. A 1 TOhm shunt on every node with 10 pS of
+   gmin carried those five, but the next CI run stopped four others (mux
+   and bbm at ff_cold, bbm at tt samples 7 and 15). itl4 = 100 carried
+   the second set and not the first. Either reltol = 1e-5 or trtol = 1
+   carried all nine on their own, each rerun from the stopped run's deck.
+   The whole-circuit configuration now runs with trtol = 1, which takes
+   shorter steps up to each edge, at about a third more time points than
+   before.
+
 CI time with the extracted array
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -181,3 +181,43 @@ cut added the address-skew case A1.
      - The skew bench at every corner in CI, with rows of the project's own: at most one
        channel conducting at once, and a gap of at least 20 ns (55.0 ns worst, at ff_hot,
        extracted array).
+
+The switch's well
+-----------------
+
+The plan for a pMOS switch whose well follows its input was read by one reviewer with no part
+in it, by hand from the kit's model cards, and the first case was confirmed by a DC run of one
+switch with its well devices at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R19
+     - serious
+     - A well tie drawn inside the switch's own well puts its vdd33 source, a P+ diffusion,
+       in a well that follows the input. The junction forward-biases, clamps the well near
+       2.2 V and drives about 94 uA from vdd33 into a 0.2 V input (tt).
+     - The tie sits in the driver's vdd33 well and meets the switch's well by its drain
+       alone. No P+ diffusion at a fixed potential sits in the switch's well.
+     - The tg bench's DC sweep with the channel closed, held by the switch_supply_closed
+       row (at most 1 nA) at every corner in CI; the iq bench with code 0 at 0.2 V; the thd
+       row at every corner on the extracted array. Figures in the README.
+   * - R20
+     - serious
+     - The opening edge lifts the well from the input, or from the level it held, back to
+       vdd33, and the bus-side drain junction couples that swing onto the bus during the gap.
+       A charge model of the channels and overlaps alone misses it.
+     - The model's opening charge carries the well's term, the junction taken from a
+       small-signal run of the drawn switch and the swing from the larger of the input and the
+       well's held level. The bench opens after a fixed 1 us hold.
+     - The model bench at every corner in CI, with the rows model_charge_ends (within 25% at
+       0.2 and 3.1 V) and model_charge_mid (within 0.1 pC at 1.65 V); the holds of 1 us and
+       100 us at 0.2 V and 125 C in doc/hold-record.rst (``make hold-record``, extracted
+       array). The well_forward row holds the wells' forward bias during address changes at
+       every corner.

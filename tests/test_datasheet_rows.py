@@ -208,3 +208,14 @@ def test_command_fails_loudly(case):
     assert done.returncode != 0
     assert "velsel_array/spec/values.csv" in done.stderr
     assert not (case / "rows.rst").exists()
+
+
+def test_two_values_at_one_corner_keep_the_worse_as_typical():
+    spec = datasheet_rows.Spec(name="iq", figure="iq.iq_ua", about="Quiescent current", unit="uA", low=None,
+                               high=30.0, bench=None)
+    entry = datasheet_rows.Entry(spec, "met", "schematic", values=[
+        datasheet_rows.Value(2, "tt", 2.0001, "uA", "schematic"),
+        datasheet_rows.Value(3, "tt", 2.0005, "uA", "schematic")])
+    assert entry.typical == 2.0005
+    entry.values.reverse()
+    assert entry.typical == 2.0005

@@ -219,7 +219,7 @@ def read_values(path):
     if header != VALUE_COLUMNS:
         fail(path, 1, f"the header is not {','.join(VALUE_COLUMNS)}")
 
-    values, seen = {}, set()
+    values = {}
     for record in reader:
         number = reader.line_num
         if not record:
@@ -232,9 +232,6 @@ def read_values(path):
         check_number(path, number, value, "value")
         if netlist not in NETLISTS:
             fail(path, number, f"netlist {netlist!r} is none of {', '.join(sorted(NETLISTS))}")
-        if (name, where) in seen:
-            fail(path, number, f"{name} at {where} appears twice")
-        seen.add((name, where))
         values.setdefault(name, []).append(Value(number, where, float(value), unit, netlist))
     return values
 
@@ -255,10 +252,11 @@ class Entry:
 
     @property
     def typical(self):
-        """The one value at the typical corner outside mismatch, or None."""
+        """The value at the typical corner outside mismatch, the one with the least margin where a bench
+        printed several there, or None."""
         found = [value.value for value in self.values
                  if value.where.split()[0] == TYPICAL and "sample" not in value.where]
-        return found[0] if len(found) == 1 else None
+        return min(found, key=self.spec.margin) if found else None
 
 
 def worst_values(spec, values):

@@ -29,52 +29,59 @@ vdd33 must come up before vdd12 and before any input rises above 0.3 V, and must
 
 ## Results
 
-Every figure below comes from one run: `signoff run` on signoff/velsel.toml and signoff/velsel_array.toml (signoff 1.6c) in `make check` on a clean clone of commit 45eb77d, 2026-12-25 09:37 to 09:54 UTC, 17 minutes on 8 cores. Both configurations end in SIGNOFF PASS. The switch array and its drivers are drawn (layout/velsel_array.py) and extracted with capacitance, and every whole-circuit bench simulates the extracted array with the other blocks as schematics. Such figures say "extracted array". Worst is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. doc/datasheet.rst gives every row with its minimum, typical and maximum.
+Every figure below comes from one run: `signoff run` on signoff/velsel.toml and signoff/velsel_array.toml (signoff 1.6c) in `make check` (.ci/run) on a clean clone of commit 2b746e5, 2026-12-25 15:11 to 15:29 UTC, 18 minutes on 8 cores. Both configurations end in SIGNOFF PASS. The switch array and its drivers are drawn (layout/velsel_array.py) and extracted with capacitance, and every whole-circuit bench simulates the extracted array with the other blocks as schematics. Such figures say "extracted array". Worst is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. doc/datasheet.rst gives every row with its minimum, typical and maximum.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Function, each addressed input routed at tt (mux.sel_errors) | 0 | 0 | tt | extracted array | met |
 | Function at every corner (mux.sel_errors) | 0 | 0 | all | extracted array | met |
-| THD, 20 kHz, 2 Vpp at 1.65 V | at most -60 dBc | -64.3 dBc | ss_cold | extracted array | met |
-| Ron, 0.2 to 3.1 V | at most 150 Ohm | 31.2 Ohm, 34.2 Ohm with the drawn metal | ss_hot | extracted array, plus layout/resistance.py | met |
-| Ron flatness, 0.2 to 3.1 V | at most 40 Ohm | 17.9 Ohm | ss_cold | extracted array | met |
+| THD, 20 kHz, 2 Vpp at 1.65 V | at most -60 dBc | -70.9 dBc | ss_cold | extracted array | met |
+| Ron, 0.2 to 3.1 V | at most 150 Ohm | 23.3 Ohm, 26.4 Ohm with the drawn metal | ss_hot | extracted array, plus layout/resistance.py | met |
+| Ron flatness, 0.2 to 3.1 V | at most 40 Ohm | 9.95 Ohm | ss_cold | extracted array | met |
 | **Break-before-make gap** | at least 20 ns | 41.4 ns | ff_hot | extracted array | met |
-| Break-before-make gap, 20 mismatch samples | at least 20 ns | 40.4 ns | tt, sample 8 | extracted array | met |
-| Worst-pair crosstalk at 1 MHz | at most -60 dB | -71.8 dB | ss_hot | extracted array | met |
-| Settling to 0.01%, from the address edge | at most 200 ns | 111.9 ns | ss_hot | extracted array | met |
-| Quiescent current, both supplies | at most 30 uA | 2.0 uA | tt | extracted array | met |
-| Model THD against the transistors | within 3 dB | 0.02 dB | ff_hot | model against extracted array | met |
+| Break-before-make gap, 20 mismatch samples | at least 20 ns | 40.5 ns | tt, sample 8 | extracted array | met |
+| Worst-pair crosstalk at 1 MHz | at most -60 dB | -71.9 dB | ss_hot | extracted array | met |
+| Settling to 0.01%, from the address edge | at most 200 ns | 112.8 ns | ss_hot | extracted array | met |
+| Quiescent current, both supplies, codes 5 and 0 | at most 30 uA | 2.0 uA | tt | extracted array | met |
+| Model THD against the transistors | within 3 dB | 0.05 dB | ff_hot | model against extracted array | met |
 | Logic bench failures, reset test | 0, 0 | 0, 0 | | RTL in Icarus | met |
 | Flow violations, setup and hold slack | 0, at least 0 ns | 0, 6.95 ns, 0.66 ns | slow (setup), fast (hold) | stock OpenROAD flow | met |
-| THD from the model at tt (stretch) | at most -72 dBc | -74.5 dBc | tt | model | met |
-| Output-bus leakage at 125 C (stretch) | at most 5 nA | 4.68 nA | ff_cold and ff_hot at 125 C | extracted array | met |
-| Model THD at every corner (own row) | at most -60 dBc | -64.3 dBc | ss_cold | model | met |
+| THD from the model at tt (stretch) | at most -72 dBc | -72.2 dBc | tt | model | met |
+| Output-bus leakage at 125 C (stretch) | at most 5 nA | 3.85 nA | ff_cold and ff_hot at 125 C | extracted array | met |
+| Model THD at every corner (own row) | at most -60 dBc | -70.9 dBc | ss_cold | model | met |
 | Channels conducting at once, allowed power-up (own row) | at most 1 | 1 | all | extracted array | met |
 | Channels conducting at once, address bits 15 ns apart (own row) | at most 1 | 1 | all | extracted array | met |
 | Gap with the address bits 15 ns apart (own row) | at least 20 ns | 55.0 ns | ff_hot | extracted array | met |
 | Closing delay of one delay cell (own row) | 30 to 60 ns | 42.7 to 45.7 ns | ff_hot, ss_cold | schematic | met |
 | Closing delay at ff, 125 C, vdd33 3.135 V, 20 samples (own row) | 30 to 60 ns | 37.4 to 39.9 ns | ff_hot at 3.135 V | schematic | met |
+| Current from vdd33 into a closed switch, 0.2 to 3.1 V (own row) | at most 1000 pA | 363 pA | ff_hot | schematic switch | met |
+| Forward bias of a switch's well during address changes (own row) | at most 0.3 V | 0.047 V | ss_cold | extracted array | met |
+| Model's opening charge at 0.2 and 3.1 V against the transistors (own row) | within 25% | 3.2% | ss_hot | model against extracted array | met |
+| Model's opening charge at 1.65 V against the transistors (own row) | within 0.1 pC | 0.021 pC | ff_hot | model against extracted array | met |
 
-All four planted faults are caught: the array driven from undelayed enables (bbm_gap), the decoder's address bits reversed (logic_bench), the pMOS switch of velsel_tg entered 10 times too narrow (model_thd, through `make netlists` in the copy) and the array's ntap ring tied to vss (LVS, through `make gds`). signoff words every whole-circuit row "on the schematic", although those testbenches simulate the extracted array. The flow's violation count leaves out 15 global density and coverage rules of the kit's KLayout deck, which judge a whole chip and are printed by the flow script on a line of their own.
+All four planted faults are caught: the array driven from undelayed enables (bbm_gap), the decoder's address bits reversed (logic_bench), the pMOS switch of velsel_tg entered 10 times too narrow (model_thd, through `make netlists` in the copy) and the ntap ring of the array's driver well tied to vss (LVS, through `make gds`). signoff words every whole-circuit row "on the schematic", although those testbenches simulate the extracted array. The flow's violation count leaves out 15 global density and coverage rules of the kit's KLayout deck, which judge a whole chip and are printed by the flow script on a line of their own.
+
+Each channel's pMOS switch sits in an NWell of its own, held at vdd33 by a 2 um well tie while the channel is open and pulled to the input by a 1 um well follower while it is closed, so the pMOS carries its current without body effect. Against the last run with the switches in the common vdd33 well (commit 45eb77d), worst THD went from -64.3 to -70.9 dBc, flatness from 17.9 to 9.95 Ohm, Ron from 31.2 to 23.3 Ohm and the leakage at 125 C from 4.68 to 3.85 nA. It cost margin on three figures: the model's THD at tt went from -74.5 to -72.2 dBc against its -72 dBc stretch limit, almost all of it HD2 from the slope of Ron, which at tt now rises from 10.9 to 14.0 Ohm over the swing (tg bench); settling went from 111.9 to 112.8 ns; and one opening edge now leaves a step of +41 to +51 mV on a floating output, against -5.8 to +2.9 mV, since the pMOS's channel charge no longer cancels the nMOS's. The kit's DRC deck sees each switch's well and the driver's vdd33 well as one net, joined through the tie's diffusion, so it never applies NW.b1 or NBL.c between them, and layout/rules.py measures both.
 
 The drawn array alone (signoff/velsel_array.toml, kind analog) passes the kit's DRC with no error, matches its schematic in LVS and meets the rows of its own:
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| Ron of each channel of the array, 0.2 to 3.1 V | at most 150 Ohm | 31.2 Ohm (ss_hot) | extracted array | met |
-| Ron flatness of each channel of the array | at most 40 Ohm | 17.9 Ohm (ss_cold) | extracted array | met |
+| Ron of each channel of the array, 0.2 to 3.1 V | at most 150 Ohm | 23.3 Ohm (ss_hot) | extracted array | met |
+| Ron flatness of each channel of the array | at most 40 Ohm | 9.95 Ohm (ss_cold) | extracted array | met |
 | Distance from N+ outside NWell to a substrate tie (LU.b) | at most 20 um | 2.71 um | layout/rules.py on the GDS | met |
 | Wide-metal spacing violations | 0 | 0 | layout/rules.py on the GDS | met |
-| Drawn metal from an input pin through its switch to out | at most 5 Ohm | 3.04 Ohm (in7) | layout/resistance.py on the GDS | met |
-| Area of the array with its drivers | at most 30,000 um2 | 17,327 um2 (193.6 x 89.5 um) | LVS | met |
+| Spacing between separate NWells and their nBuLay (NW.b1, NBL.c, NBL.d) | 0 violations | 0 | layout/rules.py on the GDS | met |
+| Drawn metal from an input pin through its switch to out | at most 5 Ohm | 3.03 Ohm (in7) | layout/resistance.py on the GDS | met |
+| Area of the array with its drivers | at most 30,000 um2 | 19,244 um2 (193.6 x 99.4 um) | LVS | met |
 
-Extraction is capacitance only, so the metal resistance is never simulated. The Ron row above adds the worst path (3.04 Ohm) to the worst simulated Ron, which overstates it, because the two occur in different channels. signoff/pending lists no open item after this run, and CI prints it.
+Extraction is capacitance only, so the metal resistance is never simulated. The Ron row above adds the worst path (3.03 Ohm) to the worst simulated Ron, which overstates it, because the two occur in different channels. signoff/pending lists no open item after this run, and CI prints it.
 
 ![Drawn switch array](doc/velsel_array.png)
 
-The power-up bench also runs the sequence that the operating rule forbids, vdd33 last with the inputs live. There all eight channels conduct and up to 1.23 mA flows between two sources (late_channels_max and late_cross_ua, printed only). In the allowed order at most one channel conducts, judged by channel conductance. The largest current that an input source sinks there is 7.0 uA (ss_cold), averaged over 20 ns while vdd33 ramps and every input is held at 0 V, so it is charge moved by the ramp and not a current between two live sources.
+The power-up bench also runs the sequence that the operating rule forbids, vdd33 last with the inputs live. There all eight channels conduct and up to 1.21 mA flows between two sources (late_channels_max and late_cross_ua, printed only). In the allowed order at most one channel conducts, judged by channel conductance. The largest current that an input source sinks there is 7.4 uA (ff_cold), averaged over 20 ns while vdd33 ramps and every input is held at 0 V, so it is charge moved by the ramp and not a current between two live sources.
 
-The crossings that no locked corner reaches (slow and cold at the highest vdd33, fast and hot at the lowest, and the passive corners against the transistors) are recorded in doc/crossings.rst, from `make crossings` on commit 2c51c5a (the drawn 150 / 400 um switch), 2026-12-25 09:58 to 10:28 UTC. Every block met its limits there.
+The crossings that no locked corner reaches (slow and cold at the highest vdd33, fast and hot at the lowest, and the passive corners against the transistors) are recorded in doc/crossings.rst, from `make crossings` on commit 023f4fc (the switch with its own well), 2026-12-25 13:35 to 13:55 UTC. Every block met its limits there.
 
 ## Running it
 
