@@ -32,24 +32,4 @@ xen6 en6b en6 vdd33 vss velsel_inv
 xnand7 a2t a1t a0t en7b vdd33 vss velsel_nand3
 xen7 en7b en7 vdd33 vss velsel_inv
 
-* Add estimated wire loads
-XCin0 a0 vss cparasitic c=10f
-XCin1 a1 vss cparasitic c=10f
-XCin2 a2 vss cparasitic c=10f
-XCtrue0 a0t vss cparasitic c=15f
-XCbar0 a0b vss cparasitic c=15f
-XCtrue1 a1t vss cparasitic c=15f
-XCbar1 a1b vss cparasitic c=15f
-XCtrue2 a2t vss cparasitic c=15f
-XCbar2 a2b vss cparasitic c=15f
-* Run each enable about 100 um to its delay cell
-XCen0 en0 vss cparasitic c=20f
-XCen1 en1 vss cparasitic c=20f
-XCen2 en2 vss cparasitic c=20f
-XCen3 en3 vss cparasitic c=20f
-XCen4 en4 vss cparasitic c=20f
-XCen5 en5 vss cparasitic c=20f
-XCen6 en6 vss cparasitic c=20f
-XCen7 en7 vss cparasitic c=20f
-
 .ends velsel_dec
