@@ -7,8 +7,7 @@ E {}
 T {Precharge 2u: resets x within about 1 ns when en falls} 90 -180 0 0 0.2 0.2 {}
 T {Switch 1u: joins x to the leg only while en is high} 90 -50 0 0 0.2 0.2 {}
 T {Leg 2u/4u, 8 um2: mirrors vbn 1:1, conducts only while x moves} 90 130 0 0 0.2 0.2 {}
-T {MIM 4.5u x 4.5u, 31 fF, with about 11 fF of gates and wire: t_close = C dV / I, 44 ns at tt} 90 230 0 0 0.2 0.2 {}
-T {Estimated x wire} 280 20 0 0 0.2 0.2 {}
+T {MIM 4.5u x 4.5u, 31 fF, with about 8 fF of gates and the drawn wire: t_close = C dV / I, 41 ns at tt} 90 230 0 0 0.2 0.2 {}
 T {Schmitt trigger, pMOS stack 1u, nMOS stack 0.5u, feedback 0.5u: switches near x = 1.2 V at tt} 420 -400 0 0 0.2 0.2 {}
 T {Buffer 2u/0.8u then 4u/1.6u: end edges below 0.2 ns into the gate driver} 820 -430 0 0 0.2 0.2 {}
 N 20 -120 20 -90 {}
@@ -35,8 +34,6 @@ N 160 -90 260 -90 {}
 N 260 -90 440 -90 {}
 N 160 -90 160 -30 {}
 N 160 30 160 320 {}
-N 260 -90 260 -30 {}
-N 260 30 260 320 {}
 N 500 -300 500 -360 {}
 N 500 -240 500 -210 {}
 N 500 -210 500 -180 {}
@@ -117,7 +114,6 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 -150 0 0 {name=M1 l=0.45u w=2u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -30 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 90 0 0 {name=M3 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 160 0 0 0 {name=C1 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 260 0 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 -270 0 0 {name=M4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 -150 0 0 {name=M5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 660 -180 0 0 {name=M6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
