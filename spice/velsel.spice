@@ -27,13 +27,4 @@ xbbm7 en7 vbn end7 vdd33 vss velsel_bbm
 
 xarray end0 end1 end2 end3 end4 end5 end6 end7 in0 in1 in2 in3 in4 in5 in6 in7 out vdd33 vss velsel_array
 
-* Enable lines from the decoder to the array, about 150 um each
-xcend0 end0 vss cparasitic c=20f
-xcend1 end1 vss cparasitic c=20f
-xcend2 end2 vss cparasitic c=20f
-xcend3 end3 vss cparasitic c=20f
-xcend4 end4 vss cparasitic c=20f
-xcend5 end5 vss cparasitic c=20f
-xcend6 end6 vss cparasitic c=20f
-xcend7 end7 vss cparasitic c=20f
 .ends velsel
