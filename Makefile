@@ -13,6 +13,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/gds/velsel_array.gds
+BANDS := velsel_delays velsel_decoder velsel_shifters
 
 .PHONY: all netlists gds layout-png setup demo test pending signoff crossings thd-long flow gap-temp curves model-run model-records hold-record datasheet-rows check clean
 
@@ -26,16 +27,20 @@ build/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build --netlist_filename $*.spice $<
 	@test -s $@
 
-# Draw the switch array, then report each channel's metal resistance
+# Draw the switch array and report each channel's metal resistance, then the bands and the macro around it
 gds:
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/velsel_array.py -rd output=$(GDS)
 	@test -s $(GDS)
 	$(PYTHON) layout/resistance.py $(GDS) $(GDS:.gds=.paths.json)
+	@for band in $(BANDS); do $(KLAYOUT) -r layout/$$band.py -rd output=build/gds/$$band.gds && test -s build/gds/$$band.gds || exit 1; done
+	$(KLAYOUT) -r layout/velsel_macro.py -rd output=build/gds/velsel.gds
+	@test -s build/gds/velsel.gds
 
-# Picture of the drawn array for the docs
+# Pictures of the drawn array and the macro for the docs
 layout-png: gds
 	$(KLAYOUT) -r tools/plot_layout.py -rd gds=$(GDS) -rd png=doc/velsel_array.png
+	$(KLAYOUT) -r tools/plot_layout.py -rd gds=build/gds/velsel.gds -rd png=doc/velsel.png
 
 setup:
 	DEBIAN_FRONTEND=noninteractive apt-get update -qq

@@ -2,6 +2,7 @@
 """Velsel break-before-make gap"""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -87,10 +88,9 @@ def levels(swapped):
     return {channel: ends[index % 2] for index, channel in enumerate(CHANNELS)}
 
 
-def two_runs(vdd, vdd12, waves, first, second, channels, stop_ns, extra=()):
+def two_runs(vdd, vdd12, netlist, waves, first, second, channels, stop_ns, extra=()):
     """Two transients of the whole circuit with the same address, the inputs at first and then at second."""
-    gates = [f"v(xdut.xarray.g{kind}{channel})" for channel in channels for kind in "np"]
-    probes = " ".join(["v(a0) v(a1) v(a2)", *gates, *extra])
+    probes = " ".join(["v(a0) v(a1) v(a2)", *gate_probes(netlist, channels), *extra])
     lines = [f".include {ROOT}/benches/rig.spice",
              f"vdd33 vdd33 0 {vdd}", f"vdd12 vdd12 0 {vdd12}", f"vlogic logic 0 {vdd12}",
              *[f"vad{bit} ad{bit} 0 {wave}" for bit, wave in enumerate(waves)],
@@ -105,28 +105,44 @@ def two_runs(vdd, vdd12, waves, first, second, channels, stop_ns, extra=()):
     return "\n".join(lines)
 
 
-def well_net(netlist, channel, array="xdut.xarray"):
-    """Probe of a switch's well: flat in the extracted array, hierarchical in the schematic one."""
+def subcircuit(text, cell):
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text, re.M | re.S)
+    if not match:
+        raise measure.MeasureError(f"the netlist does not define {cell}")
+    return match.group(0)
+
+
+def inner(netlist, path, instance="xdut", cell="velsel"):
+    """Node name of a net below an instance, hierarchical where the netlist keeps a level, flat where it was extracted.
+
+    path names the net as in the schematic (xarray.xtg3.nw). A net that the netlist lacks fails the bench."""
     text = Path(netlist).read_text().lower()
-    start = text.find(".subckt velsel_array ")
-    if start < 0:
-        raise measure.MeasureError(f"{netlist} does not define velsel_array")
-    body = text[start:text.find(".ends", start)]
-    if " velsel_tg" in body:
-        return f"{array}.xtg{channel}.nw"
-    if f"xtg{channel}_nw" not in body:
-        raise measure.MeasureError(f"the extracted array has no net xtg{channel}_nw")
-    return f"{array}.xtg{channel}_nw"
+    name, parts = instance, path.lower().split(".")
+    while True:
+        body = subcircuit(text, cell)
+        line = re.search(rf"^{re.escape(parts[0])}\s+(.*)$", body, re.M) if len(parts) > 1 else None
+        if not line:
+            break
+        name, cell, parts = f"{name}.{parts[0]}", [word for word in line.group(1).split() if "=" not in word][-1], parts[1:]
+    net = "_".join(parts)
+    if not re.search(rf"(?<![\w.]){re.escape(net)}(?![\w.])", body):
+        raise measure.MeasureError(f"{cell} in {netlist} has no net {net}")
+    return f"{name}.{net}"
+
+
+def gate_probes(netlist, channels):
+    return [f"v({inner(netlist, f'xarray.g{kind}{channel}')})" for channel in channels for kind in "np"]
 
 
 def well_probes(netlist):
     """Each sequenced channel's well and input, then the bus."""
-    return [f"v({well_net(netlist, channel)})" for channel in CHANNELS] + [f"v(in{channel})" for channel in CHANNELS] + ["v(out)"]
+    wells = [f"v({inner(netlist, f'xarray.xtg{channel}.nw')})" for channel in CHANNELS]
+    return wells + [f"v(in{channel})" for channel in CHANNELS] + ["v(out)"]
 
 
 def transient_deck(vdd, vdd12, netlist):
     waves = [bit_wave(bit, vdd12) for bit in range(3)]
-    return two_runs(vdd, vdd12, waves, levels(False), levels(True), CHANNELS, len(SEQUENCE) * STEP_NS,
+    return two_runs(vdd, vdd12, netlist, waves, levels(False), levels(True), CHANNELS, len(SEQUENCE) * STEP_NS,
                     well_probes(netlist))
 
 

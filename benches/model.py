@@ -102,7 +102,7 @@ def open_levels(vdd):
 
 
 def inner_nets(netlist):
-    well = bbm.well_net(netlist, SELECTED, array="xarr")
+    well = bbm.inner(netlist, f"xtg{SELECTED}.nw", "xarr", "velsel_array")
     return {"ngate": f"xarr.gn{SELECTED}", "pgate": f"xarr.gp{SELECTED}", "well": well}
 
 
@@ -221,7 +221,7 @@ def edge_deck(vdd, netlist, levels, hold_ns=HOLD_NS, name="edge"):
     lines = array_lines(vdd, opens=SELECTED, wave=hold_then_opening(vdd, hold_ns))
     stop = CLOSE_NS + hold_ns + AFTER_NS
     lines += [f"vi{k} in{k} 0 1.65" for k in range(8)] + ["vo out 0 1.65"]
-    well = bbm.well_net(netlist, SELECTED, array="xarr")
+    well = bbm.inner(netlist, f"xtg{SELECTED}.nw", "xarr", "velsel_array")
     lines += [".control", "set wr_singlescale"]
     for index, level in enumerate(levels):
         lines += [f"alter vi{k} dc = {level}" for k in range(8)]
@@ -377,7 +377,7 @@ def record_openings(folder, settings, levels, holds):
 
 def array_view(netlist):
     """Whether the array that signoff handed over is its schematic or its extracted layout."""
-    return "schematic" if bbm.well_net(netlist, SELECTED, array="xarr").endswith(".nw") else "extracted layout"
+    return "schematic" if bbm.inner(netlist, f"xtg{SELECTED}.nw", "xarr", "velsel_array").endswith(".nw") else "extracted layout"
 
 
 def main(argv=None):

@@ -21,8 +21,8 @@ def input_wave(level):
     return f"pwl(0 0 11u 0 15u {level} 27u {level} 31u 0 47u 0 51u {level} 80u {level})"
 
 
-def transient_deck():
-    gates = [f"v(xdut.xarray.g{kind}{channel})" for channel in range(8) for kind in "np"]
+def transient_deck(netlist):
+    gates = bbm.gate_probes(netlist, range(8))
     sources = [f"v(src{channel})" for channel in range(8)]
     pins = [f"v(in{channel})" for channel in range(8)]
     probes = " ".join(["v(vdd33)", *sources, *pins, *gates])
@@ -59,7 +59,7 @@ def main():
     bbm.simulate(folder, "table", bbm.table_deck(vdd, sorted(set(INPUTS))), settings)
     tables = {level: bbm.read_table(folder, level) for level in set(INPUTS)}
 
-    bbm.simulate(folder, "transient", transient_deck(), settings)
+    bbm.simulate(folder, "transient", transient_deck(settings["SIGNOFF_NETLIST"]), settings)
     data = measure.read_columns(folder / "powerup.dat", 2 + 32)
     time, supply = data[:, 0], data[:, 1]
     sources, pins, gates = data[:, 2:10].T, data[:, 10:18].T, data[:, 18:34].T

@@ -47,9 +47,9 @@ def levels(swapped):
     return {channel: {3: ends[0], 4: ends[1]}.get(channel, MID) for channel in range(8)}
 
 
-def transient_deck(vdd, vdd12):
+def transient_deck(vdd, vdd12, netlist):
     waves = [bit_wave(bit, vdd12) for bit in range(3)]
-    return bbm.two_runs(vdd, vdd12, waves, levels(False), levels(True), range(8), (len(STEPS) + 1) * STEP_NS)
+    return bbm.two_runs(vdd, vdd12, netlist, waves, levels(False), levels(True), range(8), (len(STEPS) + 1) * STEP_NS)
 
 
 def analyse(folder, tables, swapped):
@@ -92,7 +92,7 @@ def main():
     bbm.simulate(folder, "table", bbm.table_deck(vdd, (LOW, MID, HIGH)), settings)
     tables = {level: bbm.read_table(folder, level) for level in (LOW, MID, HIGH)}
 
-    bbm.simulate(folder, "transient", transient_deck(vdd, vdd12), settings)
+    bbm.simulate(folder, "transient", transient_deck(vdd, vdd12, settings["SIGNOFF_NETLIST"]), settings)
     channels_a, gaps_a = analyse(folder, tables, False)
     channels_b, gaps_b = analyse(folder, tables, True)
     label, worst = measure.smallest(gaps_a + gaps_b)

@@ -1,4 +1,4 @@
-# Picture of the switch array: generates doc/velsel_array.png
+# Picture of a drawn layout for the docs
 from pathlib import Path
 
 import pya
