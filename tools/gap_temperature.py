@@ -150,7 +150,12 @@ def read_values(path):
         rows = datasheet_rows.read_values(Path(path))
     except RowsError as error:
         raise SheetError(str(error)) from None
-    values = {(name, entry.where): entry.value for name, entries in rows.items() for entry in entries}
+    values = {}
+    for name, entries in rows.items():
+        for entry in entries:
+            if (name, entry.where) in values:
+                raise SheetError(f"{path}:{entry.line}: {name} at {entry.where} appears twice")
+            values[name, entry.where] = entry.value
     if not values:
         raise SheetError(f"{path} holds no figure")
     return values
