@@ -479,7 +479,12 @@ The capacitance follows from the target of about 40 ns at tt:
 The tt result is 44.4 ns, with V_L = 1.23 V and dV = 2.11 V, so the total
 capacitance on x is 42 fF, of which 11 fF is not the MIM capacitor. The delay was left there rather than trimmed to
 40 ns, because the low end of the window protects the break-before-make gap
-and the high end only adds to the settling time.
+and the high end only adds to the settling time. Once the delay band was
+drawn, the 3 fF wire estimate on x came out of the schematic, and the cell
+gives 41.3 ns at tt and 34.9 ns in the lowest of 20 samples at the fast,
+hot, low-supply crossing, against 44.4 and 37.4 ns before (bbmcell bench,
+schematic cell). The drawn slice puts about 3.8 fF of wiring on x
+(``signoff extract`` of the band).
 
 The two feedback devices set the hysteresis. With the pMOS feedback at half
 the width of its stack and the nMOS feedback as wide as its stack, V_L runs from 1.13 V (ss_cold) to 1.35 V (ff_hot), and dV from
@@ -816,6 +821,70 @@ The gap command bench could not find the address buffers
    The gap command bench builds its own decks from the cells that signoff
    hands it. sg13g2_buf_1 was not among them, so its transient stopped with
    "unknown subckt". The kit cell is now listed in the bench's cells.
+
+The whole macro
+---------------
+
+layout/velsel_macro.py draws the cell velsel from four blocks, each drawn by
+its own script and read in as a subcell: the switch array
+(layout/velsel_array.py) at the origin, the delay band
+(layout/velsel_delays.py) 0.9 um below it, the decoder band
+(layout/velsel_decoder.py) abutting the delay band, and the three level
+shifters (layout/velsel_shifters.py) at the left end beside the array. The
+bands follow the array's 23.7 um slices, so channel k's decoder gate, delay
+cell, driver and switch sit in one column, joined by Metal3 lines at fixed
+offsets in the slice (en at 16.0 um, end at 7.0 um). The decoder band carries
+the six address rails with the nine address inverters at its left end, and
+each slice's nand3 taps the rails of its code. The delay band carries vbn
+between two vss lines, with velsel_bias at its left end, every mirror leg
+drawn alike and a dummy leg beside the bias diode and at each end of the row.
+A ptap row along the top of the delay band separates the logic from the
+array's drivers. Metal3 straps at both ends of the row join the bands' vdd33
+and vss rails, and the shifter outputs reach the decoder on Metal4 over the
+shifters and Metal3 down the left edge.
+
+The delay band sits 0.9 um below the array because its vss rail and the
+array's vdd33 rail, both 2 um wide and 190 um long, need 0.6 um between
+them. The macro measures 234.0 x 127.3 um, 29,788 um2 from the LVS check,
+against 40,000 um2.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+Rail vias across the left end
+   The first macro called the Via2 fill of the shifters' rails with the strap's
+   two x values in place of x and y, so one call filled a 28 um by 30 um box
+   with Via2 cuts. DRC gave about 5,800 Via2 errors, and LVS found ibias,
+   vdd33 and vss shorted. The call now takes the strap's x values and the
+   rail's y values.
+
+Cells of the same name in four GDS files
+   Each block's script names its PCell variants the same way (nmosHV,
+   nmosHV$1 and so on) with different contents, and KLayout merges cells of
+   the same name when several GDS files are read into one layout. The macro
+   script reads each file with cell_conflict_resolution set to RenameCell.
+
+Shifter wells under thick oxide
+   The first shifter cell enclosed its vdd33 ntap by 0.3 um of NWell, and
+   under ThickGateOx NW.e1 asks for 0.62 um. The well and the oxide box grew
+   around the tap, which widened the cell from 19.8 to 20.12 um. The kit's
+   sg13_lv devices are shorter than the contact, so the input inverter's gate
+   contact is drawn by hand rather than by the shared gate strap (Cnt.d).
+
+Delay band rules
+   The ptap row first ended 0.1 um inside the band's ThickGateOx (TGO.a) and
+   was shortened to leave 0.4 um. Each pmosHV PCell draws its own pSD and left
+   gaps under 0.31 um between neighbours (pSD.b), so one pSD box covers the
+   whole pMOS row. The gate capacitor's poly neck to vbn came 0.14 um from the
+   diode dummy's neck (Gat.b) and was moved 3 um along the capacitor.
+
+Decoder band rules
+   No run of the decoder band failed, but four rules set its geometry: the
+   ptap's pSD keeps 0.40 um from an nMOS gate under thick oxide (pSD.j1), the
+   NWell encloses the ntap by 0.62 um under thick oxide (NW.e1), the nBuLay
+   that ntap1 draws keeps 1.5 um to its neighbour even on the same net
+   (NBL.b), and tap strips are not abutted, since their contacts would come
+   0.14 um apart (Cnt.b).
 
 Model
 -----

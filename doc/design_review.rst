@@ -182,6 +182,58 @@ cut added the address-skew case A1.
        channel conducting at once, and a gap of at least 20 ns (55.0 ns worst, at ff_hot,
        extracted array).
 
+The whole macro, charge injection and the modes
+-----------------------------------------------
+
+With the specification built, the plan for what goes beyond it (every block drawn into one
+macro, charge injection as a function of the input level, the enable mode and the 16-channel
+differential version) was read by one reviewer with no part in it, against the built netlists,
+the layout script and the sign-off configurations. Nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R15
+     - serious
+     - An enable shifter built like the address shifters powers up in whatever state its
+       latch leans to while vdd12 is absent. An enable that reads "enabled" closes a channel
+       onto a bus that another mux drives, about 1.4 mA between two sources.
+     - The enable's shifter must settle to "disabled" by design without vdd12, and the
+       operating rule names out beside the inputs.
+     - Not built yet: the enable mode is the next step after the macro, so no run covers it.
+   * - R16
+     - serious
+     - Once the macro is the drawn cell of the whole-circuit configuration, a gap fault
+       planted in spice/velsel.spice is no longer simulated, and the faults check would fail.
+     - The gap fault is a patch to the delay band's layout script (each slice's end line
+       jogged onto its en line), with ``make gds`` as its build.
+     - The faults check of signoff/velsel.toml in CI names bbm_gap, with the fault in
+       layout/velsel_delays.py; the macro's own LVS catches the decoder-tap fault.
+   * - R17
+     - serious
+     - The model bench instantiates velsel_array alone, and the gap, skew and powerup benches
+       probe inner nets. Without velsel_array listed the model bench stops or takes the
+       schematic array, and in the flat extracted macro the probed nets carry other names.
+     - velsel_array stays listed with its layout beside velsel. The command benches name
+       every inner net as the netlist at hand names it (benches/bbm.py, inner), and a net
+       that the netlist lacks fails the bench.
+     - The model, bbm, skew and powerup benches at every corner in CI on the extracted
+       macro; tests/test_probes.py (hierarchical, extracted array, flat macro, missing net).
+   * - R18
+     - serious
+     - velsel_dec held 17 cparasitic elements and velsel_bbm and velsel_bias one each, and
+       LVS of the macro refuses ideal elements.
+     - Every cell inside the macro lost its wire estimates. The delay cell lost 3 of its
+       42 fF, so t_close falls by about 7%.
+     - The macro's LVS in signoff/velsel_macro.toml; the bbmcell rows and
+       bbm_close_fast_low at every corner in CI.
+
 The switch's well
 -----------------
 
