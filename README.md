@@ -95,8 +95,8 @@ make check    # what CI runs: netlists, GDS, the tests, signoff/pending, and sig
 These targets are run by hand and are not part of CI:
 
 ```
-make gds          # draw the switch array into build/gds and print each channel's metal resistance
-make layout-png   # redraw doc/velsel_array.png from the GDS
+make gds          # draw the switch array, the three bands and the macro into build/gds, and print each channel's metal resistance
+make layout-png   # redraw doc/velsel_array.png and doc/velsel.png from the GDS
 make crossings    # each block's shortest bench at the crossings that no locked corner reaches; writes doc/crossings.rst
 make thd-long     # the THD bench against the 250 us record, at CORNER (default tt)
 make flow         # the decoder through the stock OpenROAD flow into build/flow, with its violations and slack
@@ -119,7 +119,7 @@ doc/mux_tt.png is a copy of the demo's plot, made by tools/plot_mux.py.
 |---|---|
 | IHP SG13G2 PDK in $PDK_ROOT (ihp-sg13g2) | device models, kit symbols, standard cells and KLayout PCells |
 | xschem | leaf-cell schematics, netlisted headless by the Makefile |
-| KLayout, with its Python module | the switch array's layout script, the rule script and the metal-resistance count |
+| KLayout, with its Python module | the layout scripts, the rule script and the metal-resistance count |
 | Magic and Netgen | extraction and LVS, run by signoff |
 | ngspice 45 with the kit's OSDI models | every simulation |
 | signoff | the project's sign-off; only SIGNOFF PASS on its last line is signed off |
@@ -133,13 +133,13 @@ doc/mux_tt.png is a copy of the demo's plot, made by tools/plot_mux.py.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: velsel_tg, velsel_drv, velsel_ls, velsel_nand3, velsel_inv, velsel_bias, velsel_bbm |
-| spice/ | the decoder, the switch array and the top cell velsel |
+| spice/ | the decoder, the switch array and the top cell velsel, which the macro's LVS compares with its layout |
 | rtl/ | the decoder's synthesisable SystemVerilog |
 | flow/ | the script, configuration and constraints that take the decoder through the stock OpenROAD flow |
 | model/ | the Python model of the switch: Ron(V, T), distortion, settling, crosstalk and charge injection |
-| layout/ | the switch array's layout script, the rule script (LU.b and wide-metal spacing) and the metal-resistance count |
+| layout/ | the layout scripts of the switch array, the delay band, the decoder band, the level shifters and the macro around them, their shared drawing helpers, the rule script (LU.b, wide-metal and well spacing) and the metal-resistance count |
 | benches/ | ngspice testbenches, the shared rig, the measurements, the model bench and the Icarus testbenches |
-| signoff/ | the sign-off configurations (velsel.toml for the whole circuit, velsel_array.toml for the drawn array), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (velsel.toml for the whole circuit, velsel_array.toml for the drawn array, velsel_macro.toml for the drawn macro), the locked limits and the pending list |
 | tests/ | tests of the measurements and layout checks, the gap test case and the planted faults |
 | tools/ | plots, the layout picture, the crossings run, the datasheet's sweeps and its row tables |
 | doc/ | the datasheet, design notes, design review and the generated records behind the datasheet |
