@@ -266,6 +266,18 @@ def well_spacing(layers, first, second, space, dbu):
     return markers.merged()
 
 
+def report(figures, prefix, name, what, markers, dbu):
+    """Print the first few markers of one rule and its count, and keep the count as a figure."""
+    for marker in list(markers.each())[:5]:
+        box = marker.bbox()
+        print(f"{name}: {what} at ({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) to ({box.right * dbu:.3f}, "
+              f"{box.top * dbu:.3f})")
+    key = prefix + name.replace(".", "_")
+    figures[key] = markers.count()
+    print(f"{key} = {markers.count()}", flush=True)
+    return markers.count()
+
+
 def check(shapes):
     figures = {}
 
@@ -287,14 +299,7 @@ def check(shapes):
         # TM2.bR is not checked within IND regions (Note 1 of section 5.25)
         exclude = inductors if name == "TM2.bR" else None
         markers = wide_spacing(metal, space, width, run, shapes.dbu, exclude)
-        for marker in list(markers.each())[:5]:
-            box = marker.bbox()
-            print(f"{name}: space under {space} um at ({box.left * shapes.dbu:.3f}, {box.bottom * shapes.dbu:.3f})"
-                  f" to ({box.right * shapes.dbu:.3f}, {box.top * shapes.dbu:.3f})")
-        key = "spacing_" + name.replace(".", "_")
-        figures[key] = markers.count()
-        total += markers.count()
-        print(f"{key} = {markers.count()}", flush=True)
+        total += report(figures, "spacing_", name, f"space under {space} um", markers, shapes.dbu)
     figures["spacing_violations"] = total
     print(f"spacing_violations = {total}", flush=True)
 
@@ -304,14 +309,8 @@ def check(shapes):
     total = 0
     for name, layer, other, space in WELL_RULES:
         markers = well_spacing(layers, layer, other, space, shapes.dbu)
-        for marker in list(markers.each())[:5]:
-            box = marker.bbox()
-            print(f"{name}: {layer} under {space} um from {other} of another well at ({box.left * shapes.dbu:.3f}, "
-                  f"{box.bottom * shapes.dbu:.3f}) to ({box.right * shapes.dbu:.3f}, {box.top * shapes.dbu:.3f})")
-        key = "well_" + name.replace(".", "_")
-        figures[key] = markers.count()
-        total += markers.count()
-        print(f"{key} = {markers.count()}", flush=True)
+        total += report(figures, "well_", name, f"{layer} under {space} um from {other} of another well", markers,
+                        shapes.dbu)
     figures["well_violations"] = total
     print(f"well_violations = {total}")
     return figures
