@@ -237,6 +237,13 @@ for k in range(SLICES):
     label(top, "Metal2", f"in{k}", x + input_x - 1.5, TOP - 0.5, x + input_x + 1.5, TOP)
     label(top, "Metal3", f"end{k}", x + RISERS["end"] - 0.15, VDD_RAIL[0], x + RISERS["end"] + 0.15, VDD_RAIL[0] + 0.5)
 
+# Name the nets that the benches probe, without pins, so that an extraction that LVS cannot match still names them
+for k in range(SLICES):
+    x = k * PITCH
+    for net in ("gn", "gp"):
+        top.shapes(layout.layer(30, 25)).insert(pya.DText(f"{net}{k}", x + RISERS[net], SWITCH_Y - 0.55))
+    top.shapes(layout.layer(8, 25)).insert(pya.DText(f"xtg{k}_nw", x + NTAP_LEFT + 3.0, SWITCH_RING_BOTTOM + NTAP / 2))
+
 gds_path.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(gds_path))
 

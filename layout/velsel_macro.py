@@ -162,6 +162,14 @@ for shape in array.shapes(layout.layer(10, 25)).each():
         x, y = shape.text_dpos.x + ARRAY_ORIGIN[0], shape.text_dpos.y + ARRAY_ORIGIN[1]
         label(top, "Metal2", shape.text_string, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
+# Carry the array's names of the probed nets up as the macro's flat names, without pins
+probes = {f"{net}{k}" for k in range(SLICES) for net in ("gn", "gp")} | {f"xtg{k}_nw" for k in range(SLICES)}
+for number in (8, 30):
+    for shape in array.shapes(layout.layer(number, 25)).each():
+        if shape.is_text() and shape.text_string in probes:
+            position = shape.text_dpos + pya.DVector(*ARRAY_ORIGIN)
+            top.shapes(layout.layer(number, 25)).insert(pya.DText(f"xarray_{shape.text_string}", position.x, position.y))
+
 output_path = Path(output)
 layout.write(str(output_path))
 box_um = top.dbbox()
