@@ -9,10 +9,12 @@ once and the new one closes only after a delay set by a 2 uA bias current, so
 two sources are never joined, even for a moment. Nothing is trimmed, and
 every figure in this datasheet is untrimmed.
 
-.. image:: velsel_array.png
+.. image:: velsel.png
    :width: 100%
 
-The figure shows the drawn switch array with its gate drivers (193.6 x 99.4 um).
+The figure shows the drawn macro (234.0 x 127.3 um): the switch array with its
+gate drivers at the top, the delay band and the decoder band below it, and
+the level shifters at the left end.
 
 Block diagram
 -------------
@@ -140,8 +142,10 @@ highest value over the corners, the corner of the worst value, and its
 source. The corners are tt (27 C, 3.3 V and 1.2 V), ss_hot and ss_cold
 (slow process, 125 C and -40 C, 3.135 V and 1.08 V, slow passives), and
 ff_cold and ff_hot (fast process, -40 C and 125 C, 3.465 V and 1.32 V, fast
-passives). "Extracted array" means that the drawn switch array, extracted
-with its capacitance, is simulated with the other blocks as schematics.
+passives). "Extracted macro" means that the whole drawn macro, extracted with
+its capacitance, is simulated, with only the kit's buffers that drive the
+address pins in the testbench taken from their SPICE netlist. "Extracted
+array" means that the drawn switch array is simulated alone.
 
 .. include:: datasheet-rows.rst
 
@@ -164,7 +168,7 @@ given below.
      - Source
    * - Worst simulated Ron
      - 23.3 Ohm (in0, ss_hot)
-     - extracted array, the CI run above
+     - extracted macro, the CI run above
    * - Worst drawn metal from an input pin to out
      - 3.03 Ohm (in7)
      - layout/resistance.py on the GDS, the CI run above
@@ -231,7 +235,7 @@ Break-before-make gap
 ---------------------
 
 The gap is the time from the old switch opening to the new one closing, judged
-by channel conductance on the extracted array. It is set by the closing delay
+by channel conductance on the extracted macro. It is set by the closing delay
 of velsel_bbm, which is a capacitor charged by the mirrored 2 uA, so it
 moves little with temperature.
 
@@ -270,7 +274,7 @@ Settling
 
 Settling is timed from the address edge to the last time the output leaves a
 band of 0.01% of the 2.9 V step (0.29 mV), for a step from 0.2 V on one
-channel to 3.1 V on another and back. The closing delay takes about 45 ns of
+channel to 3.1 V on another and back. The closing delay takes about 42 ns of
 it, and the rest is the switch and source resistance against the bus and load
 capacitance, about 7 ns per time constant.
 
@@ -351,14 +355,37 @@ returns the well's charge into that input: 0.17 to 0.32 pC over the corners
 The leakage row above is taken with every input and the output at 3.1 V. At
 125 C it is 3.85 nA at the fast corners and 0.43 nA at the slow corners.
 
-Switch-array area
------------------
+Area and layout
+---------------
 
-The switch array with its eight gate drivers measures 193.6 x 99.4 um,
-19,244 um2, from the LVS check of the drawn array (signoff/velsel_array.toml
-in the CI run above). Each slice is 23.7 um wide. The level shifters,
-decoder, bias and delay cells are not drawn yet, so the area of the whole IP
-is not given.
+The whole macro measures 234.0 x 127.3 um, 29,788 um2, from the LVS check of
+the drawn macro (signoff/velsel_macro.toml in the CI run above). The switch
+array with its eight gate drivers takes 193.6 x 99.4 um (19,244 um2) of it.
+Each channel's decoder gate, delay cell, driver and switch sit in one column
+23.7 um wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+   * - a0, a1, a2, vdd12, ibias
+     - left
+     - Metal2
+   * - in0 to in7
+     - top
+     - Metal2
+   * - out
+     - right
+     - Metal3 and Metal4
+   * - vdd33, vss
+     - straps at both ends of the row
+     - Metal3
+
+No logic line crosses an input or the output bus, and vbn runs between two
+vss lines under the delay cells. Each switch's pMOS well is drawn apart from
+the driver's vdd33 well, 2.3 um away.
 
 Decoder logic
 -------------
@@ -392,17 +419,18 @@ signoff/pending lists every item that is not met, with its reason, and CI
 prints it.
 
 The CI run above met every row of the specification, the rows of the
-project's own and both stretch rows, and caught all four planted faults, so
+project's own and both stretch rows, and caught all five planted faults, so
 signoff/pending lists no row. These points are written down rather than
 judged:
 
 * signoff words the status of every whole-circuit row "on the schematic",
-  although its testbenches simulate the extracted array. The source column
+  because the kit's address buffers in the testbench are SPICE netlists,
+  although the testbenches simulate the extracted macro. The source column
   of the tables is taken from each run's own netlist.
 * The flow's violation count leaves out the 15 chip-level density and
   coverage rules of the kit's KLayout deck (see Decoder logic).
-* The model's charge injection is only a rough estimate (see Crosstalk,
-  charge injection and leakage).
-* Only the switch array with its drivers is drawn. The level shifters,
-  decoder, bias and delay cells are simulated from their schematics, with
-  estimated wire loads.
+* The kit's DRC deck joins each switch's well and the driver's vdd33 well
+  through the well tie's diffusion, so it never applies NW.b1 or NBL.c
+  between them. layout/rules.py measures both on the drawn GDS.
+* Extraction is capacitance only, so the metal resistance is added to Ron by
+  hand (see On-resistance) and is never simulated.

@@ -29,37 +29,51 @@ vdd33 must come up before vdd12 and before any input rises above 0.3 V, and must
 
 ## Results
 
-Every figure below comes from one run: `signoff run` on signoff/velsel.toml and signoff/velsel_array.toml (signoff 1.6c) in `make check` (.ci/run) on a clean clone of commit 2b746e5, 2026-12-25 15:11 to 15:29 UTC, 18 minutes on 8 cores. Both configurations end in SIGNOFF PASS. The switch array and its drivers are drawn (layout/velsel_array.py) and extracted with capacitance, and every whole-circuit bench simulates the extracted array with the other blocks as schematics. Such figures say "extracted array". Worst is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. doc/datasheet.rst gives every row with its minimum, typical and maximum.
+Every figure below comes from one run: `signoff run` on signoff/velsel.toml, signoff/velsel_array.toml and signoff/velsel_macro.toml (signoff 1.6c) in `make check` (.ci/run) on a clean clone of commit CI_COMMIT, CI_TIME on 8 cores. Every configuration ends in SIGNOFF PASS. Every block is drawn into one macro (layout/velsel_macro.py around the switch array of layout/velsel_array.py), and every whole-circuit bench simulates the whole macro extracted with capacitance, with only the kit's buffers that drive the address pins as SPICE netlists. Such figures say "extracted macro". The block benches (tg, bbmcell) keep their schematic leaves, and the model is fitted from the extracted array alone. Worst is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. doc/datasheet.rst gives every row with its minimum, typical and maximum.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Function, each addressed input routed at tt (mux.sel_errors) | 0 | 0 | tt | extracted array | met |
-| Function at every corner (mux.sel_errors) | 0 | 0 | all | extracted array | met |
-| THD, 20 kHz, 2 Vpp at 1.65 V | at most -60 dBc | -70.9 dBc | ss_cold | extracted array | met |
-| Ron, 0.2 to 3.1 V | at most 150 Ohm | 23.3 Ohm, 26.4 Ohm with the drawn metal | ss_hot | extracted array, plus layout/resistance.py | met |
-| Ron flatness, 0.2 to 3.1 V | at most 40 Ohm | 9.95 Ohm | ss_cold | extracted array | met |
-| **Break-before-make gap** | at least 20 ns | 41.4 ns | ff_hot | extracted array | met |
-| Break-before-make gap, 20 mismatch samples | at least 20 ns | 40.5 ns | tt, sample 8 | extracted array | met |
-| Worst-pair crosstalk at 1 MHz | at most -60 dB | -71.9 dB | ss_hot | extracted array | met |
-| Settling to 0.01%, from the address edge | at most 200 ns | 112.8 ns | ss_hot | extracted array | met |
-| Quiescent current, both supplies, codes 5 and 0 | at most 30 uA | 2.0 uA | tt | extracted array | met |
-| Model THD against the transistors | within 3 dB | 0.05 dB | ff_hot | model against extracted array | met |
+| Function, each addressed input routed at tt (mux.sel_errors) | 0 | 0 | tt | extracted macro | met |
+| Function at every corner (mux.sel_errors) | 0 | 0 | all | extracted macro | met |
+| THD, 20 kHz, 2 Vpp at 1.65 V | at most -60 dBc | -70.9 dBc | ss_cold | extracted macro | met |
+| Ron, 0.2 to 3.1 V | at most 150 Ohm | 23.3 Ohm, 26.4 Ohm with the drawn metal | ss_hot | extracted macro, plus layout/resistance.py | met |
+| Ron flatness, 0.2 to 3.1 V | at most 40 Ohm | 9.95 Ohm | ss_cold | extracted macro | met |
+| **Break-before-make gap** | at least 20 ns | 39.3 ns | ff_hot | extracted macro | met |
+| Break-before-make gap, 20 mismatch samples | at least 20 ns | 39.4 ns | tt, sample 6 | extracted macro | met |
+| Worst-pair crosstalk at 1 MHz | at most -60 dB | -71.9 dB | ss_hot | extracted macro | met |
+| Settling to 0.01%, from the address edge | at most 200 ns | 110.0 ns | ss_hot | extracted macro | met |
+| Quiescent current, both supplies, codes 5 and 0 | at most 30 uA | 2.0 uA | tt | extracted macro | met |
+| Model THD against the transistors | within 3 dB | 0.05 dB | ff_hot | model against extracted macro | met |
 | Logic bench failures, reset test | 0, 0 | 0, 0 | | RTL in Icarus | met |
 | Flow violations, setup and hold slack | 0, at least 0 ns | 0, 6.95 ns, 0.66 ns | slow (setup), fast (hold) | stock OpenROAD flow | met |
 | THD from the model at tt (stretch) | at most -72 dBc | -72.2 dBc | tt | model | met |
-| Output-bus leakage at 125 C (stretch) | at most 5 nA | 3.85 nA | ff_cold and ff_hot at 125 C | extracted array | met |
+| Output-bus leakage at 125 C (stretch) | at most 5 nA | 3.85 nA | ff_cold and ff_hot at 125 C | extracted macro | met |
 | Model THD at every corner (own row) | at most -60 dBc | -70.9 dBc | ss_cold | model | met |
-| Channels conducting at once, allowed power-up (own row) | at most 1 | 1 | all | extracted array | met |
-| Channels conducting at once, address bits 15 ns apart (own row) | at most 1 | 1 | all | extracted array | met |
-| Gap with the address bits 15 ns apart (own row) | at least 20 ns | 55.0 ns | ff_hot | extracted array | met |
-| Closing delay of one delay cell (own row) | 30 to 60 ns | 42.7 to 45.7 ns | ff_hot, ss_cold | schematic | met |
-| Closing delay at ff, 125 C, vdd33 3.135 V, 20 samples (own row) | 30 to 60 ns | 37.4 to 39.9 ns | ff_hot at 3.135 V | schematic | met |
+| Channels conducting at once, allowed power-up (own row) | at most 1 | 1 | all | extracted macro | met |
+| Channels conducting at once, address bits 15 ns apart (own row) | at most 1 | 1 | all | extracted macro | met |
+| Gap with the address bits 15 ns apart (own row) | at least 20 ns | 52.8 ns | ff_hot | extracted macro | met |
+| Closing delay of one delay cell (own row) | 30 to 60 ns | 39.9 to 42.5 ns | ff_hot, ss_cold | schematic | met |
+| Closing delay at ff, 125 C, vdd33 3.135 V, 20 samples (own row) | 30 to 60 ns | 34.9 to 37.3 ns | ff_hot at 3.135 V | schematic | met |
 | Current from vdd33 into a closed switch, 0.2 to 3.1 V (own row) | at most 1000 pA | 363 pA | ff_hot | schematic switch | met |
-| Forward bias of a switch's well during address changes (own row) | at most 0.3 V | 0.047 V | ss_cold | extracted array | met |
+| Forward bias of a switch's well during address changes (own row) | at most 0.3 V | 0.045 V | ss_cold | extracted macro | met |
 | Model's opening charge at 0.2 and 3.1 V against the transistors (own row) | within 25% | 3.2% | ss_hot | model against extracted array | met |
 | Model's opening charge at 1.65 V against the transistors (own row) | within 0.1 pC | 0.021 pC | ff_hot | model against extracted array | met |
 
-All four planted faults are caught: the array driven from undelayed enables (bbm_gap), the decoder's address bits reversed (logic_bench), the pMOS switch of velsel_tg entered 10 times too narrow (model_thd, through `make netlists` in the copy) and the ntap ring of the array's driver well tied to vss (LVS, through `make gds`). signoff words every whole-circuit row "on the schematic", although those testbenches simulate the extracted array. The flow's violation count leaves out 15 global density and coverage rules of the kit's KLayout deck, which judge a whole chip and are printed by the flow script on a line of their own.
+All five planted faults are caught: each delay slice's end line jogged onto its en line in the delay band's layout script, so the array follows the undelayed enables (bbm_gap, through `make gds` in the copy); the decoder's address bits reversed (logic_bench); the pMOS switch of velsel_tg entered 10 times too narrow (model_thd, through `make netlists`); the ntap ring of the array's driver well tied to vss (the array's LVS, through `make gds`); and two decoder slices' rail taps exchanged (the macro's LVS, through `make gds`). signoff words every whole-circuit row "on the schematic", because the kit's address buffers in the testbench are SPICE netlists, although the testbenches simulate the extracted macro. The flow's violation count leaves out 15 global density and coverage rules of the kit's KLayout deck, which judge a whole chip and are printed by the flow script on a line of their own.
+
+The drawn macro alone (signoff/velsel_macro.toml, kind analog) passes the kit's DRC with no error and matches spice/velsel.spice with its levels and leaves in LVS, which is what ties the SPICE top level to the netlist that every whole-circuit bench simulates:
+
+| Row | Limit | Figure | Source | Status |
+|---|---|---|---|---|
+| Function of the macro alone at every corner (mux.sel_errors) | 0 | 0 | extracted macro | met |
+| Area of the macro | at most 40,000 um2 | 29,788 um2 (234.0 x 127.3 um) | LVS | met |
+| Distance from N+ outside NWell to a substrate tie (LU.b) | at most 20 um | 8.42 um | layout/rules.py on the GDS | met |
+| Wide-metal spacing violations | 0 | 0 | layout/rules.py on the GDS | met |
+| Spacing between separate NWells and their nBuLay | 0 violations | 0 | layout/rules.py on the GDS | met |
+
+![Drawn macro](doc/velsel.png)
+
+The macro holds the switch array at the top, the delay band (eight velsel_bbm with their MIM capacitors and mirror legs, velsel_bias at the left end, vbn between vss lines) below it, the decoder band (six address rails, nine address inverters and eight nand3 with their inverters) at the bottom and the three level shifters at the left end. Channel k's decoder gate, delay cell, driver and switch sit in one 23.7 um column. a0 to a2, vdd12 and ibias enter on the left edge, in0 to in7 on the top edge and out on the right, and vdd33 and vss are strapped at both ends of the row. Against the last run before the macro (commit 2b746e5), every row kept its margin within 10% but three: the closing delay of one delay cell fell from 42.7 to 39.9 ns (ff_hot) and at the fast, low-supply crossing from 37.4 to 34.9 ns, because the 3 fF wire estimate on its capacitor node came out of the schematic once the cell was drawn, and the powerup bench's largest source current while vdd33 ramps with the inputs at 0 V rose from 7.4 to 13.2 uA (printed only). The gap on the extracted macro fell from 41.4 to 39.3 ns, 9.8% of its margin.
 
 Each channel's pMOS switch sits in an NWell of its own, held at vdd33 by a 2 um well tie while the channel is open and pulled to the input by a 1 um well follower while it is closed, so the pMOS carries its current without body effect. Against the last run with the switches in the common vdd33 well (commit 45eb77d), worst THD went from -64.3 to -70.9 dBc, flatness from 17.9 to 9.95 Ohm, Ron from 31.2 to 23.3 Ohm and the leakage at 125 C from 4.68 to 3.85 nA. It cost margin on three figures: the model's THD at tt went from -74.5 to -72.2 dBc against its -72 dBc stretch limit, almost all of it HD2 from the slope of Ron, which at tt now rises from 10.9 to 14.0 Ohm over the swing (tg bench); settling went from 111.9 to 112.8 ns; and one opening edge now leaves a step of +41 to +51 mV on a floating output, against -5.8 to +2.9 mV, since the pMOS's channel charge no longer cancels the nMOS's. The kit's DRC deck sees each switch's well and the driver's vdd33 well as one net, joined through the tie's diffusion, so it never applies NW.b1 or NBL.c between them, and layout/rules.py measures both.
 
@@ -79,7 +93,7 @@ Extraction is capacitance only, so the metal resistance is never simulated. The 
 
 ![Drawn switch array](doc/velsel_array.png)
 
-The power-up bench also runs the sequence that the operating rule forbids, vdd33 last with the inputs live. There all eight channels conduct and up to 1.21 mA flows between two sources (late_channels_max and late_cross_ua, printed only). In the allowed order at most one channel conducts, judged by channel conductance. The largest current that an input source sinks there is 7.4 uA (ff_cold), averaged over 20 ns while vdd33 ramps and every input is held at 0 V, so it is charge moved by the ramp and not a current between two live sources.
+The power-up bench also runs the sequence that the operating rule forbids, vdd33 last with the inputs live. There all eight channels conduct and up to 1.21 mA flows between two sources (late_channels_max and late_cross_ua, printed only). In the allowed order at most one channel conducts, judged by channel conductance. The largest current that an input source sinks there is 13.2 uA (tt), averaged over 20 ns while vdd33 ramps and every input is held at 0 V, so it is charge moved by the ramp and not a current between two live sources.
 
 The crossings that no locked corner reaches (slow and cold at the highest vdd33, fast and hot at the lowest, and the passive corners against the transistors) are recorded in doc/crossings.rst, from `make crossings` on commit 023f4fc (the switch with its own well), 2026-12-25 13:35 to 13:55 UTC. Every block met its limits there.
 
