@@ -63,10 +63,6 @@ LINK_X = -3.5
 CAP_X, CAP_TOP = -25.7, -7.7
 VBN_LEFT, VBN_RIGHT = -23.8, (SLICES - 1) * PITCH + LEG_X + 2.34 + 0.4
 
-# Add the layers that drawing.py leaves out
-layer.update({name: layout.layer(*number) for name, number in
-              {"pSD": (14, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0)}.items()})
-
 try:
     gds_path = Path(output)
 except NameError:
