@@ -13,7 +13,7 @@ import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 LOW, HIGH = 0.2, 3.1
-STEP_NS = 300
+STEP_NS = 200
 HOLD = 100e-9
 SEQUENCE = [3, 4, 5, 4, 3]
 CHANNELS = sorted(set(SEQUENCE))

@@ -11,7 +11,7 @@ import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 LOW, MID, HIGH = 0.2, 1.65, 3.1
-STEP_NS = 250
+STEP_NS = 200
 HOLD = 100e-9
 FIRST = 3
 
