@@ -848,6 +848,18 @@ array's vdd33 rail, both 2 um wide and 190 um long, need 0.6 um between
 them. The macro measures 234.0 x 127.3 um, 29,788 um2 from the LVS check,
 against 40,000 um2.
 
+CI time with the extracted macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted macro carries 487 transistors, 8 MIM capacitors and about 1,000
+wiring capacitors, and with trtol = 1 the first CI runs on it took 24.6 and
+26.6 minutes on 8 cores (.ci/run on clean clones of commits 8989491 and
+1e90d8b), against 18 minutes with the extracted array alone. Of the 115
+simulation minutes of the whole-circuit configuration, the 25 bbm runs took
+50 and the 5 skew runs 22. Every transition of both benches has settled long
+before the next, so their steps were cut from 300 and 250 ns to 200 ns. The
+gap at ss_cold moved from 42.13 to 42.18 ns and the skew gap not at all.
+
 Design failures
 ~~~~~~~~~~~~~~~
 
