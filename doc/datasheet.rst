@@ -347,8 +347,8 @@ over the corners, where the switch without a well of its own left -5.8 to
 +2.9 mV (CI run of commit 45eb77d), because its nMOS and pMOS charges
 nearly cancelled. In use the
 10 kOhm load discharges that step with a 50 ns time constant, and the next
-switch closes onto it, so it costs no settling margin (112.8 ns worst, against
-111.9 ns before). When a channel closes onto a 0.2 V input, the follower
+switch closes onto it, so it costs no settling margin (110.0 ns worst on the
+extracted macro, against 111.9 ns before the well). When a channel closes onto a 0.2 V input, the follower
 returns the well's charge into that input: 0.17 to 0.32 pC over the corners
 (tg bench, schematic switch), against 0.20 to 0.27 pC without the well.
 

@@ -14,7 +14,6 @@ from pathlib import Path
 from crossings import rst_table
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ["velsel", "velsel_array"]
 TYPICAL = "tt"
 EXTRACTED = {"* velsel, extracted by Magic": "macro", "* velsel_array, extracted by Magic": "array"}
 SOURCES = {"macro": "extracted macro", "array": "extracted array"}
@@ -467,6 +466,14 @@ def rooted(path):
     return path if path.is_absolute() else ROOT / path
 
 
+def configuration_names(project):
+    """Names of the configurations in signoff/, in their usual order: the whole circuit first."""
+    names = sorted(path.name[:-len(".toml")] for path in (project / "signoff").glob("*.toml") if path.name.count(".") == 1)
+    if not names:
+        fail(shown(project / "signoff"), 0, "holds no configuration")
+    return sorted(names, key=lambda name: (name != "velsel", name))
+
+
 def main():
     parser = argparse.ArgumentParser(description="Velsel datasheet rows")
     parser.add_argument("build", type=Path, help="folder that holds NAME/spec for each configuration")
@@ -482,12 +489,13 @@ def main():
         raise RowsError("--run is empty")
     command = shlex.join(["python3", str(Path(__file__).resolve().relative_to(ROOT)), *sys.argv[1:]])
 
-    # Place each configuration's spec folder
-    folders = {name: rooted(arguments.build) / name for name in CONFIGS}
+    # Place the spec folder of each configuration in the project's signoff/, leaving out included files
+    configurations = configuration_names(rooted(arguments.project))
+    folders = {name: rooted(arguments.build) / name for name in configurations}
     for pair in arguments.folder:
         name, equals, folder = pair.partition("=")
-        if not equals or name not in CONFIGS:
-            raise RowsError(f"--folder {pair!r}: give NAME=FOLDER with NAME one of {', '.join(CONFIGS)}")
+        if not equals or name not in configurations:
+            raise RowsError(f"--folder {pair!r}: give NAME=FOLDER with NAME one of {', '.join(configurations)}")
         folders[name] = rooted(Path(folder))
 
     # Read and check every configuration before writing anything

@@ -29,7 +29,7 @@ vdd33 must come up before vdd12 and before any input rises above 0.3 V, and must
 
 ## Results
 
-Every figure below comes from one run: `signoff run` on signoff/velsel.toml, signoff/velsel_array.toml and signoff/velsel_macro.toml (signoff 1.6c) in `make check` (.ci/run) on a clean clone of commit CI_COMMIT, CI_TIME on 8 cores. Every configuration ends in SIGNOFF PASS. Every block is drawn into one macro (layout/velsel_macro.py around the switch array of layout/velsel_array.py), and every whole-circuit bench simulates the whole macro extracted with capacitance, with only the kit's buffers that drive the address pins as SPICE netlists. Such figures say "extracted macro". The block benches (tg, bbmcell) keep their schematic leaves, and the model is fitted from the extracted array alone. Worst is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. doc/datasheet.rst gives every row with its minimum, typical and maximum.
+Every figure below comes from one run: `signoff run` on signoff/velsel.toml, signoff/velsel_array.toml and signoff/velsel_macro.toml (signoff 1.6c) in `make check` (.ci/run) on a clean clone of commit 8608338, 2026-12-25 16:44 to 17:08 UTC, 24 minutes on 8 cores. Every configuration ends in SIGNOFF PASS. Every block is drawn into one macro (layout/velsel_macro.py around the switch array of layout/velsel_array.py), and every whole-circuit bench simulates the whole macro extracted with capacitance, with only the kit's buffers that drive the address pins as SPICE netlists. Such figures say "extracted macro". The block benches (tg, bbmcell) keep their schematic leaves, and the model is fitted from the extracted array alone. Worst is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. doc/datasheet.rst gives every row with its minimum, typical and maximum.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Every figure below comes from one run: `signoff run` on signoff/velsel.toml, sig
 | Ron, 0.2 to 3.1 V | at most 150 Ohm | 23.3 Ohm, 26.4 Ohm with the drawn metal | ss_hot | extracted macro, plus layout/resistance.py | met |
 | Ron flatness, 0.2 to 3.1 V | at most 40 Ohm | 9.95 Ohm | ss_cold | extracted macro | met |
 | **Break-before-make gap** | at least 20 ns | 39.3 ns | ff_hot | extracted macro | met |
-| Break-before-make gap, 20 mismatch samples | at least 20 ns | 39.4 ns | tt, sample 6 | extracted macro | met |
+| Break-before-make gap, 20 mismatch samples | at least 20 ns | 39.5 ns | tt, sample 6 | extracted macro | met |
 | Worst-pair crosstalk at 1 MHz | at most -60 dB | -71.9 dB | ss_hot | extracted macro | met |
 | Settling to 0.01%, from the address edge | at most 200 ns | 110.0 ns | ss_hot | extracted macro | met |
 | Quiescent current, both supplies, codes 5 and 0 | at most 30 uA | 2.0 uA | tt | extracted macro | met |
@@ -73,9 +73,9 @@ The drawn macro alone (signoff/velsel_macro.toml, kind analog) passes the kit's 
 
 ![Drawn macro](doc/velsel.png)
 
-The macro holds the switch array at the top, the delay band (eight velsel_bbm with their MIM capacitors and mirror legs, velsel_bias at the left end, vbn between vss lines) below it, the decoder band (six address rails, nine address inverters and eight nand3 with their inverters) at the bottom and the three level shifters at the left end. Channel k's decoder gate, delay cell, driver and switch sit in one 23.7 um column. a0 to a2, vdd12 and ibias enter on the left edge, in0 to in7 on the top edge and out on the right, and vdd33 and vss are strapped at both ends of the row. Against the last run before the macro (commit 2b746e5), every row kept its margin within 10% but three: the closing delay of one delay cell fell from 42.7 to 39.9 ns (ff_hot) and at the fast, low-supply crossing from 37.4 to 34.9 ns, because the 3 fF wire estimate on its capacitor node came out of the schematic once the cell was drawn, and the powerup bench's largest source current while vdd33 ramps with the inputs at 0 V rose from 7.4 to 13.2 uA (printed only). The gap on the extracted macro fell from 41.4 to 39.3 ns, 9.8% of its margin.
+The macro holds the switch array at the top, the delay band (eight velsel_bbm with their MIM capacitors and mirror legs, velsel_bias at the left end, vbn between vss lines) below it, the decoder band (six address rails, nine address inverters and eight nand3 with their inverters) at the bottom and the three level shifters at the left end. Channel k's decoder gate, delay cell, driver and switch sit in one 23.7 um column. a0 to a2, vdd12 and ibias enter on the left edge, in0 to in7 on the top edge and out on the right, and vdd33 and vss are strapped at both ends of the row. Against the last run before the macro (commit 2b746e5), every row kept its margin within 10% but three: the closing delay of one delay cell fell from 42.7 to 39.9 ns (ff_hot) and at the fast, low-supply crossing from 37.4 to 34.9 ns, because the 3 fF wire estimate on its capacitor node came out of the schematic once the cell was drawn, and the powerup bench's largest source current while vdd33 ramps with the inputs at 0 V rose from 7.4 to 13.2 uA (printed only). The gap on the extracted macro fell from 41.4 to 39.3 ns, 9.5% of its margin.
 
-Each channel's pMOS switch sits in an NWell of its own, held at vdd33 by a 2 um well tie while the channel is open and pulled to the input by a 1 um well follower while it is closed, so the pMOS carries its current without body effect. Against the last run with the switches in the common vdd33 well (commit 45eb77d), worst THD went from -64.3 to -70.9 dBc, flatness from 17.9 to 9.95 Ohm, Ron from 31.2 to 23.3 Ohm and the leakage at 125 C from 4.68 to 3.85 nA. It cost margin on three figures: the model's THD at tt went from -74.5 to -72.2 dBc against its -72 dBc stretch limit, almost all of it HD2 from the slope of Ron, which at tt now rises from 10.9 to 14.0 Ohm over the swing (tg bench); settling went from 111.9 to 112.8 ns; and one opening edge now leaves a step of +41 to +51 mV on a floating output, against -5.8 to +2.9 mV, since the pMOS's channel charge no longer cancels the nMOS's. The kit's DRC deck sees each switch's well and the driver's vdd33 well as one net, joined through the tie's diffusion, so it never applies NW.b1 or NBL.c between them, and layout/rules.py measures both.
+Each channel's pMOS switch sits in an NWell of its own, held at vdd33 by a 2 um well tie while the channel is open and pulled to the input by a 1 um well follower while it is closed, so the pMOS carries its current without body effect. In the CI run of commit 2b746e5, before the macro was drawn, and against the last run with the switches in the common vdd33 well (commit 45eb77d), worst THD went from -64.3 to -70.9 dBc, flatness from 17.9 to 9.95 Ohm, Ron from 31.2 to 23.3 Ohm and the leakage at 125 C from 4.68 to 3.85 nA. It cost margin on three figures: the model's THD at tt went from -74.5 to -72.2 dBc against its -72 dBc stretch limit, almost all of it HD2 from the slope of Ron, which at tt now rises from 10.9 to 14.0 Ohm over the swing (tg bench); settling went from 111.9 to 112.8 ns; and one opening edge now leaves a step of +41 to +51 mV on a floating output, against -5.8 to +2.9 mV, since the pMOS's channel charge no longer cancels the nMOS's. The kit's DRC deck sees each switch's well and the driver's vdd33 well as one net, joined through the tie's diffusion, so it never applies NW.b1 or NBL.c between them, and layout/rules.py measures both.
 
 The drawn array alone (signoff/velsel_array.toml, kind analog) passes the kit's DRC with no error, matches its schematic in LVS and meets the rows of its own:
 
