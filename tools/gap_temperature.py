@@ -29,7 +29,7 @@ LIMITS = "signoff/velsel.limits.toml"
 CORES = 2
 TEMPERATURES = [-40, 0, 27, 85, 125]
 PROCESSES = {"ss_hot": "slow", "ff_hot": "fast"}
-EXTRACTED = "* velsel_array, extracted by Magic"
+EXTRACTED = "* velsel, extracted by Magic"
 FIGURE_SIZE = (6.4, 4.0)
 DPI = 100
 COLOURS = 64
@@ -187,13 +187,13 @@ def value_at(values, row, corner, **conditions):
 
 
 def check_extracted(run, bench):
-    """Fail unless every run of the bench simulated the array extracted from layout."""
+    """Fail unless every run of the bench simulated the macro extracted from layout."""
     decks = sorted((run.folder / "spec" / bench).glob("*/cells.spice"))
     if not decks:
         raise SheetError(f"{run.name}: no runs of {bench} in {run.folder}")
     for path in decks:
         if EXTRACTED not in path.read_text(errors="replace").splitlines():
-            raise SheetError(f"{path} does not hold the extracted velsel_array")
+            raise SheetError(f"{path} does not hold the extracted macro velsel")
     return len(decks)
 
 
@@ -250,7 +250,7 @@ def plot(table, limit, target):
     axes.set_xticks(TEMPERATURES)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("gap (ns)")
-    axes.set_title("Break-before-make gap\nextracted array, signoff sim at " + " and ".join(table), fontsize="medium")
+    axes.set_title("Break-before-make gap\nextracted macro, signoff sim at " + " and ".join(table), fontsize="medium")
     axes.grid(alpha=0.3)
     axes.legend(loc="lower left", fontsize="small")
     save_png(figure, target)
@@ -268,7 +268,7 @@ def record(target, table, limit, runs, command, plot_name):
         process, vdd33, vdd12 = corner_conditions(name)
         described.append(f"the {kind} process ({process}) at the supplies of {name} (vdd33 {vdd33:g} V, vdd12 {vdd12:g} V)")
     text = ("The gap is the time from the old switch opening to the new one closing when the address changes, "
-            "as the bbm testbench measures it on the extracted array. Each figure is the smallest of the eight "
+            "as the bbm testbench measures it on the extracted macro. Each figure is the smallest of the eight "
             "transitions in one run, with mismatch left out. The table gives " + " and ".join(described)
             + f", with only the temperature moved. The limit is at least {limit:g} ns.")
     lines += textwrap.wrap(text, 110) + [""]
@@ -319,7 +319,7 @@ def main():
     for corner, run in runs.items():
         count = check_extracted(run, "bbm")
         values[corner] = read_values(run.values)
-        print(f"{run.name}: {count} runs on the extracted array", flush=True)
+        print(f"{run.name}: {count} runs on the extracted macro", flush=True)
     table = gap_table(values, PROCESSES, TEMPERATURES)
     for temp in TEMPERATURES:
         print("  " + ", ".join(f"{corner} {temp:g} C: {table[corner][temp]:.3f} ns" for corner in PROCESSES), flush=True)

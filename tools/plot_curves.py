@@ -115,7 +115,7 @@ def plot_ron(curves, target):
     axes.set_ylim(bottom=0)
     axes.set_xlabel("input voltage (V)")
     axes.set_ylabel("Ron (Ohm)")
-    axes.set_title("On-resistance, highest channel of each corner\nextracted array, signoff sim at "
+    axes.set_title("On-resistance, highest channel of each corner\nextracted macro, signoff sim at "
                    + ", ".join(curves), fontsize="medium")
     axes.grid(alpha=0.3)
     axes.legend(fontsize="small", ncol=2)
@@ -132,7 +132,7 @@ def plot_settle(step, corner, target):
     # Draw the whole step
     top.plot(time[shown], out[shown])
     top.set_ylabel("out (V)")
-    top.set_title(f"Settling of a 0.2 to 3.1 V step to 0.01%\nextracted array, signoff sim at {corner}", fontsize="medium")
+    top.set_title(f"Settling of a 0.2 to 3.1 V step to 0.01%\nextracted macro, signoff sim at {corner}", fontsize="medium")
 
     # Zoom into the tail around the final value
     bottom.plot(time[shown], (out[shown] - final) * 1e3)
