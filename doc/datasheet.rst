@@ -246,26 +246,26 @@ moves little with temperature.
      - Slow process, ss_hot supplies
      - Fast process, ff_hot supplies
    * - -40 C
-     - 44.2 ns
-     - 42.7 ns
+     - 42.2 ns
+     - 40.8 ns
    * - 0 C
-     - 43.8 ns
-     - 42.3 ns
+     - 41.8 ns
+     - 40.4 ns
    * - 27 C
-     - 43.6 ns
-     - 42.1 ns
+     - 41.5 ns
+     - 40.2 ns
    * - 85 C
-     - 43.1 ns
-     - 41.6 ns
+     - 41.0 ns
+     - 39.7 ns
    * - 125 C
-     - 42.8 ns
-     - 41.4 ns
+     - 40.6 ns
+     - 39.3 ns
 
-These figures are from the extracted array, with mismatch left out, made by
-``make gap-temp`` from commit 00f0f11 (the switch and layout of this release)
-on 2026-12-25; doc/gap-temperature.rst names each run. The limit is at least
-20 ns. Mismatch moves the gap by up to about 2.6 ns at tt (the 20-sample row
-in the tables above, 40.4 to 45.2 ns against 43.0 ns without mismatch).
+These figures are from the extracted macro, with mismatch left out, made by
+``make gap-temp`` on commit 8608338; doc/gap-temperature.rst names each run.
+The limit is at least 20 ns. Mismatch moves the gap by up to about 1.5 ns at
+tt (the 20-sample row in the tables above, 39.5 to 41.8 ns against 41.0 ns
+without mismatch).
 
 .. image:: gap_temperature.png
 
