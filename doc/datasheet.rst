@@ -420,7 +420,8 @@ prints it.
 
 The CI run above met every row of the specification, the rows of the
 project's own and both stretch rows, and caught all five planted faults, so
-signoff/pending lists no row. These points are written down rather than
+signoff/pending lists no unmet row. It holds three findings in documents
+outside the project. These points are written down rather than
 judged:
 
 * signoff words the status of every whole-circuit row "on the schematic",

@@ -89,7 +89,7 @@ The drawn array alone (signoff/velsel_array.toml, kind analog) passes the kit's 
 | Drawn metal from an input pin through its switch to out | at most 5 Ohm | 3.03 Ohm (in7) | layout/resistance.py on the GDS | met |
 | Area of the array with its drivers | at most 30,000 um2 | 19,244 um2 (193.6 x 99.4 um) | LVS | met |
 
-Extraction is capacitance only, so the metal resistance is never simulated. The Ron row above adds the worst path (3.03 Ohm) to the worst simulated Ron, which overstates it, because the two occur in different channels. signoff/pending lists no open item after this run, and CI prints it.
+Extraction is capacitance only, so the metal resistance is never simulated. The Ron row above adds the worst path (3.03 Ohm) to the worst simulated Ron, which overstates it, because the two occur in different channels. signoff/pending lists no unmet figure after this run. It holds three findings in documents outside the project (the plan's sections on the switch's well and the whole macro, and the tool notes), and CI prints it.
 
 ![Drawn switch array](doc/velsel_array.png)
 
