@@ -93,13 +93,13 @@ Extraction is capacitance only, so the metal resistance is never simulated. The 
 
 ![Drawn switch array](doc/velsel_array.png)
 
-### Release
-
-`signoff run --release` was run on each configuration in the same clean clone of commit 8608338 after its CI run, 2026-12-25 17:13 to 17:35 UTC: signoff/velsel.toml, signoff/velsel_array.toml and signoff/velsel_macro.toml each end in SIGNOFF PASS, with every row, fault, DRC and LVS check passed and nothing refused. The lock check was not applicable there, because the clone has no ../shared/lock beside it; `signoff lock` in the working checkout reports LOCK PASS.
-
 The power-up bench also runs the sequence that the operating rule forbids, vdd33 last with the inputs live. There all eight channels conduct and up to 1.21 mA flows between two sources (late_channels_max and late_cross_ua, printed only). In the allowed order at most one channel conducts, judged by channel conductance. The largest current that an input source sinks there is 13.2 uA (tt), averaged over 20 ns while vdd33 ramps and every input is held at 0 V, so it is charge moved by the ramp and not a current between two live sources.
 
 The crossings that no locked corner reaches (slow and cold at the highest vdd33, fast and hot at the lowest, and the passive corners against the transistors) are recorded in doc/crossings.rst, from `make crossings` on commit 023f4fc (the switch with its own well), 2026-12-25 13:35 to 13:55 UTC. Every block met its limits there.
+
+### Release
+
+`signoff run --release` was run on each configuration in the same clean clone of commit 8608338 after its CI run, 2026-12-25 17:13 to 17:35 UTC: signoff/velsel.toml, signoff/velsel_array.toml and signoff/velsel_macro.toml each end in SIGNOFF PASS, with every row, fault, DRC and LVS check passed and nothing refused. The lock check was not applicable there, because the clone has no ../shared/lock beside it; `signoff lock` in the working checkout reports LOCK PASS.
 
 ## Running it
 
