@@ -206,7 +206,8 @@ the layout script and the sign-off configurations. Nothing was simulated.
        onto a bus that another mux drives, about 1.4 mA between two sources.
      - The enable's shifter must settle to "disabled" by design without vdd12, and the
        operating rule names out beside the inputs.
-     - Not built yet: the enable mode is the next step after the macro, so no run covers it.
+     - None yet: the enable mode is the next step after the macro and lies beyond the
+       specification, so no run covers it and no row of signoff/pending stands for it.
    * - R16
      - serious
      - Once the macro is the drawn cell of the whole-circuit configuration, a gap fault
