@@ -95,7 +95,7 @@ Extraction is capacitance only, so the metal resistance is never simulated. The 
 
 The power-up bench also runs the sequence that the operating rule forbids, vdd33 last with the inputs live. There all eight channels conduct and up to 1.21 mA flows between two sources (late_channels_max and late_cross_ua, printed only). In the allowed order at most one channel conducts, judged by channel conductance. The largest current that an input source sinks there is 13.2 uA (tt), averaged over 20 ns while vdd33 ramps and every input is held at 0 V, so it is charge moved by the ramp and not a current between two live sources.
 
-The crossings that no locked corner reaches (slow and cold at the highest vdd33, fast and hot at the lowest, and the passive corners against the transistors) are recorded in doc/crossings.rst, from `make crossings` on commit 023f4fc (the switch with its own well), 2026-12-25 13:35 to 13:55 UTC. Every block met its limits there.
+The crossings that no locked corner reaches (slow and cold at the highest vdd33, fast and hot at the lowest, and the passive corners against the transistors) are recorded in doc/crossings.rst, from `make crossings` on commit 23cec8e (the drawn macro, with the wire estimates out of the delay, bias and decoder cells), 2026-12-25 17:34 to 17:59 UTC. Every block met its limits there.
 
 ### Release
 
