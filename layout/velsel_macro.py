@@ -21,30 +21,16 @@ DECODER_HEIGHT = 12.4
 SHIFTER_ORIGIN = (-27.0, 5.0)
 BOTTOM = DECODER_ORIGIN[1] - DECODER_HEIGHT
 
-# Rails as drawn in each cell: (vdd33, vss) in cell coordinates, and where each cell's rails end
-ARRAY_RAILS = ((0.0, 2.0), (2.5, 4.5))
-DELAY_RAILS = ((-14.1, -12.1), (-2.3, -0.3))
-DECODER_RAILS = ((-11.5, -10.3), (-1.8, -0.6))
-SHIFTER_RAILS = ((0.0, 1.2), (1.6, 2.8))
-SHIFTER_VDD12 = (3.2, 4.4)
-SHIFTER_WIDTH = 20.12
+# Rails end here; the pins of each block are read from its own labels
 ARRAY_LEFT, ARRAY_RIGHT = -4.0, SLICES * PITCH
 RAIL_LEFT, RAIL_RIGHT = -30.0, 196.0
 
 # Supply straps on Metal3, one column each side for vss and one for vdd33; the left ones also reach the shifters
 STRAPS = {"vss": ((-30.0, -29.0), (193.5, 194.5)), "vdd33": ((-28.5, -27.5), (195.0, 196.0))}
-STRAP_TOPS = (SHIFTER_ORIGIN[1] + SHIFTER_RAILS[1][1], ARRAY_RAILS[1][1])
 
 # Left edge pins, and the columns that carry the shifter outputs down to the decoder's inputs
 LEFT_EDGE = -36.0
-S_COLUMNS = [-33.6, -32.8, -32.0]
-SHIFTER_INPUTS = {"a0": (5.03, 5.33), "a1": (11.63, 11.93), "a2": (18.23, 18.53)}
-SHIFTER_OUTPUTS = {"s0": (9.25, 9.55), "s1": (15.85, 16.15), "s2": (22.45, 22.75)}
-DECODER_INPUTS = {"s0": (-4.85, -4.55), "s1": (-6.05, -5.75), "s2": (-7.25, -6.95)}
-IBIAS = (-7.5, -7.2)
-
-# Bus on Metal3 and Metal4, led out to the right edge
-BUS = (65.9, 73.9)
+S_COLUMNS = {"s0": -33.6, "s1": -32.8, "s2": -32.0}
 RIGHT_EDGE = 198.0
 
 
@@ -61,6 +47,25 @@ def cell_from(gds, name):
     if len(tops) != 1:
         raise LayoutError(f"{gds}: expected one top cell named {name}, found {[cell.name for cell in tops]}")
     return tops[0]
+
+
+def pins(cell):
+    """{name: pin box} of a block's labelled pins on Metal2 and Metal3, in the block's own coordinates."""
+    found = {}
+    for number in (10, 30):
+        texts = [shape for shape in cell.shapes(layout.layer(number, 25)).each() if shape.is_text()]
+        for shape in cell.shapes(layout.layer(number, 2)).each():
+            names = {text.text_string for text in texts if shape.dbbox().contains(text.text_dpos)}
+            for name in names:
+                found.setdefault(name, shape.dbbox())
+    return found
+
+
+def span(block, name):
+    """(bottom, top) of one pin of a block, which must be labelled."""
+    if name not in block:
+        raise LayoutError(f"no pin {name} is labelled in a block of the macro")
+    return block[name].bottom, block[name].top
 
 
 def place(top, cell, origin):
@@ -81,6 +86,21 @@ array = cell_from(gds_folder / "velsel_array.gds", "velsel_array")
 delays = cell_from(gds_folder / "velsel_delays.gds", "velsel_delays")
 decoder = cell_from(gds_folder / "velsel_decoder.gds", "velsel_decoder")
 shifters = cell_from(gds_folder / "velsel_shifters.gds", "velsel_shifters")
+
+# Take the rails, pins and bus from the blocks' labels
+array_pins, delay_pins, decoder_pins, shifter_pins = (pins(cell) for cell in (array, delays, decoder, shifters))
+ARRAY_RAILS = (span(array_pins, "vdd33"), span(array_pins, "vss"))
+DELAY_RAILS = (span(delay_pins, "vdd33"), span(delay_pins, "vss"))
+DECODER_RAILS = (span(decoder_pins, "vdd33"), span(decoder_pins, "vss"))
+SHIFTER_RAILS = (span(shifter_pins, "vdd33"), span(shifter_pins, "vss"))
+SHIFTER_VDD12 = span(shifter_pins, "vdd12")
+SHIFTER_WIDTH = shifters.dbbox().width()
+SHIFTER_INPUTS = {name: span(shifter_pins, name) for name in ("a0", "a1", "a2")}
+SHIFTER_OUTPUTS = {name: span(shifter_pins, name) for name in S_COLUMNS}
+DECODER_INPUTS = {name: span(decoder_pins, name) for name in S_COLUMNS}
+IBIAS = span(delay_pins, "ibias")
+BUS = span(array_pins, "out")
+STRAP_TOPS = (SHIFTER_ORIGIN[1] + SHIFTER_RAILS[1][1], ARRAY_RAILS[1][1])
 
 top = layout.create_cell("velsel")
 place(top, array, ARRAY_ORIGIN)
@@ -130,7 +150,8 @@ box(top, "Metal2", LEFT_EDGE, ibias[0], RAIL_LEFT, ibias[1])
 label(top, "Metal2", "ibias", LEFT_EDGE, ibias[0], LEFT_EDGE + 0.5, ibias[1])
 
 # Take each shifter output up to Metal4 over the shifters, down the left columns, and into the decoder
-for (name, (low, high)), column in zip(SHIFTER_OUTPUTS.items(), S_COLUMNS):
+for name, (low, high) in SHIFTER_OUTPUTS.items():
+    column = S_COLUMNS[name]
     y_out = SHIFTER_ORIGIN[1] + (low + high) / 2
     y_in = DECODER_ORIGIN[1] + sum(DECODER_INPUTS[name]) / 2
     exit_x = SHIFTER_ORIGIN[0] + SHIFTER_WIDTH + 0.5
