@@ -876,6 +876,24 @@ Cells of the same name in four GDS files
    the same name when several GDS files are read into one layout. The macro
    script reads each file with cell_conflict_resolution set to RenameCell.
 
+Gap fault lost the probed nets
+   With the gap fault moved into the delay band's script, the first CI run
+   on the macro (commit 8989491) ran the bbm bench on a layout that LVS
+   cannot match, and signoff then names only the nets labelled in the top
+   cell. The bench stopped on a missing xarray_xtg3_nw at every corner, so
+   the fault was not caught (a crash is no catch). The array's and the
+   macro's top cells now label the probed gate and well nets as text
+   without pins. LVS still matches, and the faulty copy gives a gap of
+   -1.1 ns at tt.
+
+Two values of one row at one corner
+   The iq bench now prints its figures twice at tt (codes 5 and 0), which
+   signoff judges value by value, but the datasheet rows tool refused a
+   repeated row and corner. The CI run of commit 734f152 then failed on the
+   tool's test of the gap record, which shares that reader and must still
+   refuse a repeated temperature. The rows tool keeps both values and takes
+   the worse as typical, and the gap record refuses the repeat on its own.
+
 Shifter wells under thick oxide
    The first shifter cell enclosed its vdd33 ntap by 0.3 um of NWell, and
    under ThickGateOx NW.e1 asks for 0.62 um. The well and the oxide box grew
