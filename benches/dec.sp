@@ -19,7 +19,7 @@ xbuf2 pin2 p2 vdd12drv vss sg13g2_buf_1
 xls0 pin0 s0 s0b vdd12 vdd33 vss velsel_ls
 xls1 pin1 s1 s1b vdd12 vdd33 vss velsel_ls
 xls2 pin2 s2 s2b vdd12 vdd33 vss velsel_ls
-xdec s0 s1 s2 en0 en1 en2 en3 en4 en5 en6 en7 vdd33 vss velsel_dec
+xdec s0 s1 s2 vdd33 en0 en1 en2 en3 en4 en5 en6 en7 vdd33 vss velsel_dec
 .include spice/velsel_dec.spice
 
 * Load each enable with its delay cell

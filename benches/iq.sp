@@ -6,10 +6,11 @@ vdd33 vdd33 0 {vdd}
 vdd12 vdd12 0 {vdd12}
 vlogic logic 0 {vdd12}
 
-* Hold code 5
+* Hold code 5, enabled
 vad0 ad0 0 {vdd12}
 vad1 ad1 0 0
 vad2 ad2 0 {vdd12}
+vaden aden 0 {vdd12}
 
 vsrc0 src0 0 0.2
 vsrc1 src1 0 0.6

@@ -6,10 +6,11 @@ vdd33 vdd33 0 {vdd}
 vdd12 vdd12 0 {vdd12}
 vlogic logic 0 {vdd12}
 
-* Hold code 2
+* Hold code 2, enabled
 vad0 ad0 0 0
 vad1 ad1 0 {vdd12}
 vad2 ad2 0 0
+vaden aden 0 {vdd12}
 
 * Hold every input and the output at 3.1 V
 vsrc0 src0 0 3.1

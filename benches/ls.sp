@@ -14,7 +14,7 @@ x1 in_ls inp vdd12drv vss sg13g2_buf_1
 xls in_ls out outb vdd12 vdd33 vss velsel_ls
 xls1 vss a1 a1b vdd12 vdd33 vss velsel_ls
 xls2 vss a2 a2b vdd12 vdd33 vss velsel_ls
-xdec out a1 a2 en0 en1 en2 en3 en4 en5 en6 en7 vdd33 vss velsel_dec
+xdec out a1 a2 vdd33 en0 en1 en2 en3 en4 en5 en6 en7 vdd33 vss velsel_dec
 .include spice/velsel_dec.spice
 
 .save v(in_ls) v(out) v(outb)

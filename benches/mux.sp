@@ -6,10 +6,11 @@ vdd33 vdd33 0 {vdd}
 vdd12 vdd12 0 {vdd12}
 vlogic logic 0 {vdd12}
 
-* Step the address through codes 0 to 7, 400 ns each
+* Step the address through codes 0 to 7, 400 ns each, with the enable high
 vad0 ad0 0 pulse(0 {vdd12} 400n 0.1n 0.1n 399.9n 800n)
 vad1 ad1 0 pulse(0 {vdd12} 800n 0.1n 0.1n 799.9n 1600n)
 vad2 ad2 0 pulse(0 {vdd12} 1600n 0.1n 0.1n 1599.9n 3200n)
+vaden aden 0 {vdd12}
 
 * Give each input its own level
 vsrc0 src0 0 0.2

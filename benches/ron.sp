@@ -11,6 +11,7 @@ vcode code 0 0
 bad0 ad0 0 v = {vdd12} * (floor(v(code) + 0.1) - 2 * floor((v(code) + 0.1) / 2))
 bad1 ad1 0 v = {vdd12} * (floor((v(code) + 0.1) / 2) - 2 * floor((v(code) + 0.1) / 4))
 bad2 ad2 0 v = {vdd12} * floor((v(code) + 0.1) / 4)
+vaden aden 0 {vdd12}
 
 * Sweep every input together, so only the selected switch carries current
 vsweep sweep 0 0.2

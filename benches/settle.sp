@@ -10,6 +10,7 @@ vlogic logic 0 {vdd12}
 vad0 ad0 0 pulse({vdd12} 0 1u 0.1n 0.1n 1u 10u)
 vad1 ad1 0 pulse({vdd12} 0 1u 0.1n 0.1n 1u 10u)
 vad2 ad2 0 pulse(0 {vdd12} 1u 0.1n 0.1n 1u 10u)
+vaden aden 0 {vdd12}
 
 * Put the two channels at the ends of the range
 vsrc3 src3 0 0.2

@@ -6,10 +6,11 @@ vdd33 vdd33 0 {vdd}
 vdd12 vdd12 0 {vdd12}
 vlogic logic 0 {vdd12}
 
-* Select channel 5
+* Select channel 5, enabled
 vad0 ad0 0 {vdd12}
 vad1 ad1 0 0
 vad2 ad2 0 {vdd12}
+vaden aden 0 {vdd12}
 
 * Drive 2 Vpp at 20 kHz around 1.65 V, other inputs at mid-rail
 vsrc5 src5 0 sin(1.65 1 20k)

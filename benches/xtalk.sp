@@ -11,6 +11,7 @@ vcode code 0 0
 bad0 ad0 0 v = {vdd12} * (floor(v(code) + 0.1) - 2 * floor((v(code) + 0.1) / 2))
 bad1 ad1 0 v = {vdd12} * (floor((v(code) + 0.1) / 2) - 2 * floor((v(code) + 0.1) / 4))
 bad2 ad2 0 v = {vdd12} * floor((v(code) + 0.1) / 4)
+vaden aden 0 {vdd12}
 
 * Hold every input at mid-rail; the aggressor gets the AC drive
 vsrc0 src0 0 1.65 ac 0

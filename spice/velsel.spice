@@ -2,15 +2,18 @@
 .include velsel_dec.spice
 .include velsel_array.spice
 
-.subckt velsel in0 in1 in2 in3 in4 in5 in6 in7 out a0 a1 a2 ibias vdd33 vdd12 vss
+.subckt velsel in0 in1 in2 in3 in4 in5 in6 in7 out a0 a1 a2 en ibias vdd33 vdd12 vss
 
 * Shift the address to 3.3 V
 xls0 a0 s0 s0b vdd12 vdd33 vss velsel_ls
 xls1 a1 s1 s1b vdd12 vdd33 vss velsel_ls
 xls2 a2 s2 s2b vdd12 vdd33 vss velsel_ls
 
-* Decode one enable per channel
-xdec s0 s1 s2 en0 en1 en2 en3 en4 en5 en6 en7 vdd33 vss velsel_dec
+* Shift the enable, held disabled until vdd12 is up
+xlsen en sen senb vdd12 vdd33 vss velsel_lsen
+
+* Decode one enable per channel, gated by en
+xdec s0 s1 s2 sen en0 en1 en2 en3 en4 en5 en6 en7 vdd33 vss velsel_dec
 
 * Bias the closing delays
 xbias ibias vbn vdd33 vss velsel_bias
