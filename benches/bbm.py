@@ -138,9 +138,9 @@ def gate_probes(netlist, channels):
 
 
 def well_probes(netlist):
-    """Each sequenced channel's well and input, then the bus."""
+    """Each sequenced channel's well and input, then the bus and vdd33."""
     wells = [f"v({inner(netlist, f'xarray.xtg{channel}.nw')})" for channel in CHANNELS]
-    return wells + [f"v(in{channel})" for channel in CHANNELS] + ["v(out)"]
+    return wells + [f"v(in{channel})" for channel in CHANNELS] + ["v(out)", "v(vdd33)"]
 
 
 def transient_deck(vdd, vdd12, netlist):
@@ -150,17 +150,24 @@ def transient_deck(vdd, vdd12, netlist):
 
 
 def read_run(folder, swapped):
-    return measure.read_columns(folder / ("run_b.dat" if swapped else "run_a.dat"), 5 + 4 * len(CHANNELS))
+    return measure.read_columns(folder / ("run_b.dat" if swapped else "run_a.dat"), 6 + 4 * len(CHANNELS))
 
 
 def well_forward(data):
-    """Largest forward bias of a sequenced switch's well junctions, to its input or to the bus."""
+    """Largest forward bias of any junction on a sequenced switch's well.
+
+    The switch's P+ terminals (its input and the bus) sit in the well, and the well tie's P+ drain,
+    joined to the well, sits in a vdd33 well, so the well above vdd33 forward-biases that drain."""
     first = 4 + 2 * len(CHANNELS)
     wells = data[:, first:first + len(CHANNELS)].T
     inputs = data[:, first + len(CHANNELS):first + 2 * len(CHANNELS)].T
-    out = data[:, -1]
-    return measure.largest([(f"channel {channel}", measure.forward_bias(wells[index], [inputs[index], out]))
-                            for index, channel in enumerate(CHANNELS)])
+    out, supply = data[:, -2], data[:, -1]
+    found = []
+    for index, channel in enumerate(CHANNELS):
+        found.append((f"channel {channel}, its terminals above the well",
+                      measure.forward_bias(wells[index], [inputs[index], out])))
+        found.append((f"channel {channel}, the well above vdd33", measure.forward_bias(supply, [wells[index]])))
+    return measure.largest(found)
 
 
 def run_gaps(folder, tables, swapped):

@@ -47,7 +47,7 @@ BANDS = [((2.5, 1), 1.0, "end", "gp_stage1"),
          ((2.5, 1), 1.0, "end", "gn_stage1"),
          ((6.0, 1), 2.5, "gp_stage1", "gp_stage2"),
          ((8.0, 2), 4.0, "gn_stage1", "gn"),
-         ((30.0, 6), 5.0, "gp_stage2", "gp")]
+         ((6.0, 2), 5.0, "gp_stage2", "gp")]
 # Metal3 risers between bands, one x each
 RISERS = {"end": 7.0, "gp_stage1": 7.7, "gn_stage1": 8.4, "gp_stage2": 9.1, "gn": 3.9, "gp": 12.0}
 
@@ -91,13 +91,14 @@ def driver_band(cell, y, pmos, nmos_w, inner_left, inner_right):
     return (gate_y, [n_gate, *p_gates]), (out_y, [n_drain, *p_drains]), y + max(nmos_w, finger)
 
 
-def well_tie(cell, inner_right):
-    """The tie in the driver's well: source to the ring, drain up to the switch's well, and its gate track."""
-    x = P_RIGHT - 2 * STRIP - (0.40 + DIFFUSION)
-    place(cell, device("pmosHV", w="2u", l="0.40u", ng=1), x, TIE_Y)
-    (drain, source), (gate,) = fingers(x, 0.40, 1)
+def well_tie(cell):
+    """The tie in the driver's well: sources up to the ring, the middle drain up to the switch's well, and its gate track."""
+    x = P_RIGHT - 2 * STRIP - 2 * (0.40 + DIFFUSION)
+    place(cell, device("pmosHV", w="4u", l="0.40u", ng=2), x, TIE_Y)
+    (left, drain, right), gates = fingers(x, 0.40, 2)
     middle = TIE_Y + 1.0
-    box(cell, "Metal1", source - 0.08, middle - 0.15, inner_right, middle + 0.15)
+    for source in (left, right):
+        box(cell, "Metal1", source - 0.08, TIE_Y + 1.8, source + 0.08, DRIVER_RING_TOP - NTAP + 0.3)
     tap_strip(cell, drain, middle)
 
     # Cross the driver ring on Metal2 and land on the switch ring's bottom side
@@ -106,9 +107,10 @@ def well_tie(cell, inner_right):
     box(cell, "Via1", drain - CUT / 2, well_y - CUT / 2, drain + CUT / 2, well_y + CUT / 2)
 
     gate_y = TIE_Y - 0.42
-    gate_strap(cell, [gate], TIE_Y, 0.40 / 2)
-    box(cell, "Via1", gate - CUT / 2, gate_y - CUT / 2, gate + CUT / 2, gate_y + CUT / 2)
-    return gate_y, [gate]
+    gate_strap(cell, gates, TIE_Y, 0.40 / 2)
+    for gate in gates:
+        box(cell, "Via1", gate - CUT / 2, gate_y - CUT / 2, gate + CUT / 2, gate_y + CUT / 2)
+    return gate_y, gates
 
 
 def switch(cell, inner_right):
@@ -187,7 +189,7 @@ def slice_cell():
         y = band_top + 1.5
     if y > TIE_Y + 1e-6:
         raise LayoutError("the driver bands run into the well tie")
-    taps["gn"].append(well_tie(cell, n_inner[2]))
+    taps["gn"].append(well_tie(cell))
 
     # Join the bands with Metal2 tracks and Metal3 risers
     gate_y = SWITCH_Y - 0.55

@@ -8,7 +8,7 @@ T {Wp 400u: the widest whose drain junctions keep the bus leakage under 5 nA at 
 T {Wn 150u: Wp/Wn near 3 keeps Ron flat across the swing; more nMOS costs THD at tt} 150 210 0 0 0.2 0.2 {}
 T {50u fingers; the pMOS drains are the inner strips} 150 -30 0 0 0.2 0.2 {}
 T {Well follower 1u: nw tracks a while closed; small, so its crowbar charge at the opening edge stays low} -620 -460 0 0 0.2 0.2 {}
-T {Well tie 2u: lifts nw to vdd33 within the gap once open; own vdd33 well, touches nw by its drain only} -620 -250 0 0 0.2 0.2 {}
+T {Well tie 4u: holds nw within 0.3 V of vdd33 against the opening kick of gp; own vdd33 well, touches nw by its drain only} -620 -250 0 0 0.2 0.2 {}
 N -240 0 -120 0 {lab=a}
 N -120 0 -120 -140 {lab=a}
 N -120 -140 -30 -140 {lab=a}
@@ -34,7 +34,7 @@ N -180 -310 -180 -280 {lab=nw}
 N -180 -340 -140 -340 {lab=vdd33}
 N -220 -340 -260 -340 {lab=gn}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -340 0 0 {name=M3 l=0.40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 -340 0 0 {name=M4 l=0.40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 -340 0 0 {name=M4 l=0.40u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -400 3 0 {name=p3 sig_type=std_logic lab=a}
 C {lab_pin.sym} -380 -280 1 0 {name=p4 sig_type=std_logic lab=nw}
 C {lab_pin.sym} -340 -340 2 0 {name=p5 sig_type=std_logic lab=nw}
