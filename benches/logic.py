@@ -65,9 +65,9 @@ def simulate(folder, name, bench, parameters=None):
 
 
 def decode_checks(width):
-    """Every code once, then both codes of every ordered pair."""
+    """Every code once, each code disabled, enabled and disabled again, then both codes of every ordered pair."""
     channels = 2 ** width
-    return channels + 2 * channels * (channels - 1)
+    return 4 * channels + 2 * channels * (channels - 1)
 
 
 def main():

@@ -7,20 +7,20 @@ import logic
 from logic import LogicError
 
 GOOD = """velsel_decode_tb: WIDTH = 3, 8 channels
-checks = 120
+checks = 144
 failures = 0
-benches/logic/velsel_decode_tb.sv:55: $finish called at 1200000 (1ps)
+benches/logic/velsel_decode_tb.sv:65: $finish called at 1440000 (1ps)
 """
 
 
 # Counts
 
 def test_reads_good_log():
-    assert logic.read_counts(GOOD, ["checks", "failures"]) == {"checks": 120, "failures": 0}
+    assert logic.read_counts(GOOD, ["checks", "failures"]) == {"checks": 144, "failures": 0}
 
 
 def test_reads_failures():
-    log = GOOD.replace("failures = 0", "FAIL change 1 to 4: en = 00000010, expected 00010000\nfailures = 7")
+    log = GOOD.replace("failures = 0", "FAIL change 1 to 4, en 1: select = 00000010, expected 00010000\nfailures = 7")
     assert logic.read_counts(log, ["failures"])["failures"] == 7
 
 
@@ -31,7 +31,7 @@ def test_rejects_missing_line():
 
 
 @pytest.mark.parametrize("line", ["failures = ", "failures = x", "failures = -1", "failures = 2.5",
-                                  "failures=0", "failures = 0 of 120"])
+                                  "failures=0", "failures = 0 of 144"])
 def test_rejects_garbled_line(line):
     log = GOOD.replace("failures = 0", line)
     with pytest.raises(LogicError, match="not a count"):
@@ -57,8 +57,8 @@ def test_finds_run_errors():
 
 
 def test_check_count():
-    assert logic.decode_checks(3) == 120
-    assert logic.decode_checks(4) == 496
+    assert logic.decode_checks(3) == 144
+    assert logic.decode_checks(4) == 544
 
 
 # Flow reports
@@ -67,7 +67,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "flow"))
 import velsel_flow  # noqa: E402
 from velsel_flow import FlowError  # noqa: E402
 
-SLACK = "".join(f"slack en[{channel}] {7 + channel / 100:.6f} {0.9 - channel / 100:.6f}\n" for channel in range(8))
+SLACK = "".join(f"slack select[{channel}] {7 + channel / 100:.6f} {0.9 - channel / 100:.6f}\n" for channel in range(8))
 
 LYRDB = """<?xml version="1.0" encoding="utf-8"?>
 <report-database>
@@ -97,7 +97,7 @@ def test_rejects_unconstrained_output():
 
 def test_rejects_missing_output():
     with pytest.raises(FlowError, match="7 outputs"):
-        velsel_flow.read_slack(SLACK.replace("slack en[3]", "note en[3]"), "fast")
+        velsel_flow.read_slack(SLACK.replace("slack select[3]", "note select[3]"), "fast")
 
 
 def test_rejects_garbled_slack():
