@@ -14,13 +14,15 @@ LEFT_END = -27.0
 WELL_RIGHT = SLICES * PITCH + 0.4
 HEIGHT = 12.4
 
-# Rows, from the top edge down
+# Rows, from the top edge down. The enable's complement runs on Metal2 over the nand3 strap row, 0.25 um from the
+# last address track, and its gate contacts keep 0.17 um from the pMOS active, so it needs no row of its own.
 VSS_RAIL = (-1.8, -0.6)
 PTAP_Y = -1.98
 N_BOTTOM = -3.7
 TRACKS = ["a0b", "a0t", "a1b", "a1t", "a2b", "a2t"]
 TRACK_Y = {name: -4.1 - 0.6 * k for k, name in enumerate(TRACKS)}
 STRAP_Y = -7.6
+ENB_Y = -7.65
 P_TOP = -7.9
 NTAP_Y = -11.4
 VDD_RAIL = (-11.5, -10.3)
@@ -35,8 +37,13 @@ TAP_MARGIN = 1.0
 # Columns of a slice
 NAND_X = 10.0
 EN_X = 16.0
-INVERTER_X = EN_X - 0.98
+NOR_X = EN_X - 0.15
+TAB_X = EN_X - 0.5
 EN_VIA_Y = N_BOTTOM + 0.4
+
+# Enable's inverter at the left end, and where its rail starts
+ENABLE_X = -3.0
+ENB_START = -1.2
 
 # Address inverters at the left end
 GROUP_X = [-25.0, -17.0, -9.0]
@@ -99,7 +106,8 @@ def taps(cell, x0, x1):
 
 
 def slice_cell():
-    """One nand3 and its output inverter. The taps onto the tracks are drawn in the top cell, by code."""
+    """One nand3 and the nor2 that gates it by the enable. The taps onto the address tracks are drawn in the top
+    cell, by code."""
     cell = layout.create_cell("velsel_decoder_slice")
     taps(cell, TAP_MARGIN, PITCH - TAP_MARGIN)
 
@@ -118,19 +126,34 @@ def slice_cell():
         box(cell, "Metal1", x - 0.08, P_TOP - 0.2, x + 0.08, STRAP_Y)
     box(cell, "Metal1", strips[-1] - 0.08, STRAP_Y - 0.1, strips[-1] + 0.14, N_BOTTOM + 0.5)
 
-    # Place the output inverter and reach its gate by a poly tab
-    gate, drain = inverter(cell, INVERTER_X)
-    tab_x = INVERTER_X - 0.3
-    box(cell, "GatPoly", tab_x - 0.15, STRAP_Y - 0.15, gate, STRAP_Y + 0.15)
-    box(cell, "Cont", tab_x - 0.08, STRAP_Y - 0.08, tab_x + 0.08, STRAP_Y + 0.08)
-    box(cell, "Metal1", strips[1] - 0.08, STRAP_Y - 0.1, tab_x + 0.13, STRAP_Y + 0.1)
+    # Place the nor2: nMOS strips y, vss, y and pMOS strips y, n1, vdd33, with gate a beside y in both
+    place(cell, device("nmosHV", w="1.6u", l="0.45u", ng=2), NOR_X, N_BOTTOM)
+    place(cell, device("pmosHV", w="4u", l="0.45u", ng=2), NOR_X, P_TOP - 2.0)
+    (drain, middle, outer), (gate_a, gate_b) = fingers(NOR_X, 0.45, 2)
+    if abs(drain - EN_X) > 1e-6:
+        raise LayoutError(f"nor2 drain at {drain:.3f}, not at the enable stub {EN_X}")
+    poly_column(cell, gate_a)
+    poly_column(cell, gate_b)
+    to_ptap(cell, middle, N_BOTTOM + 0.8)
+    to_ntap(cell, outer, P_TOP - 2.0)
+
+    # Drain line across the tracks, and the outer nMOS drain brought back to it on Metal2
+    box(cell, "Metal1", drain - 0.08, P_TOP - 0.5, drain + 0.08, N_BOTTOM + 0.5)
+    tap_strip(cell, outer, EN_VIA_Y)
+    box(cell, "Metal2", drain - 0.2, EN_VIA_Y - 0.15, outer + 0.2, EN_VIA_Y + 0.15)
+
+    # Reach gate a from the nand3 strap by a poly tab under the drain line
+    box(cell, "GatPoly", TAB_X - 0.15, STRAP_Y - 0.15, gate_a, STRAP_Y + 0.15)
+    box(cell, "Cont", TAB_X - 0.08, STRAP_Y - 0.08, TAB_X + 0.08, STRAP_Y + 0.08)
+    box(cell, "Metal1", strips[1] - 0.08, STRAP_Y - 0.1, TAB_X + 0.13, STRAP_Y + 0.1)
+
+    # Tap gate b onto the enable's complement
+    gate_tap(cell, gate_b, ENB_Y)
 
     # Run the enable stub past the top edge
-    if abs(drain - EN_X) > 1e-6:
-        raise LayoutError(f"inverter drain at {drain:.3f}, not at the enable stub {EN_X}")
     via_stack(cell, EN_X, EN_VIA_Y, 1, 3)
     box(cell, "Metal3", EN_X - 0.15, EN_VIA_Y - 0.2, EN_X + 0.15, 0.5)
-    return cell, gates
+    return cell, gates, gate_b
 
 
 def address_inverters(cell):
@@ -161,6 +184,21 @@ def address_inverters(cell):
     return starts
 
 
+def enable_inverter(cell):
+    """The enable's inverter, fed from the sen pin. Returns the x where the enb rail starts."""
+    gate, drain = inverter(cell, ENABLE_X)
+
+    # Bring the shifter output in on the enb track, which is free left of the enb rail
+    gate_tap(cell, gate, ENB_Y)
+    box(cell, "Metal2", RAIL_LEFT, ENB_Y - 0.15, gate + 0.15, ENB_Y + 0.15)
+    label(cell, "Metal2", "sen", RAIL_LEFT, ENB_Y - 0.15, RAIL_LEFT + 0.5, ENB_Y + 0.15)
+
+    # Step the drain over on Metal1 to start the rail clear of the input line
+    box(cell, "Metal1", drain - 0.08, ENB_Y - 0.2, ENB_START + 0.13, ENB_Y + 0.2)
+    tap_strip(cell, ENB_START, ENB_Y)
+    return ENB_START - 0.2
+
+
 top = layout.create_cell("velsel_decoder")
 
 # Wells, oxide and left-end ties
@@ -169,7 +207,7 @@ box(top, "ThickGateOx", LEFT_END, OXIDE[0], WELL_RIGHT, OXIDE[1])
 taps(top, LEFT_END + TAP_MARGIN, -TAP_MARGIN)
 
 # Place the slices
-slice_, gates = slice_cell()
+slice_, gates, enable_gate = slice_cell()
 top.insert(pya.DCellInstArray(slice_.cell_index(), pya.DTrans(), pya.DVector(PITCH, 0), pya.DVector(0, 0), SLICES, 1))
 
 # Address inverters and the six rails
@@ -177,6 +215,10 @@ starts = address_inverters(top)
 rail_end = (SLICES - 1) * PITCH + gates[-1] + 0.5
 for name, y in TRACK_Y.items():
     box(top, "Metal2", starts[name], y - 0.15, rail_end, y + 0.15)
+
+# Enable's inverter and its rail, tapped by every slice's nor2
+enb_start = enable_inverter(top)
+box(top, "Metal2", enb_start, ENB_Y - 0.15, (SLICES - 1) * PITCH + enable_gate + 0.5, ENB_Y + 0.15)
 
 # Tap each nand3 onto the rails of its code. Column j takes bit j, which puts bit 0 on port c beside vss, as in
 # velsel_dec, and LVS tells the stack positions apart.
