@@ -623,7 +623,7 @@ now sits in a well of its own (nw) with two small pMOS devices:
      - pulls nw to the input while the channel is closed; small, so the
        crowbar with the tie at the opening edge moves little charge
    * - Well tie
-     - 2 / 0.40 um
+     - 4 / 0.40 um (2 / 0.40 um before the kick below was found)
      - in the driver's vdd33 well, vdd33 to nw, gate gn
      - holds nw at vdd33 while the channel is open, so the open switch and
        the bus see the same junctions as before; lifts nw within a few
@@ -707,6 +707,44 @@ Step control after the well devices came in
    The whole-circuit configuration now runs with trtol = 1, which takes
    shorter steps up to each edge, at about a third more time points than
    before.
+
+The well's opening kick
+   With the gate driver's 30 um gp pull-up, gp rose through its last volt
+   in about 0.2 ns. Once gp passes the well's level, the pMOS surface
+   accumulates and the whole gate capacitance (about 0.7 pF) couples into
+   nw, so the well of a channel opening from a 3.1 V input rose above
+   vdd33 before the 2 um tie pulled it back. That forward-biases the
+   tie's drain junction in its vdd33 well, which the well's forward-bias
+   figure did not see, since it compared nw only with the input and the
+   bus. The bbm records of the CI run of commit 8608338 gave 0.36 V
+   (ff_hot) to 0.48 V (ss_cold) above vdd33. The figure now takes the
+   largest forward bias of every junction on nw, the tie's drain
+   included. Three changes were tried in the bbm bench on the schematic
+   at ss_cold (0.45 V as drawn before):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - nw above vdd33
+        - Smallest gap
+      * - gp pull-up 10 um, tie 2 um
+        - 0.371 V
+        - 40.67 ns (41.27 ns before)
+      * - gp pull-up 10 um, tie 4 um
+        - 0.306 V
+        - 40.67 ns
+      * - gp pull-up 6 um, tie 4 um
+        - 0.244 V
+        - 39.99 ns
+
+   The third is drawn. It slows the opening edge and moves the gap on the
+   schematic at ff_hot from 38.86 to 37.83 ns, and the wider tie doubles
+   its off current into a closed channel's input at ff_hot from 363 to
+   725 pA (switch_supply_closed, at most 1000 pA). A stronger tie alone
+   does not do it, because the input itself is kicked up by the pMOS's
+   channel charge, and a well held hard at vdd33 then forward-biases the
+   input's junction instead.
 
 CI time with the extracted array
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

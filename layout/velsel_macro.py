@@ -30,7 +30,7 @@ STRAPS = {"vss": ((-30.0, -29.0), (193.5, 194.5)), "vdd33": ((-28.5, -27.5), (19
 
 # Left edge pins, and the columns that carry the shifter outputs down to the decoder's inputs
 LEFT_EDGE = -36.0
-S_COLUMNS = {"s0": -33.6, "s1": -32.8, "s2": -32.0}
+S_COLUMNS = {"sen": -34.4, "s0": -33.6, "s1": -32.8, "s2": -32.0}
 RIGHT_EDGE = 198.0
 
 
@@ -95,7 +95,7 @@ DECODER_RAILS = (span(decoder_pins, "vdd33"), span(decoder_pins, "vss"))
 SHIFTER_RAILS = (span(shifter_pins, "vdd33"), span(shifter_pins, "vss"))
 SHIFTER_VDD12 = span(shifter_pins, "vdd12")
 SHIFTER_WIDTH = shifters.dbbox().width()
-SHIFTER_INPUTS = {name: span(shifter_pins, name) for name in ("a0", "a1", "a2")}
+SHIFTER_INPUTS = {name: span(shifter_pins, name) for name in ("a0", "a1", "a2", "en")}
 SHIFTER_OUTPUTS = {name: span(shifter_pins, name) for name in S_COLUMNS}
 DECODER_INPUTS = {name: span(decoder_pins, name) for name in S_COLUMNS}
 IBIAS = span(delay_pins, "ibias")
@@ -137,7 +137,7 @@ for net, (low, high) in zip(("vdd33", "vss"), shifter_rails):
     x0, x1 = STRAPS[net][0]
     via2(top, x0, low, x1, high)
 
-# Lead the address, vdd12 and ibias out to the left edge
+# Lead the address, the enable, vdd12 and ibias out to the left edge
 for name, (low, high) in SHIFTER_INPUTS.items():
     y0, y1 = SHIFTER_ORIGIN[1] + low, SHIFTER_ORIGIN[1] + high
     box(top, "Metal2", LEFT_EDGE, y0, SHIFTER_ORIGIN[0], y1)
