@@ -25,7 +25,67 @@ vout hold 0 3.1
 vmeter hold out 0
 
 .save i(vmeter)
-.tran 2n 2u
-.meas tran iout avg i(vmeter) from=1.5u to=2u
-.meas tran leak_na param='abs(iout) * 1e9'
+.control
+tran 2n 2u
+meas tran iout avg i(vmeter) from=1.5u to=2u
+let leak_na = abs(iout) * 1e9
+print leak_na
+
+* Move the open channels' inputs to 0.2 V. The current that they and the bus then push into
+* out flows, in use, through the selected source and the load in parallel. Ron is taken at
+* its 150 Ohm limit, so the error is an upper bound.
+alter vsrc0 dc = 0.2
+alter vsrc1 dc = 0.2
+alter vsrc3 dc = 0.2
+alter vsrc4 dc = 0.2
+alter vsrc5 dc = 0.2
+alter vsrc6 dc = 0.2
+alter vsrc7 dc = 0.2
+tran 2n 1u
+meas tran iout avg i(vmeter) from=0.5u to=1u
+let error_mv = abs(iout) / (1 / (1000 + 150) + 1 / 10000) * 1e3
+echo leak: code 2 and out at 3.1 V and the others at 0.2 V
+print error_mv
+
+* Swap the ends
+alter vsrc0 dc = 3.1
+alter vsrc1 dc = 3.1
+alter vsrc2 dc = 0.2
+alter vsrc3 dc = 3.1
+alter vsrc4 dc = 3.1
+alter vsrc5 dc = 3.1
+alter vsrc6 dc = 3.1
+alter vsrc7 dc = 3.1
+alter vout dc = 0.2
+tran 2n 1u
+meas tran iout avg i(vmeter) from=0.5u to=1u
+let error_mv = abs(iout) / (1 / (1000 + 150) + 1 / 10000) * 1e3
+echo leak: code 2 and out at 0.2 V and the others at 3.1 V
+print error_mv
+
+* Disable, with the inputs at 3.1 V and out at 0.2 V
+alter vaden dc = 0
+alter vsrc2 dc = 3.1
+tran 2n 1u
+meas tran iout avg i(vmeter) from=0.5u to=1u
+let off_leak_na = abs(iout) * 1e9
+echo leak: en low with the inputs at 3.1 V and out at 0.2 V
+print off_leak_na
+
+* Swap the ends
+alter vsrc0 dc = 0.2
+alter vsrc1 dc = 0.2
+alter vsrc2 dc = 0.2
+alter vsrc3 dc = 0.2
+alter vsrc4 dc = 0.2
+alter vsrc5 dc = 0.2
+alter vsrc6 dc = 0.2
+alter vsrc7 dc = 0.2
+alter vout dc = 3.1
+tran 2n 1u
+meas tran iout avg i(vmeter) from=0.5u to=1u
+let off_leak_na = abs(iout) * 1e9
+echo leak: en low with the inputs at 0.2 V and out at 3.1 V
+print off_leak_na
+.endc
 .end

@@ -290,6 +290,65 @@ def most_conducting(ratios, share=0.01):
     return int(np.max(np.sum(ratios > share, axis=0)))
 
 
+def edge_time(time, pin, rising, after):
+    """First time after 'after' at which a logic pin crosses half its highest level."""
+    found = crossing(time, pin, logic_threshold(pin), rising, after)
+    if found is None:
+        raise MeasureError(f"the pin has no {'rising' if rising else 'falling'} edge after {after * 1e9:.1f} ns")
+    return found
+
+
+def switch_delay(time, pin, ratio, rising, after, share=0.01):
+    """Edge of the pin, and the time from it until the switch passes share of its on-conductance.
+
+    A rising pin must close the switch and a falling pin open it. The switch must sit on the
+    other side of share at the edge, so that an edge that moves nothing fails."""
+    edge = edge_time(time, pin, rising, after)
+    before = float(np.interp(edge, time, ratio))
+    if (before > share) == rising:
+        raise MeasureError(f"the switch is already {'closed' if rising else 'open'} at the edge at {edge * 1e9:.1f} ns")
+    passed = crossing(time, ratio, share, rising, edge)
+    if passed is None:
+        raise MeasureError(f"the switch never {'closes' if rising else 'opens'} after the edge at {edge * 1e9:.1f} ns")
+    return edge, passed - edge
+
+
+def largest_share(time, ratio, start, stop):
+    """Largest magnitude of conductance, as a share of the on-conductance, from start to stop.
+
+    An open switch maps to a few parts per billion of either sign through the table."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    return float(np.max(np.abs(ratio[inside])))
+
+
+def code_duration(time, codes, code, start, stop):
+    """Time that the address spends at one code from start to stop."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    span, held = time[inside], codes[inside] == code
+    return float(np.sum(np.diff(span) * held[:-1]))
+
+
+def conducting_steps(time, out, bits, order, limit, hold):
+    """Held codes during which out leaves 0 V by more than limit while every switch must stay open.
+
+    order lists the codes that the address must hold, in turn. Samples passed between two held
+    codes count towards the later one."""
+    steps = stable_steps(time, address_codes(bits, logic_threshold(bits)), hold)
+    found = [code for code, _, _, _ in steps]
+    if found != list(order):
+        raise MeasureError(f"the address holds {found}, not {list(order)}")
+    conducting, first = [], 0
+    for code, _, _, last in steps:
+        if np.max(np.abs(out[first:last + 1])) > limit:
+            conducting.append(code)
+        first = last + 1
+    return conducting
+
+
 def smallest(figures):
     """The smallest (name, value) pair."""
     if not figures:
@@ -347,6 +406,15 @@ def command_settle(arguments):
     print(f"settle_ns = {worst * 1e9:.3f}")
 
 
+def command_off(arguments):
+    data = read_columns(in_run_folder(arguments.file), 5)
+    codes = conducting_steps(data[:, 0], data[:, 1], data[:, 2:5].T, arguments.codes,
+                             arguments.limit_mv * 1e-3, arguments.hold_ns * 1e-9)
+    print(f"channels_on = {len(codes)}")
+    if codes:
+        print("conducting at codes: " + " ".join(map(str, codes)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Velsel bench measurements")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -370,6 +438,13 @@ def main(argv=None):
     settle = commands.add_parser("settle", help="settling time (time, out, a0..a2)")
     settle.add_argument("file")
     settle.set_defaults(run=command_settle)
+
+    off = commands.add_parser("off", help="held codes with out away from 0 V, every switch open (time, out, a0..a2)")
+    off.add_argument("file")
+    off.add_argument("--codes", type=int, nargs="+", required=True)
+    off.add_argument("--hold-ns", type=float, default=50)
+    off.add_argument("--limit-mv", type=float, default=10)
+    off.set_defaults(run=command_off)
 
     arguments = parser.parse_args(argv)
     try:

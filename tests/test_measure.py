@@ -416,3 +416,142 @@ def test_forward_bias_rejects_unequal_or_missing_samples():
         measure.forward_bias(np.zeros(3), [])
     with pytest.raises(MeasureError):
         measure.forward_bias(np.array([0.0, np.nan]), [np.zeros(2)])
+
+
+# Enable timing
+
+def enable_record():
+    """The pin falls at 100 ns and rises at 200 ns; the switch opens 2 to 4 ns later and closes 40 to 44 ns later."""
+    time = np.linspace(0, 300e-9, 30001)
+    pin = 1.2 * (ramp(time, 100e-9, 0.1e-9, False) + ramp(time, 200e-9, 0.1e-9, True))
+    ratio = ramp(time, 102e-9, 2e-9, False) + ramp(time, 240e-9, 4e-9, True)
+    return time, pin, ratio
+
+
+def test_edge_time_of_each_direction():
+    time, pin, _ = enable_record()
+    assert measure.edge_time(time, pin, False, 0) == pytest.approx(100.05e-9, abs=2e-12)
+    assert measure.edge_time(time, pin, True, 0) == pytest.approx(200.05e-9, abs=2e-12)
+
+
+def test_edge_time_fails_without_an_edge():
+    time, pin, _ = enable_record()
+    with pytest.raises(MeasureError):
+        measure.edge_time(time, pin, False, 150e-9)
+    with pytest.raises(MeasureError):
+        measure.edge_time(time, np.zeros_like(time), True, 0)
+
+
+def test_switch_delay_from_each_edge():
+    time, pin, ratio = enable_record()
+    edge, off = measure.switch_delay(time, pin, ratio, False, 0)
+    assert edge == pytest.approx(100.05e-9, abs=2e-12)
+    assert off == pytest.approx(102e-9 + 0.99 * 2e-9 - 100.05e-9, abs=2e-12)
+    edge, on = measure.switch_delay(time, pin, ratio, True, 150e-9)
+    assert on == pytest.approx(240e-9 + 0.01 * 4e-9 - 200.05e-9, abs=2e-12)
+
+
+def test_switch_delay_doubles_with_the_delay():
+    time, pin, _ = enable_record()
+    ratio = ramp(time, 102e-9, 2e-9, False) + ramp(time, 280e-9, 4e-9, True)
+    _, on = measure.switch_delay(time, pin, ratio, True, 150e-9)
+    assert on == pytest.approx(2 * 40e-9 - 0.01e-9, abs=0.02e-9)
+
+
+def test_switch_delay_fails_when_the_switch_is_already_there():
+    time, pin, _ = enable_record()
+    with pytest.raises(MeasureError):
+        measure.switch_delay(time, pin, np.zeros_like(time), False, 0)
+    with pytest.raises(MeasureError):
+        measure.switch_delay(time, pin, np.ones_like(time), True, 150e-9)
+
+
+def test_switch_delay_fails_when_the_switch_never_moves():
+    time, pin, ratio = enable_record()
+    stuck = np.where(time < 150e-9, 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure.switch_delay(time, pin, stuck, True, 150e-9)
+    with pytest.raises(MeasureError):
+        measure.switch_delay(time, pin, np.ones_like(time), False, 0)
+
+
+def test_largest_share_keeps_to_its_window():
+    time = np.linspace(0, 300e-9, 3001)
+    ratio = np.where((time > 50e-9) & (time < 60e-9), 0.5, 0.0) + np.where((time > 150e-9) & (time < 160e-9), 0.004, 0)
+    assert measure.largest_share(time, ratio, 100e-9, 200e-9) == pytest.approx(0.004)
+    assert measure.largest_share(time, ratio, 0, 100e-9) == pytest.approx(0.5)
+
+
+def test_largest_share_takes_the_magnitude():
+    time = np.linspace(0, 100e-9, 101)
+    assert measure.largest_share(time, np.where(time > 50e-9, -3e-3, 1e-3), 0, 100e-9) == pytest.approx(3e-3)
+
+
+def test_largest_share_needs_samples_in_its_window():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.largest_share(time, np.zeros_like(time), 200e-9, 300e-9)
+
+
+def test_code_duration_of_a_glitch():
+    time = np.linspace(0, 200e-9, 20001)
+    codes = np.where((time >= 50e-9) & (time < 60e-9), 4, 5)
+    assert measure.code_duration(time, codes, 4, 0, 200e-9) == pytest.approx(10e-9, abs=0.02e-9)
+    assert measure.code_duration(time, codes, 4, 55e-9, 200e-9) == pytest.approx(5e-9, abs=0.02e-9)
+    assert measure.code_duration(time, codes, 2, 0, 200e-9) == 0
+
+
+# Channels conducting while every switch must stay open
+
+def off_record(order, conducting=(), level=0.5, step=100e-9, points=400):
+    """Out near 0 V, lifted to level late in the step of each code in conducting."""
+    time, bits, out = [], [], []
+    for index, code in enumerate(order):
+        span = index * step + np.linspace(0, step, points, endpoint=False)
+        time.append(span)
+        bits.append(np.array([[1.2 * (code >> bit & 1)] * points for bit in range(3)]))
+        late = span > index * step + 0.6 * step
+        out.append(np.where(late & (code in conducting), level, 2e-4))
+    return np.concatenate(time), np.concatenate(out), np.concatenate(bits, axis=1)
+
+
+def test_conducting_steps_of_a_disabled_mux():
+    time, out, bits = off_record(range(8))
+    assert measure.conducting_steps(time, out, bits, range(8), 0.01, 50e-9) == []
+
+
+def test_conducting_steps_name_each_code_that_conducts():
+    time, out, bits = off_record(range(8), conducting=(6, 2))
+    assert measure.conducting_steps(time, out, bits, range(8), 0.01, 50e-9) == [2, 6]
+    time, out, bits = off_record(range(8), conducting=(3,), level=-0.02)
+    assert measure.conducting_steps(time, out, bits, range(8), 0.01, 50e-9) == [3]
+
+
+def test_conducting_steps_hold_to_their_limit():
+    time, out, bits = off_record(range(8), conducting=(1,), level=0.009)
+    assert measure.conducting_steps(time, out, bits, range(8), 0.01, 50e-9) == []
+    assert measure.conducting_steps(time, out, bits, range(8), 0.005, 50e-9) == [1]
+
+
+def test_conducting_steps_need_the_whole_order():
+    time, out, bits = off_record(range(7))
+    with pytest.raises(MeasureError):
+        measure.conducting_steps(time, out, bits, range(8), 0.01, 50e-9)
+    time, out, bits = off_record([3, 5, 4])
+    with pytest.raises(MeasureError):
+        measure.conducting_steps(time, out, bits, [3, 4, 5], 0.01, 50e-9)
+
+
+def test_off_command_prints_the_count(tmp_path, capsys):
+    time, out, bits = off_record(range(8), conducting=(4,))
+    path = tmp_path / "off.dat"
+    np.savetxt(path, np.column_stack([time, out, bits.T]))
+    assert measure.main(["off", str(path), "--codes", *map(str, range(8))]) == 0
+    assert "channels_on = 1" in capsys.readouterr().out
+
+
+def test_off_command_fails_on_a_garbled_record(tmp_path):
+    path = tmp_path / "off.dat"
+    path.write_text("0 0 0 0\n1e-9 0 0 0\n")
+    assert measure.main(["off", str(path), "--codes", "0"]) == 1
+    assert measure.main(["off", str(tmp_path / "absent.dat"), "--codes", "0"]) == 1
