@@ -28,6 +28,20 @@ STEPS = [
     (3, (0, 0, 15)),    # 4, 7 for 15 ns, 3
 ]
 
+# The enable and the address together: each step gives the code held after it, the enable after
+# it, and the arrival of the enable edge after the address edge in ns (negative: the enable first).
+# The address moves a fixed lead into each step, so that an early enable still falls inside it.
+ENABLE_FIRST = (3, False)
+ENABLE_STEPS = [
+    (4, True, -15), (3, False, -15),
+    (4, True, -5), (3, False, -5),
+    (4, True, 5), (3, False, 5),
+    (4, True, 15), (3, False, 15),
+]
+ENABLE_STEP_NS = 150
+ENABLE_LEAD_NS = 20
+ENABLE_MAX_STEP = "1n"
+
 
 def bit_wave(bit, vdd12):
     level = vdd12 if FIRST >> bit & 1 else 0
@@ -50,6 +64,78 @@ def levels(swapped):
 def transient_deck(vdd, vdd12, netlist):
     waves = [bit_wave(bit, vdd12) for bit in range(3)]
     return bbm.two_runs(vdd, vdd12, netlist, waves, levels(False), levels(True), range(8), (len(STEPS) + 1) * STEP_NS)
+
+
+def enable_waves(vdd12):
+    """PWL of a0, a1, a2 and the enable for the enable steps."""
+    def wave(start, changes):
+        level, points = start, [f"0 {start}"]
+        for edge, new in changes:
+            if new != level:
+                points += [f"{edge:.1f}n {level}", f"{edge + 0.1:.1f}n {new}"]
+                level = new
+        return "pwl(" + " ".join(points) + ")"
+
+    edges = [(index + 1) * ENABLE_STEP_NS + ENABLE_LEAD_NS for index in range(len(ENABLE_STEPS))]
+    code, enabled = ENABLE_FIRST
+    bits = [wave(vdd12 if code >> bit & 1 else 0,
+                 [(edge, vdd12 if new >> bit & 1 else 0) for edge, (new, _, _) in zip(edges, ENABLE_STEPS)])
+            for bit in range(3)]
+    enable = wave(vdd12 if enabled else 0,
+                  [(edge + delay, vdd12 if on else 0) for edge, (_, on, delay) in zip(edges, ENABLE_STEPS)])
+    return bits, enable
+
+
+def enable_deck(vdd, vdd12, netlist):
+    """One transient of the enable steps, the inputs as in the first run of the address steps."""
+    bits, enable = enable_waves(vdd12)
+    stop = (len(ENABLE_STEPS) + 1) * ENABLE_STEP_NS
+    probes = " ".join(["v(a0) v(a1) v(a2) v(en)", *bbm.gate_probes(netlist, range(8))])
+    lines = [f".include {ROOT}/benches/rig.spice",
+             f"vdd33 vdd33 0 {vdd}", f"vdd12 vdd12 0 {vdd12}", f"vlogic logic 0 {vdd12}",
+             *[f"vad{bit} ad{bit} 0 {wave}" for bit, wave in enumerate(bits)],
+             f"vaden aden 0 {enable}",
+             *[f"vsrc{channel} src{channel} 0 {level}" for channel, level in levels(False).items()],
+             "rload out 0 10k", "cload out 0 5p",
+             f".save {probes}",
+             ".control", "set wr_singlescale",
+             f"tran 0.1n {stop}n 0 {ENABLE_MAX_STEP}",
+             f"wrdata enable.dat {probes}", ".endc"]
+    return "\n".join(lines)
+
+
+def enable_channels(folder, tables):
+    """Most channels conducting at once while the enable and the address change together.
+
+    Each channel's gates are mapped through the table of every input level and the largest
+    share is kept, so one run stands for the inputs at either end of the range."""
+    data = measure.read_columns(folder / "enable.dat", 5 + 16)
+    time, bits, enable = data[:, 0], data[:, 1:4].T, data[:, 4]
+    codes = measure.address_codes(bits, measure.logic_threshold(bits))
+    steps = measure.stable_steps(time, codes, HOLD)
+    expected = [ENABLE_FIRST[0]] + [code for code, _, _ in ENABLE_STEPS]
+    found = [code for code, _, _, _ in steps]
+    if found != expected:
+        raise measure.MeasureError(f"the address holds {found}, not {expected}")
+
+    ratios = []
+    for channel in range(8):
+        gn, gp = data[:, 5 + 2 * channel], data[:, 6 + 2 * channel]
+        shares = [measure.conductance(table, gn, gp) / bbm.on_conductance(table) for table in tables.values()]
+        ratios.append(np.max(shares, axis=0))
+    ratios = np.array(ratios)
+    threshold = measure.logic_threshold(enable)
+    for index, (code, on, delay) in enumerate(ENABLE_STEPS):
+        window = (time >= (index + 1) * ENABLE_STEP_NS * 1e-9) & (time < (index + 2) * ENABLE_STEP_NS * 1e-9)
+        last = np.flatnonzero(window)[-1]
+        if (enable[last] > threshold) != on:
+            raise measure.MeasureError(f"the enable is not {'high' if on else 'low'} at {time[last] * 1e9:.0f} ns")
+        if on and ratios[code, last] < 0.5:
+            raise measure.MeasureError(f"channel {code} is not closed at {time[last] * 1e9:.0f} ns")
+        order = "enable first" if delay < 0 else "address first"
+        print(f"enable {'rising' if on else 'falling'} {abs(delay)} ns from the address edge, {order}: "
+              f"at most {measure.most_conducting(ratios[:, window])} channel(s) conducting")
+    return measure.most_conducting(ratios)
 
 
 def analyse(folder, tables, swapped):
@@ -99,6 +185,10 @@ def main():
     print(f"smallest gap at {label}")
     print(f"channels_max = {max(channels_a, channels_b)}")
     print(f"gap_ns = {worst * 1e9:.3f}")
+
+    # The enable and the address together
+    bbm.simulate(folder, "enable", enable_deck(vdd, vdd12, settings["SIGNOFF_NETLIST"]), settings)
+    print(f"enable_channels_max = {enable_channels(folder, tables)}")
 
 
 if __name__ == "__main__":
