@@ -14,6 +14,7 @@ INPUTS = [0.2, 3.1, 0.6, 2.7, 1.2, 2.1, 0.3, 1.65]
 SOURCE_OHM = 1e3
 SPLIT = 44e-6
 SETTLED = 0.01
+OUT_LEVELS = [0.2, 3.1]
 
 
 def input_wave(level):
@@ -35,6 +36,31 @@ def transient_deck(netlist):
     return "\n".join(lines)
 
 
+def disabled_deck(netlist):
+    """Power-up with en low and a second source on out, once for each level of that source.
+
+    vdd33 comes up first, then the inputs and out, then vdd12 and the address, so that the
+    sources are live while the enable shifter still has no vdd12."""
+    gates = bbm.gate_probes(netlist, range(8))
+    probes = " ".join(["v(vdd33)", "v(en)", *gates])
+    logic = "pwl(0 0 16u 0 18u {vdd12})"
+    lines = [f".include {ROOT}/benches/rig.spice",
+             f".param outlevel = {OUT_LEVELS[0]}",
+             "vdd33 vdd33 0 pwl(0 0 10u {vdd})",
+             f"vdd12 vdd12 0 {logic}", f"vlogic logic 0 {logic}",
+             f"vad0 ad0 0 {logic}", "vad1 ad1 0 0", f"vad2 ad2 0 {logic}", "vaden aden 0 0",
+             *[f"vsrc{channel} src{channel} 0 pwl(0 0 11u 0 15u {level})" for channel, level in enumerate(INPUTS)],
+             "vout srcout 0 pwl(0 0 11u 0 15u {outlevel})", "rout srcout out 1k",
+             "rload out 0 10k", "cload out 0 5p",
+             f".save {probes}",
+             ".control", "set wr_singlescale"]
+    for index, level in enumerate(OUT_LEVELS):
+        if index:
+            lines += [f"alterparam outlevel = {level}", "reset"]
+        lines += ["tran 5n 25u 0 20n", f"wrdata disabled_{level}.dat {probes}"]
+    return "\n".join(lines + [".endc"])
+
+
 def allowed_channels(time, supply, vdd, gates, tables):
     """Most channels above 1% of their on-conductance at once, judged where vdd33 has reached its level.
 
@@ -49,6 +75,17 @@ def allowed_channels(time, supply, vdd, gates, tables):
         conductance = measure.conductance(table, gates[2 * channel][settled], gates[2 * channel + 1][settled])
         ratios.append(conductance / bbm.on_conductance(table))
     return measure.most_conducting(ratios)
+
+
+def disabled_channels(folder, level, vdd, tables):
+    """Most channels conducting at once in the disabled power-up with out at level."""
+    data = measure.read_columns(folder / f"disabled_{level}.dat", 3 + 16)
+    time, supply, enable, gates = data[:, 0], data[:, 1], data[:, 2], data[:, 3:19].T
+    if np.max(enable) > 0.1 * vdd:
+        raise measure.MeasureError(f"en rises to {np.max(enable):.2f} V with out at {level} V")
+    channels = allowed_channels(time, supply, vdd, gates, tables)
+    print(f"en low, out at {level} V: at most {channels} channel(s) conducting")
+    return channels
 
 
 def main():
@@ -75,6 +112,11 @@ def main():
     print(f"cross_ua = {cross * 1e6:.4f}")
     print(f"late_channels_max = {late_channels}")
     print(f"late_cross_ua = {late_cross * 1e6:.4f}")
+
+    # Power up with en low and a source on out
+    bbm.simulate(folder, "disabled", disabled_deck(settings["SIGNOFF_NETLIST"]), settings)
+    disabled = [disabled_channels(folder, level, vdd, tables) for level in OUT_LEVELS]
+    print(f"disabled_channels_max = {max(disabled)}")
 
 
 if __name__ == "__main__":
