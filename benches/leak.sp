@@ -31,9 +31,10 @@ meas tran iout avg i(vmeter) from=1.5u to=2u
 let leak_na = abs(iout) * 1e9
 print leak_na
 
-* Move the open channels' inputs to 0.2 V. The current that they and the bus then push into
-* out flows, in use, through the selected source and the load in parallel. Ron is taken at
-* its 150 Ohm limit, so the error is an upper bound.
+* Move the open channels' inputs to 0.2 V. With out held at the selected input's level the
+* selected switch carries no current, so the meter reads what the open channels and the bus
+* push into out. In use that current flows through the selected source and the load in
+* parallel, and Ron is taken at its 150 Ohm limit, so the error is an upper bound.
 alter vsrc0 dc = 0.2
 alter vsrc1 dc = 0.2
 alter vsrc3 dc = 0.2

@@ -77,11 +77,14 @@ def allowed_channels(time, supply, vdd, gates, tables):
     return measure.most_conducting(ratios)
 
 
-def disabled_channels(folder, level, vdd, tables):
-    """Most channels conducting at once in the disabled power-up with out at level."""
+def disabled_channels(folder, level, vdd, vdd12, tables):
+    """Most channels conducting at once in the disabled power-up with out at level.
+
+    The en pin floats a few tenths of a volt up while its buffer has no supply, so it is only
+    required to stay below half of vdd12."""
     data = measure.read_columns(folder / f"disabled_{level}.dat", 3 + 16)
     time, supply, enable, gates = data[:, 0], data[:, 1], data[:, 2], data[:, 3:19].T
-    if np.max(enable) > 0.1 * vdd:
+    if np.max(enable) > 0.5 * vdd12:
         raise measure.MeasureError(f"en rises to {np.max(enable):.2f} V with out at {level} V")
     channels = allowed_channels(time, supply, vdd, gates, tables)
     print(f"en low, out at {level} V: at most {channels} channel(s) conducting")
@@ -91,7 +94,7 @@ def disabled_channels(folder, level, vdd, tables):
 def main():
     settings = bbm.environment()
     folder = Path(settings["SIGNOFF_DIR"])
-    vdd = float(settings["SIGNOFF_VDD"])
+    vdd, vdd12 = float(settings["SIGNOFF_VDD"]), float(settings["SIGNOFF_VDD12"])
 
     bbm.simulate(folder, "table", bbm.table_deck(vdd, sorted(set(INPUTS))), settings)
     tables = {level: bbm.read_table(folder, level) for level in set(INPUTS)}
@@ -115,7 +118,7 @@ def main():
 
     # Power up with en low and a source on out
     bbm.simulate(folder, "disabled", disabled_deck(settings["SIGNOFF_NETLIST"]), settings)
-    disabled = [disabled_channels(folder, level, vdd, tables) for level in OUT_LEVELS]
+    disabled = [disabled_channels(folder, level, vdd, vdd12, tables) for level in OUT_LEVELS]
     print(f"disabled_channels_max = {max(disabled)}")
 
 

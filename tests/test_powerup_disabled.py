@@ -6,7 +6,7 @@ import pytest
 import powerup
 from measure import MeasureError
 
-VDD = 3.3
+VDD, VDD12 = 3.3, 1.2
 
 
 def ramp_start(deck, source):
@@ -54,20 +54,22 @@ def tables():
 
 def test_disabled_channels_of_a_held_enable(tmp_path):
     write_disabled(tmp_path, 0.2)
-    assert powerup.disabled_channels(tmp_path, 0.2, VDD, tables()) == 0
+    assert powerup.disabled_channels(tmp_path, 0.2, VDD, VDD12, tables()) == 0
 
 
 def test_disabled_channels_counts_a_channel_that_closes(tmp_path):
     write_disabled(tmp_path, 3.1, closed=5)
-    assert powerup.disabled_channels(tmp_path, 3.1, VDD, tables()) == 1
+    assert powerup.disabled_channels(tmp_path, 3.1, VDD, VDD12, tables()) == 1
 
 
-def test_disabled_channels_fails_when_en_is_high(tmp_path):
-    write_disabled(tmp_path, 0.2, enable=1.2)
+def test_disabled_channels_allow_a_floating_en_but_not_a_high_one(tmp_path):
+    write_disabled(tmp_path, 0.2, enable=0.4)
+    assert powerup.disabled_channels(tmp_path, 0.2, VDD, VDD12, tables()) == 0
+    write_disabled(tmp_path, 0.2, enable=0.7)
     with pytest.raises(MeasureError):
-        powerup.disabled_channels(tmp_path, 0.2, VDD, tables())
+        powerup.disabled_channels(tmp_path, 0.2, VDD, VDD12, tables())
 
 
 def test_disabled_channels_needs_its_record(tmp_path):
     with pytest.raises(MeasureError):
-        powerup.disabled_channels(tmp_path, 0.2, VDD, tables())
+        powerup.disabled_channels(tmp_path, 0.2, VDD, VDD12, tables())
