@@ -88,10 +88,10 @@ def levels(swapped):
     return {channel: ends[index % 2] for index, channel in enumerate(CHANNELS)}
 
 
-def two_runs(vdd, vdd12, netlist, waves, first, second, channels, stop_ns, extra=(), enable=None):
+def two_runs(vdd, vdd12, netlist, waves, first, second, channels, stop_ns, extra=(), enable=None, step="0.5n"):
     """Two transients of the whole circuit with the same address, the inputs at first and then at second.
 
-    enable is the wave on the enable pin, high unless given."""
+    enable is the wave on the enable pin, high unless given, and step the largest time step."""
     probes = " ".join(["v(a0) v(a1) v(a2)", *gate_probes(netlist, channels), *extra])
     lines = [f".include {ROOT}/benches/rig.spice",
              f"vdd33 vdd33 0 {vdd}", f"vdd12 vdd12 0 {vdd12}", f"vlogic logic 0 {vdd12}",
@@ -101,10 +101,10 @@ def two_runs(vdd, vdd12, netlist, waves, first, second, channels, stop_ns, extra
              "rload out 0 10k", "cload out 0 5p",
              f".save {probes}",
              ".control", "set wr_singlescale",
-             f"tran 0.1n {stop_ns}n 0 0.5n",
+             f"tran 0.1n {stop_ns}n 0 {step}",
              f"wrdata run_a.dat {probes}"]
     lines += [f"alter vsrc{channel} dc = {level}" for channel, level in second.items()]
-    lines += [f"tran 0.1n {stop_ns}n 0 0.5n", f"wrdata run_b.dat {probes}", ".endc"]
+    lines += [f"tran 0.1n {stop_ns}n 0 {step}", f"wrdata run_b.dat {probes}", ".endc"]
     return "\n".join(lines)
 
 

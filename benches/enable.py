@@ -45,14 +45,10 @@ def levels(swapped):
 
 def transient_deck(vdd, vdd12, netlist):
     waves = [bit_wave(bit, vdd12) for bit in range(3)]
-    deck = bbm.two_runs(vdd, vdd12, netlist, waves, levels(False), levels(True), CHANNELS, STOP_NS,
-                        ["v(en)"], enable_wave(vdd12))
 
     # Take longer steps than the gap bench: the delays and glitch peaks move by under 10 ps
-    standard = f"tran 0.1n {STOP_NS}n 0 0.5n"
-    if deck.count(standard) != 2:
-        raise measure.MeasureError("the transient deck has no tran line to set the step of")
-    return deck.replace(standard, f"tran 0.1n {STOP_NS}n 0 {MAX_STEP}")
+    return bbm.two_runs(vdd, vdd12, netlist, waves, levels(False), levels(True), CHANNELS, STOP_NS,
+                        ["v(en)"], enable_wave(vdd12), MAX_STEP)
 
 
 def analyse(folder, tables, swapped):
