@@ -5,8 +5,8 @@ Velsel is an 8-to-1 analog monitor multiplexer for an optical-link transceiver o
 ## Block diagram
 
 ```
-a0..a2 (1.2 V) --> velsel_ls x3 --> velsel_dec (3.3 V) --> en0..en7 --> velsel_bbm x8 --> end0..end7
-                                                                          ^
+a0..a2 (1.2 V) --> velsel_ls x3 ---> velsel_dec (3.3 V) --> en0..en7 --> velsel_bbm x8 --> end0..end7
+en (1.2 V) -----> velsel_lsen ------^                                   ^
 ibias (2 uA) --> velsel_bias ---------------- vbn ------------------------+
 
 end0..end7 --> velsel_drv x8 --> gn, gp --> velsel_tg x8 --> out (one shared bus)
@@ -15,17 +15,20 @@ end0..end7 --> velsel_drv x8 --> gn, gp --> velsel_tg x8 --> out (one shared bus
 
 The address is shifted to 3.3 V before it is decoded. Each shifter latches to full rails even while vdd12 is absent, and the decoder derives both polarities of each bit from the shifter's one output, so exactly one enable is high whatever state the shifters hold. Each velsel_bbm delays only the rising edge of its enable, by a current-starved stage mirrored from vbn.
 
+The enable pin en has a shifter of its own, velsel_lsen, whose output is held low ("disabled") by vdd12 itself until vdd12 is up, so a Velsel that shares the ADC's input with another multiplexer never powers up enabled. In each channel's decoder column a nor2 of the channel's nand3 output and the enable's complement takes the place of the output inverter. A falling en therefore opens every channel through the same path as an address change, and a rising en closes the addressed channel after its closing delay, so two multiplexers on one bus keep break-before-make between them when one is disabled as the other is enabled.
+
 | Port | Type | Range | Function |
 |---|---|---|---|
 | in0 to in7 | analog | 0.2 to 3.1 V | monitor inputs |
 | out | analog | 0.2 to 3.1 V | common bus to the ADC |
-| a0, a1, a2 | digital in | 1.2 V CMOS | binary address, a0 is the LSB; channel k is on when the address equals k |
+| a0, a1, a2 | digital in | 1.2 V CMOS | binary address, a0 is the LSB; channel k is on when the address equals k and en is high |
+| en | digital in | 1.2 V CMOS | high enables; with en low every switch is open, whatever the address |
 | ibias | analog in | vss + Vgs | 2 uA reference current into the pin, from a source tied to vdd33 |
 | vdd33 | supply | 3.135 to 3.465 V | switches, decoder, delays, drivers, shifter outputs |
-| vdd12 | supply | 1.08 to 1.32 V | shifter input inverters |
+| vdd12 | supply | 1.08 to 1.32 V | shifter input inverters; holds the enable off until it is up |
 | vss | ground | 0 V | substrate and both domains |
 
-vdd33 must come up before vdd12 and before any input rises above 0.3 V, and must go down after them. With vdd33 absent, every pMOS switch conducts from an input above about 0.6 V.
+vdd33 must come up before vdd12 and before any input or out rises above 0.3 V, and must go down after them. With vdd33 absent, every pMOS switch conducts from an input above about 0.6 V, and a source that drives out (such as a second multiplexer on the same ADC input) reaches every input the same way.
 
 ## Results
 
@@ -150,7 +153,7 @@ doc/mux_tt.png is a copy of the demo's plot, made by tools/plot_mux.py.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: velsel_tg, velsel_drv, velsel_ls, velsel_nand3, velsel_inv, velsel_bias, velsel_bbm |
+| xschem/ | leaf cells: velsel_tg, velsel_drv, velsel_ls, velsel_lsen, velsel_nand3, velsel_nor2, velsel_inv, velsel_bias, velsel_bbm |
 | spice/ | the decoder, the switch array and the top cell velsel, which the macro's LVS compares with its layout |
 | rtl/ | the decoder's synthesisable SystemVerilog |
 | flow/ | the script, configuration and constraints that take the decoder through the stock OpenROAD flow |
