@@ -30,6 +30,7 @@ FIGURES = {
     "tg": ["ron_max_ohm", "ron_flat_ohm", "ron_mid_ohm", "ron_end_ohm", "hd2_slope_ohm_per_v",
            "c_off_ff", "c_drain_ff", "thd_dbc", "hd2_dbc", "hd3_dbc"],
     "bbm": ["gap_ns"],
+    "leak": ["leak_na", "off_leak_na", "error_mv"],
 }
 
 BLOCKS = {
@@ -39,6 +40,7 @@ BLOCKS = {
     "drv": "gate driver",
     "tg": "switch",
     "bbm": "whole circuit, gap",
+    "leak": "whole circuit, leakage at 125 C",
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -116,8 +118,8 @@ class Outcome:
 SLOW_COLD = Crossing("slow-cold", "Slow, cold, shifter worst", "ss, res and cap wcs", 3.465, 1.08, -40,
                      "ss_cold with vdd33 moved to 3.465 V; its vdd12 is already 1.08 V")
 FAST_HOT = Crossing("fast-hot", "Fast, hot, low supply", "ff, res and cap bcs", 3.135, 1.08, 125,
-                    "ff_hot with vdd33 moved to 3.135 V; vdd12 is moved to 1.08 V only for the gap bench, "
-                    "the one deck of this crossing with a 1.2 V domain (signoff refuses a condition that a deck does not use)")
+                    "ff_hot with vdd33 moved to 3.135 V; vdd12 is moved to 1.08 V only for the gap and leakage benches, "
+                    "the decks of this crossing with a 1.2 V domain (signoff refuses a condition that a deck does not use)")
 PASSIVES = Crossing("passives", "Passives against transistors",
                     "ss with res and cap bcs, ff with res and cap wcs", 3.3, 1.2, 27,
                     "two corners of the configuration that only signoff sim reads, ss_passive_fast and ff_passive_slow; "
@@ -132,6 +134,7 @@ CASES = [
     Case(FAST_HOT, "bbm", "ff_hot", LOCKED, SAMPLES, at=(("vdd", 3.135), ("vdd12", 1.08))),
     Case(FAST_HOT, "drv", "ff_hot", LOCKED, at=(("vdd", 3.135),)),
     Case(FAST_HOT, "tg", "ff_hot", LOCKED, at=(("vdd", 3.135),)),
+    Case(FAST_HOT, "leak", "ff_hot", LOCKED, at=(("vdd", 3.135), ("vdd12", 1.08), ("temp", 125))),
     Case(PASSIVES, "bbmcell", "ss_passive_fast", PASSIVE),
     Case(PASSIVES, "bbmcell", "ff_passive_slow", PASSIVE),
     Case(PASSIVES, "tg", "ss_passive_fast", PASSIVE),
@@ -193,6 +196,11 @@ def limits(case, figures):
             "thd_dbc": row_limit("thd"),
         },
         "bbm": {"gap_ns": row_limit("bbm_gap")},
+        "leak": {
+            "leak_na": row_limit("leak_hot"),
+            "off_leak_na": row_limit("enable_off_leak"),
+            "error_mv": row_limit("leak_error"),
+        },
     }[case.bench]
 
     # Hold the opening edge ahead of the closing one
