@@ -21,8 +21,8 @@ Block diagram
 
 ::
 
-   a0..a2 (1.2 V) --> velsel_ls x3 --> velsel_dec (3.3 V) --> en0..en7 --> velsel_bbm x8 --> end0..end7
-                                                                            ^
+   a0..a2 (1.2 V) --> velsel_ls x3 ---> velsel_dec (3.3 V) --> en0..en7 --> velsel_bbm x8 --> end0..end7
+   en (1.2 V) -----> velsel_lsen ------^                                   ^
    ibias (2 uA) --> velsel_bias ---------------- vbn ---------------------+
 
    end0..end7 --> velsel_drv x8 --> gn, gp --> velsel_tg x8 --> out (one shared bus)
@@ -37,7 +37,15 @@ holds at vdd33 while the channel is open and a small follower pulls to the
 input while it is closed, so the pMOS conducts without body effect and Ron
 stays flat. The level shifters latch to full rails even while vdd12 is absent, and the
 decoder takes both polarities of each bit from one shifter output, so exactly
-one enable is high whatever state the shifters hold.
+one address code is decoded whatever state the shifters hold.
+
+The enable pin en has a shifter of its own, velsel_lsen. A small vdd33 gate
+inside it reads vdd12 and holds its output low (disabled) until vdd12 is up,
+so Velsel never powers up enabled, whatever state its latch would lean to.
+In each channel's decoder column a nor2 of the channel's nand3 output and the
+enable's complement drives the delay cell. A falling en opens every channel
+through the same path as an address change, and a rising en closes the
+addressed channel after its closing delay.
 
 Ports
 -----
@@ -60,7 +68,11 @@ Ports
    * - a0, a1, a2
      - digital input
      - 1.2 V CMOS
-     - binary address, a0 is the LSB; channel k is on when the address equals k
+     - binary address, a0 is the LSB; channel k is on when the address equals k and en is high
+   * - en
+     - digital input
+     - 1.2 V CMOS
+     - high enables; with en low every channel is open, whatever the address
    * - ibias
      - analog input
      - vss + Vgs (0.78 to 0.96 V)
@@ -72,7 +84,7 @@ Ports
    * - vdd12
      - supply
      - 1.08 to 1.32 V
-     - shifter input inverters
+     - shifter input inverters; holds the enable off until it is up
    * - vss
      - ground
      - 0 V
@@ -105,9 +117,12 @@ listed under Electrical characteristics.
 Power-up and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-vdd33 must come up before vdd12 and before any input rises above 0.3 V, and
-must go down after them. With vdd33 absent, the gates of the pMOS switches
-sit at 0 V, and every pMOS switch conducts from an input above about 0.6 V.
+vdd33 must come up before vdd12 and before any input or out rises above
+0.3 V, and must go down after them. With vdd33 absent, the gates of the pMOS
+switches sit at 0 V, and every pMOS switch conducts from an input above about
+0.6 V. A source that drives out, such as a second multiplexer on the same
+ADC input, then reaches every input the same way, so out counts as an input
+in this rule.
 In the allowed order at most one channel conducts at any time (the power-up
 testbench). In the forbidden order, vdd33 last with the inputs live, all
 eight channels conduct and up to 1.21 mA flows between two sources (ff_cold).
@@ -125,6 +140,19 @@ output then settles to 0.01% of a full-range step within 200 ns of the
 edge. Bits that arrive up to 15 ns apart are
 tolerated: a code passed on the way lasts shorter than the closing delay, so
 its switch never closes, and the gap grows by the skew.
+
+.. list-table:: Truth table
+   :header-rows: 1
+
+   * - en
+     - a2 a1 a0
+     - Channel closed
+   * - 0
+     - any
+     - none
+   * - 1
+     - 0 0 0 to 1 1 1
+     - in0 to in7, the one whose number the address gives
 
 Feed ibias with 2 uA flowing into the pin, from a current source tied to
 vdd33 that keeps its output current with the pin at about 0.9 V. The
