@@ -1,4 +1,4 @@
-# Velsel level shifters layout
+# Velsel level shifters layout: three address shifters in rows, and the enable shifter with its vdd12 hold on top
 import sys
 from pathlib import Path
 
@@ -38,13 +38,28 @@ UPPER_LATCH_TOP = 3.95
 OUT_JUMPER_X = 13.3
 OUTB_JUMPER_X = 12.5
 
-# Rails and the rows above them
+# The enable shifter's hold, above its latch: nMOS in two columns on the substrate, pMOS in the vdd33
+# well, which reaches left over the hold alone. Heights are from the bottom of the enable row.
+HOLD_Y = 7.3
+HOLD_TOP = 12.55
+VDD12_TRACK = HOLD_Y - 0.42
+H_TRACK = 8.65
+OUT_COLUMN = 9.9
+HOLD_N_X = 10.4
+HOLD_P_X = 12.8
+HOLD_WELL_LEFT = HOLD_P_X - 0.62
+HB_BAR = (HOLD_Y + 2.15, HOLD_Y + 2.49)
+H_STRAP = HOLD_Y + 4.25
+M11_Y, M15_Y, M13_Y, M14_Y, M16_Y = HOLD_Y, HOLD_Y + 1.7, HOLD_Y + 0.9, HOLD_Y + 2.9, HOLD_Y + 3.0
+
+# Rails and the rows above them; the enable row is the top one
 VDD33_RAIL = (0.0, 1.2)
 VSS_RAIL = (1.6, 2.8)
 VDD12_RAIL = (3.2, 4.4)
 FIRST_ROW = 5.6
 ROW_PITCH = 6.6
-SPINE = (FIRST_ROW - 0.6, FIRST_ROW + (SHIFTERS - 1) * ROW_PITCH + INB_Y + 0.2)
+ENABLE_ROW = FIRST_ROW + SHIFTERS * ROW_PITCH
+SPINE = (FIRST_ROW - 0.6, ENABLE_ROW + HOLD_TOP + 0.1)
 
 
 try:
@@ -72,8 +87,8 @@ def jumper(cell, x, low, high):
     box(cell, "Metal3", x - 0.15, min(low, high), x + 0.15, max(low, high))
 
 
-def shifter_cell():
-    cell = layout.create_cell("velsel_shifter")
+def shifter_cell(enable=False):
+    cell = layout.create_cell("velsel_shifter_en" if enable else "velsel_shifter")
 
     # Place the input inverter
     place(cell, device("pmos", w="1u", l="0.13u", ng=1), LV_P_X, 0)
@@ -123,22 +138,30 @@ def shifter_cell():
     tap_strip(cell, keeper_drain, OUTB_Y)
     tap_strip(cell, keeper_drain, OUT_Y)
 
-    # Place the weak pMOS with their sources on the vdd33 tap
+    # Place the weak pMOS with their sources on the vdd33 tap. The enable's out pMOS (M6) is 1u/0.6u, and its
+    # source goes up to M12 in the hold instead.
     load = device("pmosHV", w="0.5u", l="1u", ng=1)
     place(cell, load, HV_P_X, LOWER_LATCH_Y)
-    place(cell, load, HV_P_X, UPPER_LATCH_TOP - 0.5)
     (load_drain, load_source), (load_gate,) = fingers(HV_P_X, 1.0, 1)
-    for y in (OUTB_Y, OUT_Y):
-        tap_strip(cell, load_drain, y)
-        box(cell, "Metal1", load_source - 0.08, y - 0.15, HIGH_TAP_X + NTAP / 2, y + 0.15)
+    if enable:
+        place(cell, device("pmosHV", w="1u", l="0.6u", ng=1), HV_P_X, UPPER_LATCH_TOP - 1.0)
+        (out_drain, out_source), (out_gate,) = fingers(HV_P_X, 0.6, 1)
+    else:
+        place(cell, load, HV_P_X, UPPER_LATCH_TOP - 0.5)
+        out_drain, out_source, out_gate = load_drain, load_source, load_gate
+    tap_strip(cell, load_drain, OUTB_Y)
+    box(cell, "Metal1", load_source - 0.08, OUTB_Y - 0.15, HIGH_TAP_X + NTAP / 2, OUTB_Y + 0.15)
+    tap_strip(cell, out_drain, OUT_Y)
+    if not enable:
+        box(cell, "Metal1", out_source - 0.08, OUT_Y - 0.15, HIGH_TAP_X + NTAP / 2, OUT_Y + 0.15)
 
     # Gate the outb pair from out below, and the out pair from outb above
     gate_strap(cell, [keeper_gate], LOWER_LATCH_Y, 1.5)
     gate_strap(cell, [load_gate], LOWER_LATCH_Y, 0.5)
     box(cell, "Metal1", keeper_gate - 0.15, LOWER_LATCH_Y - 0.59, load_gate + 0.15, LOWER_LATCH_Y - 0.25)
     gate_strap_above(cell, [keeper_gate], UPPER_LATCH_TOP, 1.5)
-    gate_strap_above(cell, [load_gate], UPPER_LATCH_TOP, 0.5)
-    box(cell, "Metal1", keeper_gate - 0.15, UPPER_LATCH_TOP + 0.25, load_gate + 0.15, UPPER_LATCH_TOP + 0.59)
+    gate_strap_above(cell, [out_gate], UPPER_LATCH_TOP, 0.3 if enable else 0.5)
+    box(cell, "Metal1", keeper_gate - 0.15, UPPER_LATCH_TOP + 0.25, out_gate + 0.15, UPPER_LATCH_TOP + 0.59)
     jumper(cell, OUT_JUMPER_X, LOWER_LATCH_Y - 0.42, OUT_Y)
     jumper(cell, OUTB_JUMPER_X, UPPER_LATCH_TOP + 0.42, OUTB_Y)
 
@@ -147,7 +170,106 @@ def shifter_cell():
     track(cell, INB_Y, [middle, *gates])
     track(cell, OUTB_Y, [*drains, load_drain])
     box(cell, "Metal2", drains[0] - 0.15, OUT_Y - 0.15, WIDTH, OUT_Y + 0.15)
+    if enable:
+        hold(cell, out_source)
     return cell, drains
+
+
+def strap_pad(cell, x, y):
+    """A poly contact with its Metal1 pad, where two gates meet."""
+    box(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    box(cell, "Metal1", x - 0.13, y - 0.19, x + 0.13, y + 0.19)
+
+
+def hold(cell, m6_source):
+    """The enable's vdd12 hold above its latch: h follows vdd33 while vdd12 is low and holds out low.
+
+    nMOS: M10 (h from vdd12) and M16 (out's capacitor) in the pull-down column, M11 (out) and M15 (hb) in a
+    column of their own, sharing the gate h. pMOS in the hold's well: M9 (vdd12) with M13 (hb) above it on
+    n9, M14 (h) above them, and M12 (h) in the load column, in series with M6 through p6."""
+    n_small = device("nmosHV", w="1u", l="0.45u", ng=1)
+    (n_left, n_right), (n_gate,) = fingers(HOLD_N_X, 0.45, 1)
+
+    # M10: h down from vdd12, source to the substrate tap
+    place(cell, device("nmosHV", w="2u", l="0.45u", ng=1), PULL_DOWN_X, HOLD_Y)
+    (m10_source, m10_drain), (m10_gate,) = fingers(PULL_DOWN_X, 0.45, 1)
+    gate_strap(cell, [m10_gate], HOLD_Y, 0.45 / 2)
+    via1(cell, m10_gate, VDD12_TRACK)
+    box(cell, "Metal1", PTAP_X + PTAP / 2, HOLD_Y + 0.8, m10_source + 0.08, HOLD_Y + 1.2)
+    tap_strip(cell, m10_drain, H_TRACK)
+
+    # M11 (out) below and M15 (hb) above, sources on the left, gates joined by poly and taken to h between them
+    place(cell, n_small, HOLD_N_X, M11_Y)
+    place(cell, n_small, HOLD_N_X, M15_Y)
+    box(cell, "GatPoly", n_gate - 0.225, M11_Y + 1.0, n_gate + 0.225, M15_Y)
+    strap_pad(cell, n_gate, H_TRACK)
+    via1(cell, n_gate, H_TRACK)
+    box(cell, "Metal1", n_left - 0.08, M11_Y, n_left + 0.08, HOLD_TOP)
+    tap_strip(cell, n_right, M11_Y + 0.5)
+
+    # M16: a capacitor from out to vss above M10, both ends on vss
+    place(cell, device("nmosHV", w="2u", l="2u", ng=1), PULL_DOWN_X, M16_Y)
+    (cap_left, cap_right), (cap_gate,) = fingers(PULL_DOWN_X, 2.0, 1)
+    gate_strap(cell, [cap_gate], M16_Y, 1.0)
+    box(cell, "Metal1", PTAP_X + PTAP / 2, M16_Y + 0.8, cap_left + 0.08, M16_Y + 1.2)
+    box(cell, "Metal1", cap_left - 0.08, M16_Y + 2.0 - 0.1, n_left + 0.08, HOLD_TOP)
+
+    # out: up from its track on Metal3, to M11's drain on Metal2 and to M16's gate on Metal1
+    via_stack(cell, OUT_COLUMN, OUT_Y, 2, 3)
+    via_stack(cell, OUT_COLUMN, M11_Y + 0.5, 2, 3)
+    via_stack(cell, OUT_COLUMN, M16_Y - 0.42, 1, 3)
+    box(cell, "Metal3", OUT_COLUMN - 0.15, OUT_Y, OUT_COLUMN + 0.15, M16_Y - 0.42)
+    box(cell, "Metal2", OUT_COLUMN, M11_Y + 0.35, n_right + 0.15, M11_Y + 0.65)
+    box(cell, "Metal1", cap_gate - 0.15, M16_Y - 0.59, OUT_COLUMN, M16_Y - 0.25)
+
+    # pMOS: M9 (vdd12) at the bottom, M13 (hb) on its n9 end, M14 (h) above, M12 (h) in the load column
+    place(cell, device("pmosHV", w="0.3u", l="2u", ng=1), HOLD_P_X, HOLD_Y)
+    (m9_n9, m9_source), (m9_gate,) = fingers(HOLD_P_X, 2.0, 1)
+    gate_strap(cell, [m9_gate], HOLD_Y, 1.0)
+    via1(cell, m9_gate, VDD12_TRACK)
+    place(cell, device("pmosHV", w="1u", l="0.45u", ng=1), HOLD_P_X, M13_Y)
+    (m13_n9, m13_drain), (m13_gate,) = fingers(HOLD_P_X, 0.45, 1)
+    box(cell, "Metal1", m9_n9 - 0.08, HOLD_Y, m13_n9 + 0.08, M13_Y + 0.5)
+    gate_strap_above(cell, [m13_gate], M13_Y + 1.0, 0.45 / 2)
+    tap_strip(cell, m13_drain, H_TRACK)
+    place(cell, device("pmosHV", w="0.3u", l="2u", ng=1), HOLD_P_X, M14_Y)
+    (m14_hb, m14_source), (m14_gate,) = fingers(HOLD_P_X, 2.0, 1)
+    gate_strap_above(cell, [m14_gate], M14_Y + 0.3, 1.0)
+    box(cell, "pSD", HOLD_P_X - 0.18, M13_Y + 1.0, HOLD_P_X + 1.31, M14_Y)
+    place(cell, device("pmosHV", w="4u", l="1u", ng=1), HV_P_X, HOLD_Y)
+    (m12_source, m12_drain), (m12_gate,) = fingers(HV_P_X, 1.0, 1)
+    gate_strap_above(cell, [m12_gate], HOLD_Y + 4.0, 0.5)
+
+    # hb: M15's drain along the bar to M13's gate, and up to M14's drain
+    box(cell, "Metal1", n_right - 0.08, HB_BAR[0], m13_gate + 0.15, HB_BAR[1])
+    box(cell, "Metal1", n_right - 0.08, M15_Y, n_right + 0.08, HB_BAR[1])
+    box(cell, "Metal1", m14_hb - 0.08, HB_BAR[0], m14_hb + 0.08, M14_Y + 0.3)
+
+    # h: a Metal2 track from M10's drain through the nMOS gates to M13's drain, up to M14's gate strap, and
+    # on Metal1 over to M12's gate strap
+    box(cell, "Metal2", m10_drain - 0.15, H_TRACK - 0.15, m13_drain + 0.15, H_TRACK + 0.15)
+    h_up = HOLD_WELL_LEFT + 0.32
+    box(cell, "Metal2", h_up - 0.15, H_TRACK - 0.15, h_up + 0.15, M14_Y + 0.97)
+    box(cell, "Metal1", h_up - 0.15, M14_Y + 0.55, m14_gate + 1.15, M14_Y + 0.89)
+    via1(cell, h_up, M14_Y + 0.72)
+    box(cell, "Metal1", m14_gate + 0.96, M14_Y + 0.55, m14_gate + 1.15, H_STRAP + 0.34)
+    box(cell, "Metal1", m14_gate + 0.96, H_STRAP, m12_gate + 0.15, H_STRAP + 0.34)
+
+    # vdd33: M9's and M14's sources over to M12's, and M12's on Metal2 to the tap
+    for y in (HOLD_Y, M14_Y):
+        box(cell, "Metal1", m9_source - 0.08, y, m12_source + 0.08, y + 0.3)
+    tap_strip(cell, m12_source, HOLD_Y + 1.7)
+    tap_strip(cell, HIGH_TAP_X + NTAP / 2, HOLD_Y + 1.7)
+    box(cell, "Metal2", m12_source - 0.15, HOLD_Y + 1.55, HIGH_TAP_X + NTAP / 2 + 0.15, HOLD_Y + 1.85)
+
+    # p6: from M6's source up to M12's drain
+    box(cell, "Metal1", m6_source - 0.08, UPPER_LATCH_TOP - 0.35, m12_drain + 0.08, UPPER_LATCH_TOP)
+    box(cell, "Metal1", m12_drain - 0.08, UPPER_LATCH_TOP - 0.35, m12_drain + 0.08, HOLD_Y + 0.5)
+
+    # The hold's pMOS sit in the vdd33 well, which reaches left over them; vdd12 comes in from its tap
+    box(cell, "NWell", HOLD_WELL_LEFT, HOLD_Y - 0.62, HIGH_WELL[1], H_STRAP + 0.62)
+    box(cell, "Metal2", LOW_TAP_X, VDD12_TRACK - 0.15, m9_gate + 0.15, VDD12_TRACK + 0.15)
+    via1(cell, LOW_TAP_X + NTAP / 2, VDD12_TRACK)
 
 
 def tap_to_rail(cell, x0, x1, rail):
@@ -161,6 +283,8 @@ shifter, drains = shifter_cell()
 rows = [FIRST_ROW + j * ROW_PITCH for j in range(SHIFTERS)]
 for y in rows:
     place(top, shifter, 0, y)
+enable_shifter, _ = shifter_cell(enable=True)
+place(top, enable_shifter, 0, ENABLE_ROW)
 
 # Give the input inverters a vdd12 well of their own, outside the thick oxide
 length = f"{SPINE[1] - SPINE[0]:.3f}u"
@@ -185,10 +309,11 @@ for name, rail in (("vdd33", VDD33_RAIL), ("vss", VSS_RAIL), ("vdd12", VDD12_RAI
     label(top, "Metal2", name, 0, rail[0], 1.0, rail[1])
 
 # Label the pins at the edges and the complements on their tracks
-for j, y in enumerate(rows):
-    label(top, "Metal2", f"a{j}", 0, y + IN_Y - 0.15, 0.5, y + IN_Y + 0.15)
-    label(top, "Metal2", f"s{j}", WIDTH - 0.5, y + OUT_Y - 0.15, WIDTH, y + OUT_Y + 0.15)
-    label(top, "Metal2", f"s{j}b", drains[0], y + OUTB_Y - 0.15, drains[1], y + OUTB_Y + 0.15)
+for (name, out, outb), y in zip([(f"a{j}", f"s{j}", f"s{j}b") for j in range(SHIFTERS)] + [("en", "sen", "senb")],
+                                [*rows, ENABLE_ROW]):
+    label(top, "Metal2", name, 0, y + IN_Y - 0.15, 0.5, y + IN_Y + 0.15)
+    label(top, "Metal2", out, WIDTH - 0.5, y + OUT_Y - 0.15, WIDTH, y + OUT_Y + 0.15)
+    label(top, "Metal2", outb, drains[0], y + OUTB_Y - 0.15, drains[1], y + OUTB_Y + 0.15)
 
 gds_path.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(gds_path))
