@@ -738,10 +738,15 @@ The well's opening kick
         - 0.244 V
         - 39.99 ns
 
-   The third is drawn. It slows the opening edge and moves the gap on the
-   schematic at ff_hot from 38.86 to 37.83 ns, and the wider tie doubles
-   its off current into a closed channel's input at ff_hot from 363 to
-   725 pA (switch_supply_closed, at most 1000 pA). A stronger tie alone
+   The third, drawn into the macro, still gave 0.315 V at ff_cold on the
+   extracted macro (``signoff sim`` of the bbm bench at each corner,
+   commit b44441d). A gp pull-up of 4 um with the 4 um tie is drawn now,
+   and the extracted macro gives 0.258 V at ff_cold, 0.237 V at ss_cold
+   and tt, 0.234 V at ff_hot and 0.208 V at ss_hot. It slows the opening
+   edge, so the smallest gap (ff_hot) moves from 39.3 ns in the CI run of
+   commit 8608338 to 38.2 ns, and the wider tie doubles its off current
+   into a closed channel's input at ff_hot from 363 to 725 pA (tg bench,
+   switch_supply_closed, at most 1000 pA). A stronger tie alone
    does not do it, because the input itself is kicked up by the pMOS's
    channel charge, and a well held hard at vdd33 then forward-biases the
    input's junction instead.

@@ -47,7 +47,7 @@ BANDS = [((2.5, 1), 1.0, "end", "gp_stage1"),
          ((2.5, 1), 1.0, "end", "gn_stage1"),
          ((6.0, 1), 2.5, "gp_stage1", "gp_stage2"),
          ((8.0, 2), 4.0, "gn_stage1", "gn"),
-         ((6.0, 2), 5.0, "gp_stage2", "gp")]
+         ((4.0, 2), 5.0, "gp_stage2", "gp")]
 # Metal3 risers between bands, one x each
 RISERS = {"end": 7.0, "gp_stage1": 7.7, "gn_stage1": 8.4, "gp_stage2": 9.1, "gn": 3.9, "gp": 12.0}
 

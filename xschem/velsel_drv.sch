@@ -8,7 +8,7 @@ T {Wp 2.5u: 2.5x Wn} 90 -110 0 0 0.2 0.2 {}
 T {Wn 1u: light load on end} 90 50 0 0 0.2 0.2 {}
 T {Wp 6u: taper 2.5x} 410 -110 0 0 0.2 0.2 {}
 T {Wn 2.5u: taper 2.5x} 410 50 0 0 0.2 0.2 {}
-T {Wp 6u: opens gp within about 2 ns; faster kicks the well above vdd33 through the gate} 730 -110 0 0 0.2 0.2 {}
+T {Wp 4u: opens gp within about 3 ns; faster kicks the well above vdd33 through the gate} 730 -110 0 0 0.2 0.2 {}
 T {Wn 5u: closes, slower than opening} 730 50 0 0 0.2 0.2 {}
 T {Wp 2.5u: 2.5x Wn} 90 290 0 0 0.2 0.2 {}
 T {Wn 1u: light load on end} 90 450 0 0 0.2 0.2 {}
@@ -108,7 +108,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 -60 0 0 {name=M1 l=0.45u w=2.5u ng=1 m=1 model=
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 -60 0 0 {name=M3 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 60 0 0 {name=M4 l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 -60 0 0 {name=M5 l=0.45u w=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -60 0 0 {name=M5 l=0.45u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 60 0 0 {name=M6 l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 340 0 0 {name=M7 l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 460 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
