@@ -24,6 +24,7 @@ CORES = 2
 
 FIGURES = {
     "ls": ["tpd_rise_ns", "tpd_fall_ns", "out_high_v", "out_low_v"],
+    "lsen": ["hold_out_rel", "hold_out_max_v", "release_vdd12_v", "tpd_rise_ns", "tpd_fall_ns"],
     "dec": ["errors", "tpd_ns", "overlap_ns", "pu_enabled", "pu_code"],
     "bbmcell": ["t_close_ns", "t_open_ns", "t_reclose_ns", "glitch_v", "iq_ua"],
     "drv": ["t_open_ns", "t_close_ns", "skew_ns"],
@@ -35,6 +36,7 @@ FIGURES = {
 
 BLOCKS = {
     "ls": "level shifter",
+    "lsen": "enable shifter",
     "dec": "shifters and decoder",
     "bbmcell": "delay cell",
     "drv": "gate driver",
@@ -127,6 +129,7 @@ PASSIVES = Crossing("passives", "Passives against transistors",
 
 CASES = [
     Case(SLOW_COLD, "ls", "ss_cold", LOCKED, at=(("vdd", 3.465),)),
+    Case(SLOW_COLD, "lsen", "ss_cold", LOCKED, at=(("vdd", 3.465),)),
     Case(SLOW_COLD, "dec", "ss_cold", LOCKED, at=(("vdd", 3.465),)),
     Case(SLOW_COLD, "bbmcell", "ss_cold", LOCKED, at=(("vdd", 3.465),)),
     Case(SLOW_COLD, "dec", "ss_cold", LOCKED, SAMPLES, at=(("vdd", 3.465),)),
@@ -183,6 +186,13 @@ def limits(case, figures):
         "ls": {
             "out_high_v": Limit(f"within 10% of vdd33 ({vdd33 - band:.3f} to {vdd33 + band:.3f})", vdd33 - band, vdd33 + band),
             "out_low_v": Limit(f"0 V within 10% of vdd33 ({-band:.3f} to {band:.3f})", -band, band),
+        },
+        "lsen": {
+            "hold_out_rel": row_limit("lsen_hold"),
+            "hold_out_max_v": row_limit("lsen_hold_level"),
+            "release_vdd12_v": row_limit("lsen_release"),
+            "tpd_rise_ns": row_limit("lsen_rise"),
+            "tpd_fall_ns": row_limit("lsen_fall"),
         },
         "dec": {"errors": Limit("0", 0, 0), "pu_enabled": Limit("at most 1", high=1)},
         "bbmcell": {
