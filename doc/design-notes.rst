@@ -426,6 +426,84 @@ at its full value from the start. The latch then resolved in the operating
 point, not in the ramp. The parameter is now called supply. To check that a
 ramp really runs, you can write out v(vdd33) from the power-up transient.
 
+Enable
+------
+
+The enable pin en has a shifter of its own, velsel_lsen, and the decoder
+gates every channel by it in the channel's own column.
+
+Enable shifter
+~~~~~~~~~~~~~~
+
+velsel_lsen is velsel_ls with a hold that reads vdd12. While vdd12 is absent,
+node h follows vdd33 and holds out low (disabled): M11 clamps out to vss and
+M12, in series with the latch's pull-up M6, cuts out's pull-up. Once vdd12 is
+up, M10 pulls h low and the latch follows its input as velsel_ls does. h's
+pull-up, M9 (gate on vdd12), runs through M13, whose gate is h's complement
+hb, so the hold draws no static current once vdd12 is up. M16, an nMOS used as
+a capacitor from out to vss, counters the lean that the decoder inverter's
+gate gives out before any device conducts. The shifter's own testbench,
+benches/lsen.sp, ramps vdd33 in 1 us and in 1 ms with vdd12 and the en pin's
+buffer unpowered, and the decoder's enable inverter reads out low while out
+stays under 0.38 x vdd33 (a DC sweep at tt, ss and ff, -40 and 125 C, every
+vdd33 from 0.3 V up). The row lsen_hold bounds out at 0.25 x vdd33 from
+vdd33 = 0.3 V up. On the schematic (branch commit 26566e9, every corner at
+-40 and 125 C) the worst was 0.220 (ss, 125 C), the hold let go from 0.63
+to 0.85 V of vdd12, and the hold added 0.5 pA at tt and 0.56 nA at ff_hot
+to the cell's current.
+
+If vdd12 drops while vdd33 stays up, h comes back only through leakage, which
+takes seconds at -40 C. The hold covers power-up, not a brownout of vdd12.
+
+Decoder gating
+~~~~~~~~~~~~~~
+
+In each slice a nor2 of the channel's nand3 output and the enable's
+complement (enb, one velsel_inv from the shifter's out) takes the place of the
+output inverter. Its nMOS are 0.8 um, as in the inverter, so a falling en
+opens the channel as fast as an address change. Its two 2 um pMOS in series
+load the nand3 with the inverter's 2.8 um of gate, and pull up at half the
+inverter's strength, which the closing delay hides. enb reaches the nor2
+about 1 ns ahead of the address bits (0.57 against 1.64 ns at tt, dec
+testbench on the schematic, branch commit c8c4c69). When en and the address
+change together that skew makes pulses of about 1 ns, which the delay cell
+filters, so no extra inverters match the two paths. The RTL's outputs were
+renamed select, because the new input en clashed with the old output name en
+and the constraints' ``en*`` matched both.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+Enable shifter glitch at the 1 us ramp
+   The first hold (a 0.3/20 um pMOS with its gate on vdd12 charging h, and
+   M11 alone) let out follow vdd33 to 1.1 to 1.25 V on the 1 us ramp at
+   every corner, because the latch flips out high at about 1 V of vdd33,
+   before the weak pMOS has charged h. It also drew about 0.5 uA once vdd12
+   was up. h is now tied to vdd33 by M12's gate area, out's pull-up is cut
+   while h is high, and M9 runs through M13, which leaves no static path.
+
+nor2 first cut
+   Two 4 um pMOS slowed the opening edge by 70 ps at tt, because the nand3's
+   load grew from 2.8 to 4.8 um of gate. The 2 um pair brings it back
+   within 4 ps. The first series order (the nand3 output on the supply side)
+   could not be drawn with y on the enable's stub, so the enable's
+   complement is on the supply side, and LVS tells the two orders apart.
+
+Static error hidden by the first definition
+   The first static-error figure took the change of out when the open
+   channels' inputs moved to the other end of the range. It hides the
+   bus-side pMOS drain junctions, which leak from the wells at vdd33 into out
+   whatever the inputs do, and read 0.4 uV at ff_hot against 56 uV. The
+   leak testbench now holds out at the selected input's level and multiplies
+   the current into out by (1 kOhm + 150 Ohm) in parallel with 10 kOhm,
+   with Ron at its 150 Ohm limit, an upper bound.
+
+Floating en pin in the power-up check
+   With vdd12 absent the kit buffer that drives en has no supply, and its
+   output floats to 0.36 V at ss_cold. A check that en stays below 10% of
+   vdd33 failed on that. It now requires en below half of vdd12, since the
+   pin's level before vdd12 rises is a testbench artefact.
+
 Bias and break-before-make delay
 --------------------------------
 
