@@ -88,17 +88,22 @@ def levels(swapped):
     return {channel: ends[index % 2] for index, channel in enumerate(CHANNELS)}
 
 
+def rig(vdd, vdd12, waves, inputs, enable=None):
+    """The whole circuit in its rig: supplies, address and enable waves, inputs (1.65 V unless given) and load."""
+    return [f".include {ROOT}/benches/rig.spice",
+            f"vdd33 vdd33 0 {vdd}", f"vdd12 vdd12 0 {vdd12}", f"vlogic logic 0 {vdd12}",
+            *[f"vad{bit} ad{bit} 0 {wave}" for bit, wave in enumerate(waves)],
+            f"vaden aden 0 {enable or vdd12}",
+            *[f"vsrc{channel} src{channel} 0 {inputs.get(channel, 1.65)}" for channel in range(8)],
+            "rload out 0 10k", "cload out 0 5p"]
+
+
 def two_runs(vdd, vdd12, netlist, waves, first, second, channels, stop_ns, extra=(), enable=None, step="0.5n"):
     """Two transients of the whole circuit with the same address, the inputs at first and then at second.
 
     enable is the wave on the enable pin, high unless given, and step the largest time step."""
     probes = " ".join(["v(a0) v(a1) v(a2)", *gate_probes(netlist, channels), *extra])
-    lines = [f".include {ROOT}/benches/rig.spice",
-             f"vdd33 vdd33 0 {vdd}", f"vdd12 vdd12 0 {vdd12}", f"vlogic logic 0 {vdd12}",
-             *[f"vad{bit} ad{bit} 0 {wave}" for bit, wave in enumerate(waves)],
-             f"vaden aden 0 {enable or vdd12}",
-             *[f"vsrc{channel} src{channel} 0 {first.get(channel, 1.65)}" for channel in range(8)],
-             "rload out 0 10k", "cload out 0 5p",
+    lines = [*rig(vdd, vdd12, waves, first, enable),
              f".save {probes}",
              ".control", "set wr_singlescale",
              f"tran 0.1n {stop_ns}n 0 {step}",

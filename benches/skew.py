@@ -9,7 +9,6 @@ import numpy as np
 import bbm
 import measure
 
-ROOT = Path(__file__).resolve().parent.parent
 LOW, MID, HIGH = 0.2, 1.65, 3.1
 STEP_NS = 200
 HOLD = 100e-9
@@ -91,12 +90,7 @@ def enable_deck(vdd, vdd12, netlist):
     bits, enable = enable_waves(vdd12)
     stop = (len(ENABLE_STEPS) + 1) * ENABLE_STEP_NS
     probes = " ".join(["v(a0) v(a1) v(a2) v(en)", *bbm.gate_probes(netlist, range(8))])
-    lines = [f".include {ROOT}/benches/rig.spice",
-             f"vdd33 vdd33 0 {vdd}", f"vdd12 vdd12 0 {vdd12}", f"vlogic logic 0 {vdd12}",
-             *[f"vad{bit} ad{bit} 0 {wave}" for bit, wave in enumerate(bits)],
-             f"vaden aden 0 {enable}",
-             *[f"vsrc{channel} src{channel} 0 {level}" for channel, level in levels(False).items()],
-             "rload out 0 10k", "cload out 0 5p",
+    lines = [*bbm.rig(vdd, vdd12, bits, levels(False), enable),
              f".save {probes}",
              ".control", "set wr_singlescale",
              f"tran 0.1n {stop}n 0 {ENABLE_MAX_STEP}",
