@@ -25,6 +25,10 @@ vsrc7 src7 0 1.65
 rload out 0 10k
 cload out 0 5p
 
+* Start channel 3's well at the level that a closing onto 0.2 V leaves it. With the follower off below
+* about 1 V and the tie off, only femtoampere leakage sets it at -40 C, and the operating point fails.
+.nodeset v(xdut.xarray.xtg3.nw)=0.8
+
 * Tighten the tolerance, since 0.01% of the step is 0.29 mV
 .options reltol=1e-5
 .save v(out) v(a0) v(a1) v(a2)
