@@ -24,7 +24,7 @@ does not exist; its item stands in ``signoff/pending``.
        110 Ohm peak gives about -51 dBc at ss_cold.
      - The switch is sized for r1 + 1.49 r2 of at most 12 Ohm/V over 0.65 to 2.65 V at
        ss_cold and ss_hot, not for Ron.
-     - thd row at every corner in CI (worst -64.3 dBc at ss_cold, extracted array). The tg
+     - thd row at every corner in CI (worst -70.9 dBc at ss_cold, extracted macro, CI run of commit af85974). The tg
        block bench (Ron sweep and 20 kHz THD on one switch) was run by hand at every corner
        while the switch was sized; no CI row uses it. The model's test of Ron = 100 + 22 x^2
        (see R10).
@@ -34,8 +34,8 @@ does not exist; its item stands in ``signoff/pending``.
        near 1.9 V while both ends keep about 2 V of overdrive.
      - Ron and flatness follow from the THD sizing. The drawn 150 / 400 um switch is the
        widest pMOS that keeps the bus leakage under 5 nA at 125 C.
-     - ron rows at every corner in CI (31.2 Ohm at ss_hot and flatness 17.9 Ohm at ss_cold,
-       extracted array). The tg block bench
+     - ron rows at every corner in CI (23.3 Ohm at ss_hot and flatness 9.95 Ohm at ss_cold,
+       extracted macro, CI run of commit af85974). The tg block bench
        prints the mid-rail and end Ron, and was run by hand.
    * - R3
      - serious
@@ -57,7 +57,7 @@ does not exist; its item stands in ``signoff/pending``.
      - t_close of 30 to 60 ns at every corner and crossing, and mirror legs of at least
        8 um2 each.
      - bbmcell row (t_close window) at every corner in CI, and the row bbm_close_fast_low
-       at that crossing with 20 mismatch samples (37.4 to 39.9 ns). The crossings record
+       at that crossing with 20 mismatch samples (34.9 to 37.3 ns, CI run of commit af85974). The crossings record
        (``make crossings``, doc/crossings.rst) adds the whole-circuit gap there with 20
        samples (35.2 to 38.7 ns).
    * - R5
@@ -99,7 +99,8 @@ does not exist; its item stands in ``signoff/pending``.
        shifters hold.
      - powerup bench in CI (vdd12 is absent from 0 to 16 us and again from 27 us while
        vdd33 is up), gated by the powerup_channels row at every corner. The dec block
-       bench prints pu_enabled (1 at every corner, run by hand).
+       bench prints pu_enabled, which is 0 at every corner now that the enable is held off
+       until vdd12 is up (run by hand on the schematic leaves).
 
 Second round: layout, model, logic and faults
 ---------------------------------------------
@@ -169,8 +170,8 @@ cut added the address-skew case A1.
        simulated and the datasheet would understate Ron.
      - The layout script writes each channel's path, and layout/resistance.py measures the
        drawn metal from the input pin through the switch to the out pin on the GDS.
-     - The metal_path row of the array's configuration in CI (at most 5 Ohm; 3.04 Ohm for
-       in7), with known-answer tests of the square count on small generated layouts.
+     - The metal_path row of the array's configuration in CI (at most 5 Ohm; 3.03 Ohm for
+       in7, CI run of commit af85974), with known-answer tests of the square count on small generated layouts.
    * - A1
      - serious
      - The transceiver's address bits can arrive several nanoseconds apart. A change from 3
@@ -179,8 +180,8 @@ cut added the address-skew case A1.
      - None needed: the closing delay (at least 37 ns over every corner, crossing and
        sample) filters a middle code held for up to 15 ns, and the gap grows by the skew.
      - The skew bench at every corner in CI, with rows of the project's own: at most one
-       channel conducting at once, and a gap of at least 20 ns (55.0 ns worst, at ff_hot,
-       extracted array).
+       channel conducting at once, and a gap of at least 20 ns (51.4 ns worst, at ss_hot,
+       extracted macro, CI run of commit af85974).
 
 The whole macro, charge injection and the modes
 -----------------------------------------------
@@ -206,8 +207,10 @@ the layout script and the sign-off configurations. Nothing was simulated.
        onto a bus that another mux drives, about 1.4 mA between two sources.
      - The enable's shifter must settle to "disabled" by design without vdd12, and the
        operating rule names out beside the inputs.
-     - None yet: the enable mode is the next step after the macro and lies beyond the
-       specification, so no run covers it and no row of signoff/pending stands for it.
+     - The enable's shifter (velsel_lsen) is held disabled by vdd12 itself (see R22). The
+       powerup bench with en low and a second 1 kOhm source on out at 0.2 V and at 3.1 V
+       gives 0 channels closed at every corner (row powerup_disabled, extracted macro,
+       CI run of commit af85974). The datasheet's operating rule names out beside the inputs.
    * - R16
      - serious
      - Once the macro is the drawn cell of the whole-circuit configuration, a gap fault
@@ -274,3 +277,77 @@ switch with its well devices at tt.
        100 us at 0.2 V and 125 C in doc/hold-record.rst (``make hold-record``, extracted
        array). The well_forward row holds the wells' forward bias during address changes at
        every corner.
+
+The enable, the integration views and velsel16d
+-----------------------------------------------
+
+The plan for the enable, the integration views and the 16-channel differential version was
+read by one reviewer with no part in it, by hand and with small runs of single cells on the
+kit's models. R27 was found in the gap bench's records of the CI run of commit 8608338.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R21
+     - serious
+     - With voltage across an open switch at 125 C, the pMOS drain junction into its well
+       (and below 3.3 V the pMOS in weak inversion) leaks far more than the bus leakage row
+       sees, where every node sits at 3.1 V. Eight open switches give up to about 60 nA at
+       the locked corners and 175 nA at ff with vdd33 = 3.135 V.
+     - The leakage into out with en low is held to 100 nA, 0.1 mV in the other
+       multiplexer's 1 kOhm source, a third of the 0.01% band. The fast, hot, low-supply
+       crossing is recorded.
+     - The leak bench with en low at 125 C, inputs at 3.1 V and out at 0.2 V and the
+       reverse, at every corner (row enable_off_leak, worst 34.7 nA at ff_cold and ff_hot,
+       extracted macro, CI run of commit af85974); the crossings record (doc/crossings.rst).
+   * - R22
+     - serious
+     - A stronger keeper does not set a latch's power-up state: at -40 C the first 0.3 V of
+       the vdd33 ramp decides it through node capacitance, so an enable shifter built like
+       the address shifters powers up enabled.
+     - velsel_lsen holds its output low from a small vdd33 gate that reads vdd12, with no
+       static current once vdd12 is up.
+     - benches/lsen.sp ramps vdd33 in 1 us and 1 ms with vdd12 absent at -40 and 125 C at
+       every corner (row lsen_hold, out at most 0.25 x vdd33, worst 0.220 at ss_hot and
+       125 C, schematic cell, CI run of commit af85974); the planted fault with the hold removed reads 1.0 and
+       is caught.
+   * - R23
+     - serious
+     - Two real-valued model outputs cannot drive one net in Icarus.
+     - The SystemVerilog model gets a logic output active and a resolver.
+     - Not built yet: the integration views follow the enable.
+   * - R24
+     - serious
+     - velsel16d's whole set of benches would add about 28 minutes of CI on 8 cores.
+     - velsel16d keeps in CI only what differs from velsel, and CI is held to 40 minutes.
+     - Not built yet. This run of velsel's three configurations took 24 minutes on 8 cores.
+   * - R25
+     - minor
+     - velsel16d's settling and leakage budgets left out the input side's capacitance and
+       took the leakage at 8 nA.
+     - Budgets of 140 ns and 8.3 nA.
+     - Not built yet.
+   * - R26
+     - minor
+     - In the enabled mux at 125 C the open channels' leakage flows through the selected
+       source and makes a static error that no row saw.
+     - A row holds it to 0.29 mV in both directions.
+     - The leak bench with the selected input at 0.2 V and the others at 3.1 V, and the
+       reverse, at every corner at 125 C (row leak_error, worst 0.032 mV at ff_cold and
+       ff_hot, extracted macro, CI run of commit af85974); the crossings record.
+   * - R27
+     - minor
+     - The opening edge kicks each switch's well above vdd33 through the pMOS's gate, 0.36 V
+       (ff_hot) to 0.48 V (ss_cold), which forward-biases the tie's drain in its vdd33 well,
+       and the well's forward-bias row did not see it.
+     - The row counts every junction on the well, the tie's drain included. The tie was
+       widened from 2 to 4 um and the gp pull-up narrowed from 30 to 4 um, after three
+       recorded attempts (design notes).
+     - bbm bench, row well_forward at every corner: worst 0.258 V at ff_cold (extracted
+       macro, CI run of commit af85974).
