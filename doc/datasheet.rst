@@ -124,11 +124,16 @@ switches sit at 0 V, and every pMOS switch conducts from an input above about
 ADC input, then reaches every input the same way, so out counts as an input
 in this rule.
 In the allowed order at most one channel conducts at any time (the power-up
-testbench). In the forbidden order, vdd33 last with the inputs live, all
+testbench). With en held low, no channel conducts at any time in the allowed
+order, even with a second 1 kOhm source on out at 0.2 V or 3.1 V and the
+inputs up before vdd12, because the enable's shifter stays disabled until
+vdd12 is up. In the forbidden order, vdd33 last with the inputs live, all
 eight channels conduct and up to 1.21 mA flows between two sources (ff_cold).
 
 Without the reference current the delay cells never close a switch, so
-every channel stays open until ibias is applied.
+every channel stays open until ibias is applied. The testbench with ibias
+open steps the address and finds no channel conducting within 10 us of each
+change at any corner.
 
 Using Velsel
 ------------
@@ -153,6 +158,51 @@ its switch never closes, and the gap grows by the skew.
    * - 1
      - 0 0 0 to 1 1 1
      - in0 to in7, the one whose number the address gives
+
+Drive en low to share the ADC's input with a second multiplexer. A falling
+en opens the selected channel within tOFF(EN), and a rising en closes the
+addressed channel after tON(EN), which includes the closing delay. When you
+disable one Velsel and enable another on the same bus with one edge, the
+difference tON(EN) - tOFF(EN) is the gap during which neither conducts. The
+figures below come from the enable testbench (benches/enable.py, extracted
+macro, CI run of commit af85974), each channel judged open below 1% of its
+on-conductance, with the inputs at 0.2 V and 3.1 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Worst
+     - Limit (own row)
+   * - tOFF(EN), en falling to the channel open
+     - 3.4 ns
+     - 5.8 ns (ss_hot)
+     - at most 20 ns
+   * - tON(EN), en rising to the channel closed
+     - 44.4 ns
+     - 43.1 to 45.8 ns over the corners
+     - none
+   * - tON(EN) - tOFF(EN)
+     - 41.1 ns
+     - 39.9 ns (ff_hot)
+     - at least 20 ns
+
+With en low every channel is open, but each open switch still leaks where a
+voltage lies across it. At 125 C with every input at 3.1 V and out held at
+0.2 V, or the reverse, at most 34.7 nA flows into out (ff process, leak
+testbench, same run; limit 100 nA), which makes 35 uV in the other
+multiplexer's 1 kOhm source. At the fast, hot crossing with vdd33 at
+3.135 V the open pMOS conducts below threshold and the figure rises
+(doc/crossings.rst). While enabled, the open channels' leakage flows through
+the selected source: with the selected input at 0.2 V and the others at
+3.1 V, or the reverse, the static error on out stays within 0.032 mV at
+125 C (limit 0.29 mV, the 0.01% band of a full-range step).
+
+An address glitch shorter than the closing delay never closes the channel it
+passes through: a 10 ns glitch raises that channel's conductance to at most
+0.001% of its on-conductance. The enable and the address may change
+together, in either order, and at most one channel conducts at any time.
 
 Feed ibias with 2 uA flowing into the pin, from a current source tied to
 vdd33 that keeps its output current with the pin at about 0.9 V. The
