@@ -165,7 +165,7 @@ addressed channel after tON(EN), which includes the closing delay. When you
 disable one Velsel and enable another on the same bus with one edge, the
 difference tON(EN) - tOFF(EN) is the gap during which neither conducts. The
 figures below come from the enable testbench (benches/enable.py, extracted
-macro, CI run of commit af85974), each channel judged open below 1% of its
+macro, CI run of commit 36a2ee8), each channel judged open below 1% of its
 on-conductance, with the inputs at 0.2 V and 3.1 V.
 
 .. list-table::
