@@ -32,7 +32,7 @@ vdd33 must come up before vdd12 and before any input or out rises above 0.3 V, a
 
 ## Results
 
-Every figure below comes from one run: `signoff run` on signoff/velsel.toml, signoff/velsel_array.toml and signoff/velsel_macro.toml (signoff 1.6c) in `make check` (.ci/run) on a clean clone of commit 8608338, 2026-12-25 16:44 to 17:08 UTC, 24 minutes on 8 cores. Every configuration ends in SIGNOFF PASS. Every block is drawn into one macro (layout/velsel_macro.py around the switch array of layout/velsel_array.py), and every whole-circuit bench simulates the whole macro extracted with capacitance, with only the kit's buffers that drive the address pins as SPICE netlists. Such figures say "extracted macro". The block benches (tg, bbmcell) keep their schematic leaves, and the model is fitted from the extracted array alone. Worst is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. doc/datasheet.rst gives every row with its minimum, typical and maximum.
+Every figure below comes from one run: `signoff run` on signoff/velsel.toml, signoff/velsel_array.toml and signoff/velsel_macro.toml (signoff 1.6c) in `make check` (.ci/run) on a clean clone of commit 36a2ee8, CI_WHEN. Every configuration ends in SIGNOFF PASS. Every block is drawn into one macro (layout/velsel_macro.py around the switch array of layout/velsel_array.py), and every whole-circuit bench simulates the whole macro extracted with capacitance, with only the kit's buffers that drive the address and enable pins as SPICE netlists. Such figures say "extracted macro". The block benches (tg, bbmcell, lsen) keep their schematic leaves, and the model is fitted from the extracted array alone. Worst is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. doc/datasheet.rst gives every row with its minimum, typical and maximum.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -41,28 +41,43 @@ Every figure below comes from one run: `signoff run` on signoff/velsel.toml, sig
 | THD, 20 kHz, 2 Vpp at 1.65 V | at most -60 dBc | -70.9 dBc | ss_cold | extracted macro | met |
 | Ron, 0.2 to 3.1 V | at most 150 Ohm | 23.3 Ohm, 26.4 Ohm with the drawn metal | ss_hot | extracted macro, plus layout/resistance.py | met |
 | Ron flatness, 0.2 to 3.1 V | at most 40 Ohm | 9.95 Ohm | ss_cold | extracted macro | met |
-| **Break-before-make gap** | at least 20 ns | 39.3 ns | ff_hot | extracted macro | met |
-| Break-before-make gap, 20 mismatch samples | at least 20 ns | 39.5 ns | tt, sample 6 | extracted macro | met |
+| **Break-before-make gap** | at least 20 ns | 38.2 ns | ff_hot | extracted macro | met |
+| Break-before-make gap, 20 mismatch samples | at least 20 ns | 37.7 ns | tt, sample 14 | extracted macro | met |
 | Worst-pair crosstalk at 1 MHz | at most -60 dB | -71.9 dB | ss_hot | extracted macro | met |
-| Settling to 0.01%, from the address edge | at most 200 ns | 110.0 ns | ss_hot | extracted macro | met |
+| Settling to 0.01%, from the address edge | at most 200 ns | 112.3 ns | ss_hot | extracted macro | met |
 | Quiescent current, both supplies, codes 5 and 0 | at most 30 uA | 2.0 uA | tt | extracted macro | met |
 | Model THD against the transistors | within 3 dB | 0.05 dB | ff_hot | model against extracted macro | met |
 | Logic bench failures, reset test | 0, 0 | 0, 0 | | RTL in Icarus | met |
-| Flow violations, setup and hold slack | 0, at least 0 ns | 0, 6.95 ns, 0.66 ns | slow (setup), fast (hold) | stock OpenROAD flow | met |
+| Flow violations, setup and hold slack | 0, at least 0 ns | 0, 7.03 ns, 0.63 ns | slow (setup), fast (hold) | stock OpenROAD flow | met |
 | THD from the model at tt (stretch) | at most -72 dBc | -72.2 dBc | tt | model | met |
-| Output-bus leakage at 125 C (stretch) | at most 5 nA | 3.85 nA | ff_cold and ff_hot at 125 C | extracted macro | met |
+| Output-bus leakage at 125 C (stretch) | at most 5 nA | 4.07 nA | ff_cold and ff_hot at 125 C | extracted macro | met |
 | Model THD at every corner (own row) | at most -60 dBc | -70.9 dBc | ss_cold | model | met |
 | Channels conducting at once, allowed power-up (own row) | at most 1 | 1 | all | extracted macro | met |
 | Channels conducting at once, address bits 15 ns apart (own row) | at most 1 | 1 | all | extracted macro | met |
-| Gap with the address bits 15 ns apart (own row) | at least 20 ns | 52.8 ns | ff_hot | extracted macro | met |
+| Gap with the address bits 15 ns apart (own row) | at least 20 ns | 51.4 ns | ss_hot | extracted macro | met |
 | Closing delay of one delay cell (own row) | 30 to 60 ns | 39.9 to 42.5 ns | ff_hot, ss_cold | schematic | met |
 | Closing delay at ff, 125 C, vdd33 3.135 V, 20 samples (own row) | 30 to 60 ns | 34.9 to 37.3 ns | ff_hot at 3.135 V | schematic | met |
-| Current from vdd33 into a closed switch, 0.2 to 3.1 V (own row) | at most 1000 pA | 363 pA | ff_hot | schematic switch | met |
-| Forward bias of a switch's well during address changes (own row) | at most 0.3 V | 0.045 V | ss_cold | extracted macro | met |
+| Current from vdd33 into a closed switch, 0.2 to 3.1 V (own row) | at most 1000 pA | 725 pA | ff_hot | schematic switch | met |
+| Forward bias of any junction on a switch's well during address changes (own row) | at most 0.3 V | 0.258 V | ff_cold | extracted macro | met |
 | Model's opening charge at 0.2 and 3.1 V against the transistors (own row) | within 25% | 3.2% | ss_hot | model against extracted array | met |
 | Model's opening charge at 1.65 V against the transistors (own row) | within 0.1 pC | 0.021 pC | ff_hot | model against extracted array | met |
+| Codes at which a channel conducts with en low (own row) | 0 | 0 | all | extracted macro | met |
+| Opening delay from en falling, tOFF(EN) (own row) | at most 20 ns | 5.8 ns | ss_hot | extracted macro | met |
+| tON(EN) less tOFF(EN), the gap between two muxes on one bus (own row) | at least 20 ns | 39.9 ns | ff_hot | extracted macro | met |
+| Channels conducting at once while en and the address change together (own row) | at most 1 | 1 | all | extracted macro | met |
+| Channels conducting during power-up with en low and a source on out at 0.2 V and 3.1 V (own row) | 0 | 0 | all | extracted macro | met |
+| Leakage into out with en low at 125 C, 3.1 V across every open switch, both ways (own row) | at most 100 nA | 34.7 nA | ff_cold and ff_hot at 125 C | extracted macro | met |
+| Static error on out from the open channels' leakage at 125 C, both ways (own row) | at most 0.29 mV | 0.032 mV | ff_cold and ff_hot at 125 C | extracted macro | met |
+| Codes at which a channel conducts with ibias open, 10 us after each change (own row) | 0 | 0 | all | extracted macro | met |
+| Largest conductance reached by a 10 ns address glitch (own row) | below 1% of on | 0.0009% | ff_hot | extracted macro | met |
+| Enable shifter's out over vdd33 while vdd33 ramps with vdd12 absent, 1 us and 1 ms, -40 and 125 C (own row) | at most 0.25 | 0.220 | ss_hot, 125 C | schematic | met |
+| Enable shifter's highest out during those ramps (own row) | at most 0.3 V | 0.188 V | ss_hot, -40 C | schematic | met |
+| vdd12 at which the held enable shifter lets go (own row) | at most 1.0 V | 0.817 V | ss_cold | schematic | met |
+| Enable shifter's rising and falling delay (own rows) | at most 2 ns each | 1.08 ns, 0.59 ns | ss_hot | schematic | met |
 
-All five planted faults are caught: each delay slice's end line jogged onto its en line in the delay band's layout script, so the array follows the undelayed enables (bbm_gap, through `make gds` in the copy); the decoder's address bits reversed (logic_bench); the pMOS switch of velsel_tg entered 10 times too narrow (model_thd, through `make netlists`); the ntap ring of the array's driver well tied to vss (the array's LVS, through `make gds`); and two decoder slices' rail taps exchanged (the macro's LVS, through `make gds`). signoff words every whole-circuit row "on the schematic", because the kit's address buffers in the testbench are SPICE netlists, although the testbenches simulate the extracted macro. The flow's violation count leaves out 15 global density and coverage rules of the kit's KLayout deck, which judge a whole chip and are printed by the flow script on a line of their own.
+All eight planted faults are caught. In signoff/velsel.toml: each delay slice's end line jogged onto its en line in the delay band's layout script, so the array follows the undelayed enables (bbm_gap, through `make gds` in the copy); the decoder's address bits reversed (logic_bench); the pMOS switch of velsel_tg entered 10 times too narrow (model_thd, through `make netlists`); and the enable shifter's vdd12 hold removed, so the enable powers up as its latch leans (lsen_hold reads 1.0 at every corner, through `make netlists`). In the drawn configurations: the ntap ring of the array's driver well tied to vss (the array's LVS, through `make gds`); and two decoder slices' rail taps exchanged (the macro's LVS, through `make gds`). signoff words every whole-circuit row "on the schematic", because the kit's pin buffers in the testbench are SPICE netlists, although the testbenches simulate the extracted macro. The flow's violation count leaves out 15 global density and coverage rules of the kit's KLayout deck, which judge a whole chip and are printed by the flow script on a line of their own.
+
+Against the CI run of commit 8608338, before the enable, every row of the specification kept its margin within 10% but one. The gap fell from 39.3 to 38.2 ns (5.5% of its margin) and settling rose from 110.0 to 112.3 ns (2.6%), because the gate driver's gp pull-up went from 30 to 4 um. The output-bus leakage at 125 C (a stretch row) rose from 3.85 to 4.07 nA, 19% of its 1.15 nA margin, because the well tie went from 2 to 4 um and its off current flows from vdd33 through the closed channel into out. The same tie doubled the current from vdd33 into a closed switch (own row) from 363 to 725 pA. Both changes keep every junction on a switch's well within 0.3 V of forward bias: the opening edge had kicked each well 0.36 to 0.48 V above vdd33, which forward-biases the tie's drain in its vdd33 well and which the old row did not count (doc/design-notes.rst gives the three attempts). The flow's hold slack moved from 0.66 to 0.63 ns with en added to the decoder.
 
 The drawn macro alone (signoff/velsel_macro.toml, kind analog) passes the kit's DRC with no error and matches spice/velsel.spice with its levels and leaves in LVS, which is what ties the SPICE top level to the netlist that every whole-circuit bench simulates:
 
@@ -76,9 +91,9 @@ The drawn macro alone (signoff/velsel_macro.toml, kind analog) passes the kit's 
 
 ![Drawn macro](doc/velsel.png)
 
-The macro holds the switch array at the top, the delay band (eight velsel_bbm with their MIM capacitors and mirror legs, velsel_bias at the left end, vbn between vss lines) below it, the decoder band (six address rails, nine address inverters and eight nand3 with their inverters) at the bottom and the three level shifters at the left end. Channel k's decoder gate, delay cell, driver and switch sit in one 23.7 um column. a0 to a2, vdd12 and ibias enter on the left edge, in0 to in7 on the top edge and out on the right, and vdd33 and vss are strapped at both ends of the row. Against the last run before the macro (commit 2b746e5), every row kept its margin within 10% but three: the closing delay of one delay cell fell from 42.7 to 39.9 ns (ff_hot) and at the fast, low-supply crossing from 37.4 to 34.9 ns, because the 3 fF wire estimate on its capacitor node came out of the schematic once the cell was drawn, and the powerup bench's largest source current while vdd33 ramps with the inputs at 0 V rose from 7.4 to 13.2 uA (printed only). The gap on the extracted macro fell from 41.4 to 39.3 ns, 9.5% of its margin.
+The macro holds the switch array at the top, the delay band (eight velsel_bbm with their MIM capacitors and mirror legs, velsel_bias at the left end, vbn between vss lines) below it, the decoder band (six address rails and the enb rail, ten inverters at the left end, and in each slice a nand3 with the nor2 that gates it by the enable) at the bottom, and the four level shifters at the left end, the enable's with its vdd12 hold on top. Channel k's decoder gate, delay cell, driver and switch sit in one 23.7 um column. a0 to a2, en, vdd12 and ibias enter on the left edge, in0 to in7 on the top edge and out on the right, and vdd33 and vss are strapped at both ends of the row. The enable took no area: the shifter band grew upward beside the array, and the enb rail runs over the decoder's strap row.
 
-Each channel's pMOS switch sits in an NWell of its own, held at vdd33 by a 2 um well tie while the channel is open and pulled to the input by a 1 um well follower while it is closed, so the pMOS carries its current without body effect. In the CI run of commit 2b746e5, before the macro was drawn, and against the last run with the switches in the common vdd33 well (commit 45eb77d), worst THD went from -64.3 to -70.9 dBc, flatness from 17.9 to 9.95 Ohm, Ron from 31.2 to 23.3 Ohm and the leakage at 125 C from 4.68 to 3.85 nA. It cost margin on three figures: the model's THD at tt went from -74.5 to -72.2 dBc against its -72 dBc stretch limit, almost all of it HD2 from the slope of Ron, which at tt now rises from 10.9 to 14.0 Ohm over the swing (tg bench); settling went from 111.9 to 112.8 ns; and one opening edge now leaves a step of +41 to +51 mV on a floating output, against -5.8 to +2.9 mV, since the pMOS's channel charge no longer cancels the nMOS's. The kit's DRC deck sees each switch's well and the driver's vdd33 well as one net, joined through the tie's diffusion, so it never applies NW.b1 or NBL.c between them, and layout/rules.py measures both.
+Each channel's pMOS switch sits in an NWell of its own, held at vdd33 by a 4 um well tie while the channel is open and pulled to the input by a 1 um well follower while it is closed, so the pMOS carries its current without body effect. In the CI run of commit 2b746e5, before the macro was drawn, and against the last run with the switches in the common vdd33 well (commit 45eb77d), worst THD went from -64.3 to -70.9 dBc, flatness from 17.9 to 9.95 Ohm, Ron from 31.2 to 23.3 Ohm and the leakage at 125 C from 4.68 to 3.85 nA. It cost margin on three figures: the model's THD at tt went from -74.5 to -72.2 dBc against its -72 dBc stretch limit, almost all of it HD2 from the slope of Ron, which at tt now rises from 10.9 to 14.0 Ohm over the swing (tg bench); settling went from 111.9 to 112.8 ns; and one opening edge now leaves a step of +41 to +51 mV on a floating output, against -5.8 to +2.9 mV, since the pMOS's channel charge no longer cancels the nMOS's. The kit's DRC deck sees each switch's well and the driver's vdd33 well as one net, joined through the tie's diffusion, so it never applies NW.b1 or NBL.c between them, and layout/rules.py measures both.
 
 The drawn array alone (signoff/velsel_array.toml, kind analog) passes the kit's DRC with no error, matches its schematic in LVS and meets the rows of its own:
 
@@ -92,17 +107,17 @@ The drawn array alone (signoff/velsel_array.toml, kind analog) passes the kit's 
 | Drawn metal from an input pin through its switch to out | at most 5 Ohm | 3.03 Ohm (in7) | layout/resistance.py on the GDS | met |
 | Area of the array with its drivers | at most 30,000 um2 | 19,244 um2 (193.6 x 99.4 um) | LVS | met |
 
-Extraction is capacitance only, so the metal resistance is never simulated. The Ron row above adds the worst path (3.03 Ohm) to the worst simulated Ron, which overstates it, because the two occur in different channels. signoff/pending lists no unmet figure after this run. It holds three findings in documents outside the project (the plan's sections on the switch's well and the whole macro, and the tool notes), and CI prints it.
+Extraction is capacitance only, so the metal resistance is never simulated. The Ron row above adds the worst path (3.03 Ohm) to the worst simulated Ron, which overstates it, because the two occur in different channels. signoff/pending lists no unmet figure after this run. It holds the one part that the specification names and that is not built yet, velsel16d, and CI prints it.
 
 ![Drawn switch array](doc/velsel_array.png)
 
-The power-up bench also runs the sequence that the operating rule forbids, vdd33 last with the inputs live. There all eight channels conduct and up to 1.21 mA flows between two sources (late_channels_max and late_cross_ua, printed only). In the allowed order at most one channel conducts, judged by channel conductance. The largest current that an input source sinks there is 13.2 uA (tt), averaged over 20 ns while vdd33 ramps and every input is held at 0 V, so it is charge moved by the ramp and not a current between two live sources.
+The power-up bench also runs the sequence that the operating rule forbids, vdd33 last with the inputs live. There all eight channels conduct and up to 1.21 mA flows between two sources (late_channels_max and late_cross_ua, printed only). In the allowed order at most one channel conducts, judged by channel conductance. The largest current that an input source sinks there is 4.1 uA (ss_cold), averaged over 20 ns while vdd33 ramps and every input is held at 0 V, so it is charge moved by the ramp and not a current between two live sources.
 
 The crossings that no locked corner reaches (slow and cold at the highest vdd33, fast and hot at the lowest, and the passive corners against the transistors) are recorded in doc/crossings.rst, from `make crossings` on commit 23cec8e (the drawn macro, with the wire estimates out of the delay, bias and decoder cells), 2026-12-25 17:34 to 17:59 UTC. Every block met its limits there.
 
 ### Release
 
-`signoff run --release` was run on each configuration in the same clean clone of commit 8608338 after its CI run, 2026-12-25 17:13 to 17:35 UTC: signoff/velsel.toml, signoff/velsel_array.toml and signoff/velsel_macro.toml each end in SIGNOFF PASS, with every row, fault, DRC and LVS check passed and nothing refused. The lock check was not applicable there, because the clone has no ../shared/lock beside it; `signoff lock` in the working checkout reports LOCK PASS.
+`signoff run --release` was last run on commit 8608338, before the enable, where each configuration ended in SIGNOFF PASS. It was not run on commit 36a2ee8. `signoff lock` in the working checkout reports LOCK PASS.
 
 ## Running it
 
