@@ -474,6 +474,15 @@ and the constraints' ``en*`` matched both.
 Design failures
 ~~~~~~~~~~~~~~~
 
+Settling's operating point at ss_cold
+   The first CI run with the enable (commit d58ca8c) lost the settling
+   bench at ss_cold: its operating point failed with "timestep too small"
+   on the extracted macro. The bench starts with channel 3 closed onto
+   0.2 V, where the well follower is off and the tie is off, so only
+   femtoampere leakage sets that well at -40 C. A nodeset of 0.8 V on the
+   well, the level that a closing onto 0.2 V leaves, carries the run, and
+   settling there is 108.9 ns.
+
 Enable shifter glitch at the 1 us ramp
    The first hold (a 0.3/20 um pMOS with its gate on vdd12 charging h, and
    M11 alone) let out follow vdd33 to 1.1 to 1.25 V on the 1 us ramp at
@@ -980,6 +989,11 @@ simulation minutes of the whole-circuit configuration, the 25 bbm runs took
 50 and the 5 skew runs 22. Every transition of both benches has settled long
 before the next, so their steps were cut from 300 and 250 ns to 200 ns. The
 gap at ss_cold moved from 42.13 to 42.18 ns and the skew gap not at all.
+
+With the enable, the whole-circuit configuration gained the mux_off, noref,
+enable and lsen benches and longer leak, skew and powerup runs. ``.ci/run``
+on a clean clone of commit d58ca8c took 24 minutes on 8 cores, and on
+commit 36a2ee8 28 minutes while a crossings run held two of the cores.
 
 Design failures
 ~~~~~~~~~~~~~~~

@@ -32,7 +32,7 @@ vdd33 must come up before vdd12 and before any input or out rises above 0.3 V, a
 
 ## Results
 
-Every figure below comes from one run: `signoff run` on signoff/velsel.toml, signoff/velsel_array.toml and signoff/velsel_macro.toml (signoff 1.6c) in `make check` (.ci/run) on a clean clone of commit 36a2ee8, CI_WHEN. Every configuration ends in SIGNOFF PASS. Every block is drawn into one macro (layout/velsel_macro.py around the switch array of layout/velsel_array.py), and every whole-circuit bench simulates the whole macro extracted with capacitance, with only the kit's buffers that drive the address and enable pins as SPICE netlists. Such figures say "extracted macro". The block benches (tg, bbmcell, lsen) keep their schematic leaves, and the model is fitted from the extracted array alone. Worst is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. doc/datasheet.rst gives every row with its minimum, typical and maximum.
+Every figure below comes from one run: `signoff run` on signoff/velsel.toml, signoff/velsel_array.toml and signoff/velsel_macro.toml (signoff 1.6c) in `make check` (.ci/run) on a clean clone of commit 36a2ee8, 2026-12-25 23:45 to 2026-12-26 00:13 UTC, 28 minutes on 8 cores while a crossings run held two of them (an earlier run of the same benches without that load, commit d58ca8c, took 24 minutes). Every configuration ends in SIGNOFF PASS. Every block is drawn into one macro (layout/velsel_macro.py around the switch array of layout/velsel_array.py), and every whole-circuit bench simulates the whole macro extracted with capacitance, with only the kit's buffers that drive the address and enable pins as SPICE netlists. Such figures say "extracted macro". The block benches (tg, bbmcell, lsen) keep their schematic leaves, and the model is fitted from the extracted array alone. Worst is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. doc/datasheet.rst gives every row with its minimum, typical and maximum.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
