@@ -15,7 +15,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/gds/velsel_array.gds
 BANDS := velsel_delays velsel_decoder velsel_shifters
 
-.PHONY: all netlists gds layout-png setup demo test pending signoff crossings thd-long flow gap-temp curves model-run model-records hold-record datasheet-rows check clean
+.PHONY: all netlists gds layout-png setup demo test pending signoff crossings thd-long flow gap-temp curves model-run model-records hold-record caps datasheet-rows check clean
 
 all: netlists gds
 
@@ -97,6 +97,10 @@ hold-record: netlists gds
 	rm -rf build/hold
 	signoff sim signoff/velsel.toml hold --corner ss_hot,ff_hot $(SIM_FLAGS) --out build/hold
 	$(PYTHON) tools/hold_record.py build/hold/spec/hold --record doc/hold-record.rst --command "make hold-record$(if $(SIM_FLAGS), SIM_FLAGS=$(SIM_FLAGS))"
+
+# Pin capacitances of the extracted macro at every corner, for the datasheet (outside CI)
+caps: netlists gds
+	signoff sim signoff/velsel.toml caps --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/caps
 
 # Datasheet rows from the tables that signoff run left in build/signoff; it runs no signoff itself
 datasheet-rows:
