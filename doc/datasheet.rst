@@ -227,6 +227,37 @@ array" means that the drawn switch array is simulated alone.
 
 .. include:: datasheet-rows.rst
 
+Capacitances
+------------
+
+Each capacitance is the imaginary part of the admittance at the pin at
+1 MHz, from an AC run of the extracted macro with every input and out at
+1.65 V (``make caps``, benches/caps.sp, commit 2fc5b69). The largest values
+over the five corners occur at ss_hot, with the slow capacitor corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitance
+     - Condition
+     - tt
+     - ss_hot
+   * - Input of an off channel, CS(OFF)
+     - another channel selected, out held at 1.65 V
+     - 0.20 pF
+     - 0.21 pF
+   * - out, every channel off, CD(OFF)
+     - en low, inputs held through their 1 kOhm sources
+     - 1.56 pF
+     - 1.62 pF
+   * - out, one channel on, CD(ON)
+     - channel 2 selected, its input left open
+     - 2.34 pF
+     - 2.35 pF
+
+The ADC sees CD(OFF) of each disabled Velsel that shares its input, and
+CD(ON) of the enabled one.
+
 On-resistance
 -------------
 
