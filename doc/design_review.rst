@@ -127,8 +127,8 @@ cut added the address-skew case A1.
        inside, so the extracted array has 216 devices. The THD record is a 1 us lead and one
        whole period, and the 250 us record is the make target ``thd-long``.
      - At tt on the schematic, the short and the long record give the same THD within
-       0.01 dB (-77.73 dBc, ``make thd-long``). The per-bench times of the first CI run with
-       the extracted array are in the design notes.
+       0.01 dB (-77.73 dBc, ``make thd-long``). The CI time with the extracted macro is in
+       the design notes.
    * - R10
      - serious
      - The switch sits near 1.50 V, not 1.65 V, because the DC through the load drops across
