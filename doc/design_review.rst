@@ -59,7 +59,7 @@ does not exist; its item stands in ``signoff/pending``.
      - bbmcell row (t_close window) at every corner in CI, and the row bbm_close_fast_low
        at that crossing with 20 mismatch samples (34.9 to 37.3 ns, CI run of commit 36a2ee8). The crossings record
        (``make crossings``, doc/crossings.rst) adds the whole-circuit gap there with 20
-       samples (35.2 to 38.7 ns).
+       samples (32.3 to 34.8 ns, ``make crossings`` on commit af85974).
    * - R5
      - serious
      - With vdd33 late and inputs live, every pMOS switch conducts, because its gate and
@@ -305,7 +305,9 @@ kit's models. R27 was found in the gap bench's records of the CI run of commit 8
        crossing is recorded.
      - The leak bench with en low at 125 C, inputs at 3.1 V and out at 0.2 V and the
        reverse, at every corner (row enable_off_leak, worst 34.7 nA at ff_cold and ff_hot,
-       extracted macro, CI run of commit 36a2ee8); the crossings record (doc/crossings.rst).
+       extracted macro, CI run of commit 36a2ee8); the crossings record (doc/crossings.rst,
+       commit af85974): 131 to 159 nA at ff, vdd33 = 3.135 V and 125 C, recorded as a miss of
+       that row.
    * - R22
      - serious
      - A stronger keeper does not set a latch's power-up state: at -40 C the first 0.3 V of
@@ -340,7 +342,8 @@ kit's models. R27 was found in the gap bench's records of the CI run of commit 8
      - A row holds it to 0.29 mV in both directions.
      - The leak bench with the selected input at 0.2 V and the others at 3.1 V, and the
        reverse, at every corner at 125 C (row leak_error, worst 0.032 mV at ff_cold and
-       ff_hot, extracted macro, CI run of commit 36a2ee8); the crossings record.
+       ff_hot, extracted macro, CI run of commit 36a2ee8); 0.144 mV at the fast, hot,
+       low-supply crossing (doc/crossings.rst).
    * - R27
      - minor
      - The opening edge kicks each switch's well above vdd33 through the pMOS's gate, 0.36 V

@@ -107,13 +107,13 @@ The drawn array alone (signoff/velsel_array.toml, kind analog) passes the kit's 
 | Drawn metal from an input pin through its switch to out | at most 5 Ohm | 3.03 Ohm (in7) | layout/resistance.py on the GDS | met |
 | Area of the array with its drivers | at most 30,000 um2 | 19,244 um2 (193.6 x 99.4 um) | LVS | met |
 
-Extraction is capacitance only, so the metal resistance is never simulated. The Ron row above adds the worst path (3.03 Ohm) to the worst simulated Ron, which overstates it, because the two occur in different channels. signoff/pending lists no unmet figure after this run. It holds the one part that the specification names and that is not built yet, velsel16d, and CI prints it.
+Extraction is capacitance only, so the metal resistance is never simulated. The Ron row above adds the worst path (3.03 Ohm) to the worst simulated Ron, which overstates it, because the two occur in different channels. signoff/pending lists no unmet row of signoff after this run. It holds the gate driver's miss at the fast, hot crossing and the one part that the specification names and that is not built yet, velsel16d, and CI prints it.
 
 ![Drawn switch array](doc/velsel_array.png)
 
 The power-up bench also runs the sequence that the operating rule forbids, vdd33 last with the inputs live. There all eight channels conduct and up to 1.21 mA flows between two sources (late_channels_max and late_cross_ua, printed only). In the allowed order at most one channel conducts, judged by channel conductance. The largest current that an input source sinks there is 4.1 uA (ss_cold), averaged over 20 ns while vdd33 ramps and every input is held at 0 V, so it is charge moved by the ramp and not a current between two live sources.
 
-The crossings that no locked corner reaches (slow and cold at the highest vdd33, fast and hot at the lowest, and the passive corners against the transistors) are recorded in doc/crossings.rst, from `make crossings` on commit 23cec8e (the drawn macro, with the wire estimates out of the delay, bias and decoder cells), 2026-12-25 17:34 to 17:59 UTC. Every block met its limits there.
+The crossings that no locked corner reaches (slow and cold at the highest vdd33, fast and hot at the lowest, and the passive corners against the transistors) are recorded in doc/crossings.rst, from `make crossings` on a clean clone of commit af85974 (the same circuits and testbenches as commit 36a2ee8), 2026-12-25 23:44 to 2026-12-26 00:19 UTC. Two figures miss there. With en low and 3.1 V across every open switch, 131 to 159 nA flows into out at ff, 125 C and vdd33 = 3.135 V, where the open pMOS conducts below threshold, against the 100 nA row that holds at the locked corners (34.7 nA worst). The gate driver opens in 3.52 ns there, after its own 1.10 ns closing edge, because of the 4 um gp pull-up; the whole-circuit gap at that crossing stays 32.3 to 34.8 ns over 20 samples, and signoff/pending lists the miss. The enable shifter holds and switches at the slow, cold crossing (hold ratio 0.216, release at 0.84 V of vdd12), and the static error stays within 0.144 mV at the fast, hot crossing.
 
 ### Release
 
