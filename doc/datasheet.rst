@@ -193,8 +193,9 @@ voltage lies across it. At 125 C with every input at 3.1 V and out held at
 0.2 V, or the reverse, at most 34.7 nA flows into out (ff process, leak
 testbench, same run; limit 100 nA), which makes 35 uV in the other
 multiplexer's 1 kOhm source. At the fast, hot crossing with vdd33 at
-3.135 V the open pMOS conducts below threshold and the figure rises
-(doc/crossings.rst). While enabled, the open channels' leakage flows through
+3.135 V the open pMOS conducts below threshold and the figure rises to
+159 nA (doc/crossings.rst), above the 100 nA that holds at the locked
+corners. While enabled, the open channels' leakage flows through
 the selected source: with the selected input at 0.2 V and the others at
 3.1 V, or the reverse, the static error on out stays within 0.032 mV at
 125 C (limit 0.29 mV, the 0.01% band of a full-range step).
