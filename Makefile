@@ -15,7 +15,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/gds/velsel_array.gds
 BANDS := velsel_delays velsel_decoder velsel_shifters
 
-.PHONY: all netlists gds layout-png setup demo test pending signoff crossings thd-long flow gap-temp curves model-run model-records hold-record caps datasheet-rows check clean
+.PHONY: all netlists gds extract layout-png setup demo test pending signoff crossings thd-long flow gap-temp curves model-run model-records hold-record caps datasheet-rows check clean
 
 all: netlists gds
 
@@ -36,6 +36,10 @@ gds:
 	@for band in $(BANDS); do $(KLAYOUT) -r layout/$$band.py -rd output=build/gds/$$band.gds && test -s build/gds/$$band.gds || exit 1; done
 	$(KLAYOUT) -r layout/velsel_macro.py -rd output=build/gds/velsel.gds
 	@test -s build/gds/velsel.gds
+
+# Extract the drawn macro with its wiring capacitance into build/extracted/velsel.spice
+extract: netlists gds
+	signoff extract signoff/velsel_macro.toml velsel
 
 # Pictures of the drawn array and the macro for the docs
 layout-png: gds
