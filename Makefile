@@ -11,13 +11,14 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/gds/velsel_array.gds
 BANDS := velsel_delays velsel_decoder velsel_shifters
 
-.PHONY: all netlists gds layout-png setup demo test pending signoff crossings thd-long flow gap-temp curves model-run model-records hold-record datasheet-rows check clean
+.PHONY: all netlists gds lef layout-png setup demo test pending signoff crossings thd-long flow gap-temp curves model-run model-records hold-record datasheet-rows check clean
 
-all: netlists gds
+all: netlists gds lef
 
 netlists: $(NETLISTS)
 
@@ -37,6 +38,14 @@ gds:
 	$(KLAYOUT) -r layout/velsel_macro.py -rd output=build/gds/velsel.gds
 	@test -s build/gds/velsel.gds
 
+# Write the macro's LEF abstract with Magic, keeping Magic's own output in a log
+lef: gds
+	@mkdir -p build/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/velsel_lef.tcl build/gds/velsel.gds build/lef/velsel.lef </dev/null >build/lef/velsel_lef.log 2>&1 \
+		|| { tail -n 20 build/lef/velsel_lef.log; exit 1; }
+	@grep -a '^velsel_lef.tcl:' build/lef/velsel_lef.log
+	@test -s build/lef/velsel.lef
+
 # Pictures of the drawn array and the macro for the docs
 layout-png: gds
 	$(KLAYOUT) -r tools/plot_layout.py -rd gds=$(GDS) -rd png=doc/velsel_array.png
@@ -53,14 +62,14 @@ demo: setup netlists gds
 	signoff sim signoff/velsel.toml mux --corner tt --out build/demo
 	$(PYTHON) tools/plot_mux.py build/demo/spec/mux/tt/mux.dat build/demo/mux.png
 
-test: netlists gds
+test: netlists gds lef
 	$(PYTHON) -m pytest -q tests
 
 pending:
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: netlists gds
+signoff: netlists gds lef
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 # Run each block's shortest bench at the crossings that no locked corner reaches (outside CI)
