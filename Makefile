@@ -40,7 +40,7 @@ gds:
 
 # Write the macro's LEF abstract with Magic, keeping Magic's own output in a log
 lef: gds
-	@mkdir -p build/lef
+	@mkdir -p build/lef && rm -f build/lef/velsel.lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/velsel_lef.tcl build/gds/velsel.gds build/lef/velsel.lef </dev/null >build/lef/velsel_lef.log 2>&1 \
 		|| { tail -n 20 build/lef/velsel_lef.log; exit 1; }
 	@grep -a '^velsel_lef.tcl:' build/lef/velsel_lef.log
