@@ -378,6 +378,12 @@ Icarus limits
    ``$isunknown`` on an unpacked array element and a variable index into a
    packed two-dimensional array failed, so the reset test uses flat vectors.
 
+LEF pins lost or merged
+   Magic's ``cellname list exists`` returns a name, not 1, so a test of it
+   raised a Tcl error after which Magic exited 0, and two ports given one
+   index became one pin. The LEF script catches every error and exits 1,
+   and renumbers the ports from a free range first.
+
 Planted fault lost its context
    The model fault's patch carried the nMOS line as context and stopped
    applying when the nMOS changed. Every fault patch is checked with
