@@ -15,7 +15,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/gds/velsel_array.gds
 BANDS := velsel_delays velsel_decoder velsel_shifters
 
-.PHONY: all netlists gds layout-png setup demo test pending signoff crossings thd-long flow gap-temp curves model-run model-records hold-record datasheet-rows check clean
+.PHONY: all netlists gds layout-png setup demo test pending signoff crossings thd-long flow gap-temp curves model-run model-records hold-record check clean
 
 all: netlists gds
 
@@ -97,10 +97,6 @@ hold-record: netlists gds
 	rm -rf build/hold
 	signoff sim signoff/velsel.toml hold --corner ss_hot,ff_hot $(SIM_FLAGS) --out build/hold
 	$(PYTHON) tools/hold_record.py build/hold/spec/hold --record doc/hold-record.rst --command "make hold-record$(if $(SIM_FLAGS), SIM_FLAGS=$(SIM_FLAGS))"
-
-# Datasheet rows from the tables that signoff run left in build/signoff; it runs no signoff itself
-datasheet-rows:
-	$(PYTHON) tools/datasheet_rows.py build/signoff --record doc/datasheet-rows.rst --run "signoff run on each configuration into build/signoff, checkout at commit $$(git rev-parse --short HEAD), tables read $$(date -u '+%Y-%m-%d %H:%M') UTC"
 
 # Everything that CI runs, in this order
 check: setup test pending signoff

@@ -213,19 +213,15 @@ source impedance of each input adds to the switch's Ron.
 Electrical characteristics
 --------------------------
 
-The tables below are generated from one sign-off run (tools/datasheet_rows.py,
-``make datasheet-rows``). They give every row of the specification and every
-row of the project's own, with its limit, its lowest, typical (tt) and
-highest value over the corners, the corner of the worst value, and its
-source. The corners are tt (27 C, 3.3 V and 1.2 V), ss_hot and ss_cold
-(slow process, 125 C and -40 C, 3.135 V and 1.08 V, slow passives), and
-ff_cold and ff_hot (fast process, -40 C and 125 C, 3.465 V and 1.32 V, fast
-passives). "Extracted macro" means that the whole drawn macro, extracted with
-its capacitance, is simulated, with only the kit's buffers that drive the
-address pins in the testbench taken from their SPICE netlist. "Extracted
-array" means that the drawn switch array is simulated alone.
-
-.. include:: datasheet-rows.rst
+The results table of README.md gives every row of the specification and
+every row of the project's own with its limit, its worst value and where it
+occurred, from the CI run of commit 36a2ee8 (``make check`` on a clean
+clone). For the value at each corner, run ``signoff run`` on a
+configuration. It leaves the full table in build/signoff/NAME/spec/table.md,
+where NAME is velsel, velsel_array or velsel_macro. The corners are tt
+(27 C, 3.3 V and 1.2 V), ss_hot and ss_cold (slow process, 125 C and -40 C,
+3.135 V and 1.08 V, slow passives), and ff_cold and ff_hot (fast process,
+-40 C and 125 C, 3.465 V and 1.32 V, fast passives).
 
 On-resistance
 -------------
@@ -275,7 +271,7 @@ from a 1 kOhm source into 10 kOhm and 5 pF. The switch's Ron changes over
 the swing, and the 149 uA that flows into the load turns that change into
 harmonics, mostly HD2 and HD3. The slow corners are worst. Longer records come
 from the model, which agrees with the transistors within a small fraction of a
-decibel at every corner (model_agree above).
+decibel at every corner (row model_agree).
 
 .. image:: model_thd_amplitude.png
 
@@ -341,8 +337,8 @@ moves little with temperature.
 
 These figures are from the extracted macro, with mismatch left out, made by
 ``make gap-temp`` on commit 8608338; doc/gap-temperature.rst names each run.
-The limit is at least 20 ns. Mismatch moves the gap by up to about 1.5 ns at
-tt (the 20-sample row in the tables above, 39.5 to 41.8 ns against 41.0 ns
+The limit is at least 20 ns. Mismatch moves the gap by up to about 2.1 ns at
+tt (the 20-sample row of the CI run above, 37.7 to 41.2 ns against 39.8 ns
 without mismatch).
 
 .. image:: gap_temperature.png
@@ -430,7 +426,7 @@ extracted macro, against 111.9 ns before the well). When a channel closes onto a
 returns the well's charge into that input: 0.17 to 0.32 pC over the corners
 (tg bench, schematic switch), against 0.20 to 0.27 pC without the well.
 
-The leakage row above is taken with every input and the output at 3.1 V. At
+The leakage row (leak_hot) is taken with every input and the output at 3.1 V. At
 125 C it is 3.85 nA at the fast corners and 0.43 nA at the slow corners.
 
 Area and layout
@@ -504,8 +500,7 @@ judged:
 
 * signoff words the status of every whole-circuit row "on the schematic",
   because the kit's address buffers in the testbench are SPICE netlists,
-  although the testbenches simulate the extracted macro. The source column
-  of the tables is taken from each run's own netlist.
+  although the testbenches simulate the extracted macro.
 * The flow's violation count leaves out the 15 chip-level density and
   coverage rules of the kit's KLayout deck (see Decoder logic).
 * The kit's DRC deck joins each switch's well and the driver's vdd33 well

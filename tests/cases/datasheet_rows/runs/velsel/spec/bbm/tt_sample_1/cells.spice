@@ -1,2 +1,0 @@
-* The cells of bench bbm
-* velsel_array, extracted by Magic

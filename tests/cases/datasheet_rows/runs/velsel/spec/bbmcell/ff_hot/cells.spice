@@ -1,2 +1,0 @@
-* The cells of bench bbmcell
-* velsel_bbm

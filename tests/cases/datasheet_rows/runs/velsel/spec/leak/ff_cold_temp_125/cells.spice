@@ -1,2 +1,0 @@
-* The cells of bench leak
-* velsel_array, extracted by Magic

@@ -1,2 +1,0 @@
-* The cells of bench ron
-* velsel_array, extracted by Magic
