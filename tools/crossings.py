@@ -44,17 +44,7 @@ VALUE = re.compile(rf"^(\w+)=(?:(none)|({NUMBER})|({NUMBER})\.\.({NUMBER})(?:\(s
 
 Figure = collections.namedtuple("Figure", "numbers text sigma")
 Group = collections.namedtuple("Group", "label mismatch figures fault", defaults=[""])
-
-
-@dataclasses.dataclass(frozen=True)
-class Crossing:
-    key: str
-    title: str
-    process: str
-    vdd33: float
-    vdd12: float
-    temp: int
-    reach: str
+Crossing = collections.namedtuple("Crossing", "key title process vdd33 vdd12 temp reach")
 
 
 @dataclasses.dataclass
