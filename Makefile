@@ -16,7 +16,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/gds/velsel_array.gds
 BANDS := velsel_delays velsel_decoder velsel_shifters
 
-.PHONY: all netlists gds lef extract layout-png setup demo test pending signoff crossings thd-long flow gap-temp curves model-run model-records hold-record caps datasheet-rows check clean
+.PHONY: all netlists gds lef extract layout-png setup demo test pending signoff crossings thd-long flow gap-temp curves model-run model-records hold-record caps check clean
 
 all: netlists gds lef
 
@@ -114,10 +114,6 @@ hold-record: netlists gds
 # Pin capacitances of the extracted macro at every corner, for the datasheet (outside CI)
 caps: netlists gds
 	signoff sim signoff/velsel.toml caps --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/caps
-
-# Datasheet rows from the tables that signoff run left in build/signoff; it runs no signoff itself
-datasheet-rows:
-	$(PYTHON) tools/datasheet_rows.py build/signoff --record doc/datasheet-rows.rst --run "signoff run on each configuration into build/signoff, checkout at commit $$(git rev-parse --short HEAD), tables read $$(date -u '+%Y-%m-%d %H:%M') UTC"
 
 # Everything that CI runs, in this order
 check: setup test pending signoff
