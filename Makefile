@@ -15,7 +15,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/gds/velsel_array.gds
 BANDS := velsel_delays velsel_decoder velsel_shifters
 
-.PHONY: all netlists gds layout-png setup demo test pending signoff crossings thd-long flow gap-temp curves model-run model-records hold-record datasheet-rows check clean
+.PHONY: all netlists gds layout-png setup demo test pending signoff crossings thd-long flow gap-temp curves model-run model-records rtl-params hold-record datasheet-rows check clean
 
 all: netlists gds
 
@@ -91,6 +91,12 @@ model-run: netlists gds
 # THD against amplitude and frequency, Ron against voltage and temperature, and the opening charge, from those runs
 model-records: model-run
 	$(PYTHON) tools/model_records.py build/model-$(CORNER)/spec/model/$(CORNER) --sweep build/model-$(CORNER)/spec/charge_sweep/$(CORNER) --doc doc --command "make model-records CORNER=$(CORNER)$(if $(SIM_FLAGS), SIM_FLAGS=$(SIM_FLAGS))"
+
+# Fit the switch at tt and write the SystemVerilog model's parameters with its Ron table from that fit (outside CI)
+rtl-params: netlists gds
+	rm -rf build/rtl-params
+	signoff sim signoff/velsel.toml model --corner tt $(SIM_FLAGS) --out build/rtl-params
+	$(PYTHON) model/velsel_model_params.py build/rtl-params/spec/model/tt/model_parameters.json rtl/velsel_model_params.svh --run "signoff sim signoff/velsel.toml model --corner tt$(if $(SIM_FLAGS), $(SIM_FLAGS)) on commit $$(git rev-parse --short HEAD), $$(date -u '+%Y-%m-%d %H:%M') UTC"
 
 # Well's held level and opening charge after 1 us and 100 us holds at 0.2 V and 125 C (outside CI)
 hold-record: netlists gds
