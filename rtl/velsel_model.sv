@@ -53,7 +53,7 @@ module velsel_model
 
   // Delay the closing and opening edges
   // The delays are inertial, so a request or an enable pulse shorter than its closing delay never
-  // closes a channel, as in the delay cells.
+  // closes a channel, as in the delay cells. A low pulse of en shorter than tOFF(EN) is ignored too.
   for (genvar channel = 0; channel < 8; channel++) begin : delay
     assign #(CLOSE_DELAY_NS, OPEN_DELAY_NS) request_late[channel] = request[channel];
   end

@@ -12,6 +12,7 @@ module velsel_resolver #(
   timeunit 1ns;
   timeprecision 1ps;
 
+  // Refuse a net with one mux
   initial begin
     if (N < 2)
       $fatal(1, "velsel_resolver: N = %0d, at least 2 muxes must share the net", N);
