@@ -32,7 +32,7 @@ vdd33 must come up before vdd12 and before any input or out rises above 0.3 V, a
 
 ## Results
 
-Every figure below comes from one run: `signoff run` on signoff/velsel.toml, signoff/velsel_array.toml and signoff/velsel_macro.toml (signoff 1.6c) in `make check` (.ci/run) on a clean clone of commit 36a2ee8, 2026-12-25 23:45 to 2026-12-26 00:13 UTC, 28 minutes on 8 cores while a crossings run held two of them (an earlier run of the same benches without that load, commit d58ca8c, took 24 minutes). Every configuration ends in SIGNOFF PASS. Every block is drawn into one macro (layout/velsel_macro.py around the switch array of layout/velsel_array.py), and every whole-circuit bench simulates the whole macro extracted with capacitance, with only the kit's buffers that drive the address and enable pins as SPICE netlists. Such figures say "extracted macro". The block benches (tg, bbmcell, lsen) keep their schematic leaves, and the model is fitted from the extracted array alone. Worst is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. doc/datasheet.rst gives every row with its minimum, typical and maximum.
+Every figure below comes from one run: `signoff run` on signoff/velsel.toml, signoff/velsel_array.toml and signoff/velsel_macro.toml (signoff 1.6c) in `make check` (.ci/run) on a clean clone of commit 36a2ee8, 2026-12-25 23:45 to 2026-12-26 00:13 UTC, 28 minutes on 8 cores while a crossings run held two of them (an earlier run of the same benches without that load, commit d58ca8c, took 24 minutes). Every configuration ends in SIGNOFF PASS. Every block is drawn into one macro (layout/velsel_macro.py around the switch array of layout/velsel_array.py), and every whole-circuit bench simulates the whole macro extracted with capacitance, with only the kit's buffers that drive the address and enable pins as SPICE netlists. Such figures say "extracted macro". The block benches (tg, bbmcell, lsen) keep their schematic leaves, and the model is fitted from the extracted array alone. Worst is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. `signoff run` leaves every row at every corner in build/signoff/NAME/spec/table.md.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -70,6 +70,7 @@ Every figure below comes from one run: `signoff run` on signoff/velsel.toml, sig
 | Static error on out from the open channels' leakage at 125 C, both ways (own row) | at most 0.29 mV | 0.032 mV | ff_cold and ff_hot at 125 C | extracted macro | met |
 | Codes at which a channel conducts with ibias open, 10 us after each change (own row) | 0 | 0 | all | extracted macro | met |
 | Largest conductance reached by a 10 ns address glitch (own row) | below 1% of on | 0.0009% | ff_hot | extracted macro | met |
+| SystemVerilog model's bench failures, reset test (own rows) | 0, 0 | 0, 0 | | model in Icarus | met |
 | Enable shifter's out over vdd33 while vdd33 ramps with vdd12 absent, 1 us and 1 ms, -40 and 125 C (own row) | at most 0.25 | 0.220 | ss_hot, 125 C | schematic | met |
 | Enable shifter's highest out during those ramps (own row) | at most 0.3 V | 0.188 V | ss_hot, -40 C | schematic | met |
 | vdd12 at which the held enable shifter lets go (own row) | at most 1.0 V | 0.817 V | ss_cold | schematic | met |
@@ -119,6 +120,21 @@ The crossings that no locked corner reaches (slow and cold at the highest vdd33,
 
 `signoff run --release` was last run on commit 8608338, before the enable, where each configuration ended in SIGNOFF PASS. It was not run on commit 36a2ee8. `signoff lock` in the working checkout reports LOCK PASS.
 
+## Views
+
+| View | File | Made by | Checked by |
+|---|---|---|---|
+| Schematics | xschem/*.sch (leaf cells) | hand-drawn | netlisted by `make netlists`, every bench |
+| SPICE | spice/velsel.spice, velsel_dec.spice, velsel_array.spice, and build/*.spice from the leaves | `make netlists` | the macro's LVS |
+| GDS | build/gds/velsel.gds | `make gds` | the kit's DRC, LVS and layout/rules.py in signoff/velsel_macro.toml |
+| LEF abstract | build/lef/velsel.lef | `make lef` (Magic `lef write -hide` from the GDS) | signoff's lef check and tests/test_lef.py, which places it in OpenROAD with the kit's technology LEF |
+| Extracted netlist | build/extracted/velsel.spice | `make extract` | every whole-circuit bench simulates it |
+| Python model | model/velsel_model.py | fitted at each corner by the model bench; `make model-records` | the model rows in signoff/velsel.toml |
+| SystemVerilog model | rtl/velsel_model.sv, rtl/velsel_resolver.sv, rtl/velsel_model_params.svh | `make rtl-params` writes the parameters from the Python model's fit at tt | the model_rtl bench in Icarus (`signoff sim signoff/velsel.toml model_rtl`) |
+| Datasheet | doc/datasheet.rst | hand-written from the CI run | |
+
+The LEF abstract is 234.0 x 127.3 um, CLASS BLOCK, with every pin on the metal of its label: a0 to a2, en, ibias and vdd12 on Metal2 at the left edge, in0 to in7 on Metal2 at the top, out on Metal3 at the right, and vdd33 and vss on Metal3 at the bottom. All other metal is obstruction. The SystemVerilog model routes the addressed input after the closing delay and opens at once after the opening delay, never from two inputs at once, with Ron at tt from the Python model's fit and the delays of the CI run of commit 36a2ee8 (tOFF(EN) 3.4 ns, tON(EN) 44.4 ns, gap 39.8 ns at tt). Its output active is low during the gap and with en low, and velsel_resolver passes the active instance's value to the ADC's net and flags two active at once, since two real outputs cannot drive one net.
+
 ## Running it
 
 Both commands install what they need (Debian packages and the Python packages in requirements.txt) on a fresh machine with the tools below, then build the netlists and the array's GDS.
@@ -132,6 +148,8 @@ These targets are run by hand and are not part of CI:
 
 ```
 make gds          # draw the switch array, the three bands and the macro into build/gds, and print each channel's metal resistance
+make lef          # the macro's LEF abstract from its GDS, with Magic, into build/lef
+make extract      # the macro extracted with its wiring capacitance into build/extracted
 make layout-png   # redraw doc/velsel_array.png and doc/velsel.png from the GDS
 make crossings    # each block's shortest bench at the crossings that no locked corner reaches; writes doc/crossings.rst
 make thd-long     # the THD bench against the 250 us record, at CORNER (default tt)
@@ -140,7 +158,8 @@ make gap-temp     # the break-before-make gap from -40 to 125 C at the slow and 
 make curves       # Ron at the five corners and the settling waveform at tt; writes doc/curves.rst and its plots
 make model-records CORNER=tt   # THD against amplitude and frequency, Ron against voltage and temperature, and the opening charge against input level
 make hold-record               # the well's held level and the opening charge after 1 us and 100 us holds at 0.2 V and 125 C; writes doc/hold-record.rst
-make datasheet-rows            # the datasheet's row tables, from the tables that signoff run left in build/signoff
+make caps         # the pin capacitances of the extracted macro at every corner
+make rtl-params   # refit the model at tt and rewrite the SystemVerilog model's parameters
 ```
 
 model-records and hold-record simulate the extracted array. Give them SIM_FLAGS=--schematic to simulate the array's schematic instead. Each record names the array that it used.
@@ -156,12 +175,12 @@ doc/mux_tt.png is a copy of the demo's plot, made by tools/plot_mux.py.
 | IHP SG13G2 PDK in $PDK_ROOT (ihp-sg13g2) | device models, kit symbols, standard cells and KLayout PCells |
 | xschem | leaf-cell schematics, netlisted headless by the Makefile |
 | KLayout, with its Python module | the layout scripts, the rule script and the metal-resistance count |
-| Magic and Netgen | extraction and LVS, run by signoff |
+| Magic and Netgen | extraction and LVS, run by signoff; Magic also writes the LEF abstract |
 | ngspice 45 with the kit's OSDI models | every simulation |
 | signoff | the project's sign-off; only SIGNOFF PASS on its last line is signed off |
 | Python 3 with numpy, scipy, pytest, matplotlib, pillow and klayout | the switch model, measurements, layout checks, tests and plots |
-| Icarus Verilog | the decoder's self-checking testbench and reset test |
-| OpenROAD-flow-scripts in $FLOW_HOME, with Yosys and OpenROAD | the decoder through the kit's stock flow |
+| Icarus Verilog | the self-checking testbenches and reset tests of the decoder and of the SystemVerilog model |
+| OpenROAD-flow-scripts in $FLOW_HOME, with Yosys and OpenROAD | the decoder through the kit's stock flow; OpenROAD also places the LEF abstract in a test |
 | GNU make, patch | the build, and the planted faults |
 
 ## Layout of the repository
@@ -170,12 +189,12 @@ doc/mux_tt.png is a copy of the demo's plot, made by tools/plot_mux.py.
 |---|---|
 | xschem/ | leaf cells: velsel_tg, velsel_drv, velsel_ls, velsel_lsen, velsel_nand3, velsel_nor2, velsel_inv, velsel_bias, velsel_bbm |
 | spice/ | the decoder, the switch array and the top cell velsel, which the macro's LVS compares with its layout |
-| rtl/ | the decoder's synthesisable SystemVerilog |
-| flow/ | the script, configuration and constraints that take the decoder through the stock OpenROAD flow |
+| rtl/ | the decoder's synthesisable SystemVerilog, and the real-number model of the whole mux with its resolver and generated parameters |
+| flow/ | the script, configuration and constraints that take the decoder through the stock OpenROAD flow, and the OpenROAD script that places the LEF abstract |
 | model/ | the Python model of the switch: Ron(V, T), distortion, settling, crosstalk and charge injection |
-| layout/ | the layout scripts of the switch array, the delay band, the decoder band, the level shifters and the macro around them, their shared drawing helpers, the rule script (LU.b, wide-metal and well spacing) and the metal-resistance count |
+| layout/ | the layout scripts of the switch array, the delay band, the decoder band, the level shifters and the macro around them, their shared drawing helpers, the rule script (LU.b, wide-metal and well spacing), the metal-resistance count and the Magic script that writes the LEF |
 | benches/ | ngspice testbenches, the shared rig, the measurements, the model bench and the Icarus testbenches |
 | signoff/ | the sign-off configurations (velsel.toml for the whole circuit, velsel_array.toml for the drawn array, velsel_macro.toml for the drawn macro), the locked limits and the pending list |
 | tests/ | tests of the measurements and layout checks, the gap test case and the planted faults |
-| tools/ | plots, the layout picture, the crossings run, the datasheet's sweeps and its row tables |
+| tools/ | plots, the layout picture, the crossings run and the datasheet's sweeps |
 | doc/ | the datasheet, design notes, design review and the generated records behind the datasheet |
