@@ -186,7 +186,9 @@ rtl/velsel_decode.sv matches each address bit against each channel's code
 and gates the result by en. The flow script runs the stock flow with
 CORNERS = slow fast on a 95 um die, the smallest that takes the platform's
 power straps, and times the routed block one corner at a time with a 5%
-derate.
+derate. rtl/velsel_model.sv models the whole mux with real values and a
+logic output active, so that velsel_resolver can pass the active one of
+several muxes to one net.
 
 CI time
 -------
@@ -373,6 +375,11 @@ Flow floorplan and synthesis
    read a virtual clock's period, which flow/config.mk now sets. The kit's
    15 global density rules judge a whole chip, so the flow script prints
    them apart from its violation count.
+
+Real-valued model in Icarus
+   ``always @*`` runs only on an input change and misses signals read in a
+   function, so the model's decode stayed x from time 0 and out ignored its
+   inputs. Continuous assignments and an explicit sensitivity list fix both.
 
 Icarus limits
    ``$isunknown`` on an unpacked array element and a variable index into a
