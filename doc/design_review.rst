@@ -323,7 +323,9 @@ kit's models. R27 was found in the gap bench's records of the CI run of commit 8
      - serious
      - Two real-valued model outputs cannot drive one net in Icarus.
      - The SystemVerilog model gets a logic output active and a resolver.
-     - Not built yet: the integration views follow the enable.
+     - The model_rtl bench in Icarus (rows model_rtl_bench and model_rtl_reset), with two
+       instances on one resolver handing the net over both ways and a case with both
+       enabled that must raise the flag.
    * - R24
      - serious
      - velsel16d's whole set of benches would add about 28 minutes of CI on 8 cores.
