@@ -165,7 +165,7 @@ addressed channel after tON(EN), which includes the closing delay. When you
 disable one Velsel and enable another on the same bus with one edge, the
 difference tON(EN) - tOFF(EN) is the gap during which neither conducts. The
 figures below come from the enable testbench (benches/enable.py, extracted
-macro, CI run of commit 36a2ee8), each channel judged open below 1% of its
+macro, CI run of commit 4aa471c), each channel judged open below 1% of its
 on-conductance, with the inputs at 0.2 V and 3.1 V.
 
 .. list-table::
@@ -216,7 +216,7 @@ Electrical characteristics
 
 The results table of README.md gives every row of the specification and
 every row of the project's own with its limit, its worst value and where it
-occurred, from the CI run of commit 36a2ee8 (``make check`` on a clean
+occurred, from the CI run of commit 4aa471c (``make check`` on a clean
 clone). For the value at each corner, run ``signoff run`` on a
 configuration. It leaves the full table in build/signoff/NAME/spec/table.md,
 where NAME is velsel, velsel_array or velsel_macro. The corners are tt

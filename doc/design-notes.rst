@@ -197,8 +197,8 @@ The extracted macro carries about 500 transistors, 8 MIM capacitors and
 about 1,000 wiring capacitors. Of the whole-circuit configuration's
 simulation time, the 25 bbm runs and the skew runs take most, and their
 steps are 200 ns because every transition has settled long before. With the
-enable, ``.ci/run`` on a clean clone took 24 minutes on 8 cores (commit
-d58ca8c).
+enable and the integration views, ``.ci/run`` on a clean clone took 26
+minutes on 8 cores (commit 4aa471c).
 
 Design failures
 ---------------

@@ -24,7 +24,7 @@ does not exist; its item stands in ``signoff/pending``.
        110 Ohm peak gives about -51 dBc at ss_cold.
      - The switch is sized for r1 + 1.49 r2 of at most 12 Ohm/V over 0.65 to 2.65 V at
        ss_cold and ss_hot, not for Ron.
-     - thd row at every corner in CI (worst -70.9 dBc at ss_cold, extracted macro, CI run of commit 36a2ee8). The tg
+     - thd row at every corner in CI (worst -70.9 dBc at ss_cold, extracted macro, CI run of commit 4aa471c). The tg
        block bench (Ron sweep and 20 kHz THD on one switch) was run by hand at every corner
        while the switch was sized; no CI row uses it. The model's test of Ron = 100 + 22 x^2
        (see R10).
@@ -35,7 +35,7 @@ does not exist; its item stands in ``signoff/pending``.
      - Ron and flatness follow from the THD sizing. The drawn 150 / 400 um switch is the
        widest pMOS that keeps the bus leakage under 5 nA at 125 C.
      - ron rows at every corner in CI (23.3 Ohm at ss_hot and flatness 9.95 Ohm at ss_cold,
-       extracted macro, CI run of commit 36a2ee8). The tg block bench
+       extracted macro, CI run of commit 4aa471c). The tg block bench
        prints the mid-rail and end Ron, and was run by hand.
    * - R3
      - serious
@@ -57,7 +57,7 @@ does not exist; its item stands in ``signoff/pending``.
      - t_close of 30 to 60 ns at every corner and crossing, and mirror legs of at least
        8 um2 each.
      - bbmcell row (t_close window) at every corner in CI, and the row bbm_close_fast_low
-       at that crossing with 20 mismatch samples (34.9 to 37.3 ns, CI run of commit 36a2ee8). The crossings record
+       at that crossing with 20 mismatch samples (34.9 to 37.3 ns, CI run of commit 4aa471c). The crossings record
        (``make crossings``, doc/crossings.rst) adds the whole-circuit gap there with 20
        samples (32.3 to 34.8 ns, ``make crossings`` on commit af85974).
    * - R5
@@ -171,7 +171,7 @@ cut added the address-skew case A1.
      - The layout script writes each channel's path, and layout/resistance.py measures the
        drawn metal from the input pin through the switch to the out pin on the GDS.
      - The metal_path row of the array's configuration in CI (at most 5 Ohm; 3.03 Ohm for
-       in7, CI run of commit 36a2ee8), with known-answer tests of the square count on small generated layouts.
+       in7, CI run of commit 4aa471c), with known-answer tests of the square count on small generated layouts.
    * - A1
      - serious
      - The transceiver's address bits can arrive several nanoseconds apart. A change from 3
@@ -181,7 +181,7 @@ cut added the address-skew case A1.
        sample) filters a middle code held for up to 15 ns, and the gap grows by the skew.
      - The skew bench at every corner in CI, with rows of the project's own: at most one
        channel conducting at once, and a gap of at least 20 ns (51.4 ns worst, at ss_hot,
-       extracted macro, CI run of commit 36a2ee8).
+       extracted macro, CI run of commit 4aa471c).
 
 The whole macro, charge injection and the modes
 -----------------------------------------------
@@ -210,7 +210,7 @@ the layout script and the sign-off configurations. Nothing was simulated.
      - The enable's shifter (velsel_lsen) is held disabled by vdd12 itself (see R22). The
        powerup bench with en low and a second 1 kOhm source on out at 0.2 V and at 3.1 V
        gives 0 channels closed at every corner (row powerup_disabled, extracted macro,
-       CI run of commit 36a2ee8). The datasheet's operating rule names out beside the inputs.
+       CI run of commit 4aa471c). The datasheet's operating rule names out beside the inputs.
    * - R16
      - serious
      - Once the macro is the drawn cell of the whole-circuit configuration, a gap fault
@@ -305,7 +305,7 @@ kit's models. R27 was found in the gap bench's records of the CI run of commit 8
        crossing is recorded.
      - The leak bench with en low at 125 C, inputs at 3.1 V and out at 0.2 V and the
        reverse, at every corner (row enable_off_leak, worst 34.7 nA at ff_cold and ff_hot,
-       extracted macro, CI run of commit 36a2ee8); the crossings record (doc/crossings.rst,
+       extracted macro, CI run of commit 4aa471c); the crossings record (doc/crossings.rst,
        commit af85974): 131 to 159 nA at ff, vdd33 = 3.135 V and 125 C, recorded as a miss of
        that row.
    * - R22
@@ -317,7 +317,7 @@ kit's models. R27 was found in the gap bench's records of the CI run of commit 8
        static current once vdd12 is up.
      - benches/lsen.sp ramps vdd33 in 1 us and 1 ms with vdd12 absent at -40 and 125 C at
        every corner (row lsen_hold, out at most 0.25 x vdd33, worst 0.220 at ss_hot and
-       125 C, schematic cell, CI run of commit 36a2ee8); the planted fault with the hold removed reads 1.0 and
+       125 C, schematic cell, CI run of commit 4aa471c); the planted fault with the hold removed reads 1.0 and
        is caught.
    * - R23
      - serious
@@ -330,7 +330,7 @@ kit's models. R27 was found in the gap bench's records of the CI run of commit 8
      - serious
      - velsel16d's whole set of benches would add about 28 minutes of CI on 8 cores.
      - velsel16d keeps in CI only what differs from velsel, and CI is held to 40 minutes.
-     - Not built yet. This run of velsel's three configurations took 24 minutes on 8 cores.
+     - Not built yet. The CI run of commit 4aa471c, velsel's three configurations, took 26 minutes on 8 cores.
    * - R25
      - minor
      - velsel16d's settling and leakage budgets left out the input side's capacitance and
@@ -344,7 +344,7 @@ kit's models. R27 was found in the gap bench's records of the CI run of commit 8
      - A row holds it to 0.29 mV in both directions.
      - The leak bench with the selected input at 0.2 V and the others at 3.1 V, and the
        reverse, at every corner at 125 C (row leak_error, worst 0.032 mV at ff_cold and
-       ff_hot, extracted macro, CI run of commit 36a2ee8); 0.144 mV at the fast, hot,
+       ff_hot, extracted macro, CI run of commit 4aa471c); 0.144 mV at the fast, hot,
        low-supply crossing (doc/crossings.rst).
    * - R27
      - minor
@@ -355,4 +355,4 @@ kit's models. R27 was found in the gap bench's records of the CI run of commit 8
        widened from 2 to 4 um and the gp pull-up narrowed from 30 to 4 um, after three
        recorded attempts (design notes).
      - bbm bench, row well_forward at every corner: worst 0.258 V at ff_cold (extracted
-       macro, CI run of commit 36a2ee8).
+       macro, CI run of commit 4aa471c).

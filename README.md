@@ -32,7 +32,7 @@ vdd33 must come up before vdd12 and before any input or out rises above 0.3 V, a
 
 ## Results
 
-Every figure below comes from one run: `signoff run` on signoff/velsel.toml, signoff/velsel_array.toml and signoff/velsel_macro.toml (signoff 1.6c) in `make check` (.ci/run) on a clean clone of commit 36a2ee8, 2026-12-25 23:45 to 2026-12-26 00:13 UTC, 28 minutes on 8 cores while a crossings run held two of them (an earlier run of the same benches without that load, commit d58ca8c, took 24 minutes). Every configuration ends in SIGNOFF PASS. Every block is drawn into one macro (layout/velsel_macro.py around the switch array of layout/velsel_array.py), and every whole-circuit bench simulates the whole macro extracted with capacitance, with only the kit's buffers that drive the address and enable pins as SPICE netlists. Such figures say "extracted macro". The block benches (tg, bbmcell, lsen) keep their schematic leaves, and the model is fitted from the extracted array alone. Worst is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. `signoff run` leaves every row at every corner in build/signoff/NAME/spec/table.md.
+Every figure below comes from one run: `signoff run` on signoff/velsel.toml, signoff/velsel_array.toml and signoff/velsel_macro.toml (signoff 1.6c) in `make check` (.ci/run) on a clean clone of commit 4aa471c, 2026-12-26 00:31 to 00:57 UTC, 26 minutes on 8 cores. Every configuration ends in SIGNOFF PASS. Every block is drawn into one macro (layout/velsel_macro.py around the switch array of layout/velsel_array.py), and every whole-circuit bench simulates the whole macro extracted with capacitance, with only the kit's buffers that drive the address and enable pins as SPICE netlists. Such figures say "extracted macro". The block benches (tg, bbmcell, lsen) keep their schematic leaves, and the model is fitted from the extracted array alone. Worst is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. `signoff run` leaves every row at every corner in build/signoff/NAME/spec/table.md.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -114,11 +114,11 @@ Extraction is capacitance only, so the metal resistance is never simulated. The 
 
 The power-up bench also runs the sequence that the operating rule forbids, vdd33 last with the inputs live. There all eight channels conduct and up to 1.21 mA flows between two sources (late_channels_max and late_cross_ua, printed only). In the allowed order at most one channel conducts, judged by channel conductance. The largest current that an input source sinks there is 4.1 uA (ss_cold), averaged over 20 ns while vdd33 ramps and every input is held at 0 V, so it is charge moved by the ramp and not a current between two live sources.
 
-The crossings that no locked corner reaches (slow and cold at the highest vdd33, fast and hot at the lowest, and the passive corners against the transistors) are recorded in doc/crossings.rst, from `make crossings` on a clean clone of commit af85974 (the same circuits and testbenches as commit 36a2ee8), 2026-12-25 23:44 to 2026-12-26 00:19 UTC. Two figures miss there. With en low and 3.1 V across every open switch, 131 to 159 nA flows into out at ff, 125 C and vdd33 = 3.135 V, where the open pMOS conducts below threshold, against the 100 nA row that holds at the locked corners (34.7 nA worst). The gate driver opens in 3.52 ns there, after its own 1.10 ns closing edge, because of the 4 um gp pull-up; the whole-circuit gap at that crossing stays 32.3 to 34.8 ns over 20 samples, and signoff/pending lists the miss. The enable shifter holds and switches at the slow, cold crossing (hold ratio 0.216, release at 0.84 V of vdd12), and the static error stays within 0.144 mV at the fast, hot crossing.
+The crossings that no locked corner reaches (slow and cold at the highest vdd33, fast and hot at the lowest, and the passive corners against the transistors) are recorded in doc/crossings.rst, from `make crossings` on a clean clone of commit af85974 (the same circuits and testbenches as commit 4aa471c), 2026-12-25 23:44 to 2026-12-26 00:19 UTC. Two figures miss there. With en low and 3.1 V across every open switch, 131 to 159 nA flows into out at ff, 125 C and vdd33 = 3.135 V, where the open pMOS conducts below threshold, against the 100 nA row that holds at the locked corners (34.7 nA worst). The gate driver opens in 3.52 ns there, after its own 1.10 ns closing edge, because of the 4 um gp pull-up; the whole-circuit gap at that crossing stays 32.3 to 34.8 ns over 20 samples, and signoff/pending lists the miss. The enable shifter holds and switches at the slow, cold crossing (hold ratio 0.216, release at 0.84 V of vdd12), and the static error stays within 0.144 mV at the fast, hot crossing.
 
 ### Release
 
-`signoff run --release` was last run on commit 8608338, before the enable, where each configuration ended in SIGNOFF PASS. It was not run on commit 36a2ee8. `signoff lock` in the working checkout reports LOCK PASS.
+`signoff run --release` was last run on commit 8608338, before the enable, where each configuration ended in SIGNOFF PASS. It was not run on commit 4aa471c. `signoff lock` in the working checkout reports LOCK PASS.
 
 ## Views
 
@@ -133,7 +133,7 @@ The crossings that no locked corner reaches (slow and cold at the highest vdd33,
 | SystemVerilog model | rtl/velsel_model.sv, rtl/velsel_resolver.sv, rtl/velsel_model_params.svh | `make rtl-params` writes the parameters from the Python model's fit at tt | the model_rtl bench in Icarus (`signoff sim signoff/velsel.toml model_rtl`) |
 | Datasheet | doc/datasheet.rst | hand-written from the CI run | |
 
-The LEF abstract is 234.0 x 127.3 um, CLASS BLOCK, with every pin on the metal of its label: a0 to a2, en, ibias and vdd12 on Metal2 at the left edge, in0 to in7 on Metal2 at the top, out on Metal3 at the right, and vdd33 and vss on Metal3 at the bottom. All other metal is obstruction. The SystemVerilog model routes the addressed input after the closing delay and opens at once after the opening delay, never from two inputs at once, with Ron at tt from the Python model's fit and the delays of the CI run of commit 36a2ee8 (tOFF(EN) 3.4 ns, tON(EN) 44.4 ns, gap 39.8 ns at tt). Its output active is low during the gap and with en low, and velsel_resolver passes the active instance's value to the ADC's net and flags two active at once, since two real outputs cannot drive one net.
+The LEF abstract is 234.0 x 127.3 um, CLASS BLOCK, with every pin on the metal of its label: a0 to a2, en, ibias and vdd12 on Metal2 at the left edge, in0 to in7 on Metal2 at the top, out on Metal3 at the right, and vdd33 and vss on Metal3 at the bottom. All other metal is obstruction. The SystemVerilog model routes the addressed input after the closing delay and opens at once after the opening delay, never from two inputs at once, with Ron at tt from the Python model's fit and the delays of the CI run of commit 4aa471c (tOFF(EN) 3.4 ns, tON(EN) 44.4 ns, gap 39.8 ns at tt). Its output active is low during the gap and with en low, and velsel_resolver passes the active instance's value to the ADC's net and flags two active at once, since two real outputs cannot drive one net.
 
 ## Running it
 
