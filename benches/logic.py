@@ -41,13 +41,10 @@ def run_errors(log):
     return [line for line in log.splitlines() if line.startswith(("ERROR", "FATAL", "VVP error", "internal error"))]
 
 
-def simulate(folder, name, bench, parameters=None):
-    """Compile one bench with the decoder, run it and return its log."""
+def compile_and_run(folder, name, options):
+    """Compile one bench with iverilog's options, run it in vvp and return its log."""
     program = folder / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-o", str(program)]
-    for key, value in (parameters or {}).items():
-        command += ["-P", f"{bench.stem}.{key}={value}"]
-    command += [str(bench), str(RTL)]
+    command = ["iverilog", "-g2012", "-o", str(program), *options]
     print(f"compiling {name}", flush=True)
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.compile.log").write_text(done.stdout + done.stderr)
@@ -62,6 +59,14 @@ def simulate(folder, name, bench, parameters=None):
     if done.returncode != 0 or trouble:
         raise LogicError(f"vvp failed on {name}: {(trouble or ['exit code %d' % done.returncode])[0]}")
     return log
+
+
+def simulate(folder, name, bench, parameters=None):
+    """Compile one bench with the decoder, run it and return its log."""
+    options = []
+    for key, value in (parameters or {}).items():
+        options += ["-P", f"{bench.stem}.{key}={value}"]
+    return compile_and_run(folder, name, [*options, str(bench), str(RTL)])
 
 
 def decode_checks(width):

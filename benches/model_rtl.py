@@ -2,11 +2,10 @@
 """Velsel SystemVerilog model benches"""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-from logic import LogicError, read_counts, run_errors
+from logic import LogicError, compile_and_run, read_counts
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -29,22 +28,7 @@ def model_checks():
 
 def simulate(folder, name, bench):
     """Compile one bench with the model and the resolver, run it and return its log."""
-    program = folder / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-I", str(RTL), "-o", str(program), *map(str, SOURCES), str(bench)]
-    print(f"compiling {name}", flush=True)
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.compile.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not program.is_file():
-        raise LogicError(f"iverilog failed on {name}: {(done.stderr.strip() or 'exit code %d' % done.returncode).splitlines()[0]}")
-
-    print(f"running {name}", flush=True)
-    done = subprocess.run(["vvp", "-n", str(program)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    trouble = run_errors(log)
-    if done.returncode != 0 or trouble:
-        raise LogicError(f"vvp failed on {name}: {(trouble or ['exit code %d' % done.returncode])[0]}")
-    return log
+    return compile_and_run(folder, name, ["-I", str(RTL), *map(str, SOURCES), str(bench)])
 
 
 def results(bench_log, reset_log):
