@@ -59,7 +59,7 @@ does not exist; its item stands in ``signoff/pending``.
      - bbmcell row (t_close window) at every corner in CI, and the row bbm_close_fast_low
        at that crossing with 20 mismatch samples (34.9 to 37.3 ns, CI run of commit 4aa471c). The crossings record
        (``make crossings``, doc/crossings.rst) adds the whole-circuit gap there with 20
-       samples (32.3 to 34.8 ns, ``make crossings`` on commit af85974).
+       samples (32.3 to 34.8 ns, ``make crossings`` on commit 65c720e).
    * - R5
      - serious
      - With vdd33 late and inputs live, every pMOS switch conducts, because its gate and
@@ -306,7 +306,7 @@ kit's models. R27 was found in the gap bench's records of the CI run of commit 8
      - The leak bench with en low at 125 C, inputs at 3.1 V and out at 0.2 V and the
        reverse, at every corner (row enable_off_leak, worst 34.7 nA at ff_cold and ff_hot,
        extracted macro, CI run of commit 4aa471c); the crossings record (doc/crossings.rst,
-       commit af85974): 131 to 159 nA at ff, vdd33 = 3.135 V and 125 C, recorded as a miss of
+       commit 65c720e): 131 to 159 nA at ff, vdd33 = 3.135 V and 125 C, recorded as a miss of
        that row.
    * - R22
      - serious
