@@ -114,7 +114,7 @@ Extraction is capacitance only, so the metal resistance is never simulated. The 
 
 The power-up bench also runs the sequence that the operating rule forbids, vdd33 last with the inputs live. There all eight channels conduct and up to 1.21 mA flows between two sources (late_channels_max and late_cross_ua, printed only). In the allowed order at most one channel conducts, judged by channel conductance. The largest current that an input source sinks there is 4.1 uA (ss_cold), averaged over 20 ns while vdd33 ramps and every input is held at 0 V, so it is charge moved by the ramp and not a current between two live sources.
 
-The crossings that no locked corner reaches (slow and cold at the highest vdd33, fast and hot at the lowest, and the passive corners against the transistors) are recorded in doc/crossings.rst, from `make crossings` on a clean clone of commit 65c720e (the same circuits and testbenches as commit 4aa471c), 2026-12-26 00:59 to 01:40 UTC. Two figures miss there. With en low and 3.1 V across every open switch, 131 to 159 nA flows into out at ff, 125 C and vdd33 = 3.135 V, where the open pMOS conducts below threshold, against the 100 nA row that holds at the locked corners (34.7 nA worst). The gate driver opens in 3.52 ns there, after its own 1.10 ns closing edge, because of the 4 um gp pull-up; the whole-circuit gap at that crossing stays 32.3 to 34.8 ns over 20 samples, and signoff/pending lists the miss. The enable shifter holds and switches at the slow, cold crossing (hold ratio 0.216, release at 0.84 V of vdd12), and the static error stays within 0.144 mV at the fast, hot crossing.
+The crossings that no locked corner reaches (slow and cold at the highest vdd33, fast and hot at the lowest, and the passive corners against the transistors) are recorded in doc/crossings.rst, from `make crossings` on a clean clone of commit 65c720e (the same circuits and testbenches as commit 4aa471c), 2026-12-26 00:59 to 01:35 UTC. Two figures miss there. With en low and 3.1 V across every open switch, 131 to 159 nA flows into out at ff, 125 C and vdd33 = 3.135 V, where the open pMOS conducts below threshold, against the 100 nA row that holds at the locked corners (34.7 nA worst). The gate driver opens in 3.52 ns there, after its own 1.10 ns closing edge, because of the 4 um gp pull-up; the whole-circuit gap at that crossing stays 32.3 to 34.8 ns over 20 samples, and signoff/pending lists the miss. The enable shifter holds and switches at the slow, cold crossing (hold ratio 0.216, release at 0.84 V of vdd12), and the static error stays within 0.144 mV at the fast, hot crossing.
 
 ### Release
 
