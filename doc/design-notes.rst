@@ -67,8 +67,7 @@ through a 5 um nMOS, gn rising through 8 um) sets the slower edge, which
 the delay cell follows anyway. The gp pull-up is 4 um. A faster one kicks
 the switch's well above vdd33 at the opening edge, because once gp passes
 the well's level the pMOS surface accumulates and about 0.7 pF couples into
-nw. The driver opens within a few nanoseconds, far inside its budget, and
-draws no current between edges.
+nw. The driver draws no current between edges.
 
 Level shifters
 --------------
@@ -249,8 +248,10 @@ The well's opening kick
    0.371 V, with a 4 um tie 0.306 V, and 6 um with the 4 um tie 0.244 V on
    the schematic but 0.315 V at ff_cold on the extracted macro. 4 um with the
    4 um tie gives 0.258 V. It costs 1.1 ns of gap, doubles the tie's off
-   current into a closed input (363 to 725 pA at ff_hot) and adds 0.22 nA to
-   the bus leakage at 125 C (3.85 to 4.07 nA).
+   current into a closed input (363 to 725 pA at ff_hot), adds 0.22 nA to
+   the bus leakage at 125 C (3.85 to 4.07 nA), and at the fast, hot,
+   low-supply crossing the driver now opens after its closing edge (3.52
+   against 1.10 ns), a miss listed in signoff/pending.
 
 Two port names on one net
    xschem gives a net one name, so the bias cell labelled ibias and vbn on
