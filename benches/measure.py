@@ -379,6 +379,20 @@ def command_mux(arguments):
         print("wrong codes: " + " ".join(map(str, codes)))
 
 
+def command_pairs(arguments):
+    """velsel16d: each side of the addressed pair on its own bus."""
+    data = read_columns(in_run_folder(arguments.file), 39)
+    time, bits = data[:, 0], data[:, 3:7].T
+    errors_p, codes_p = selection_errors(time, data[:, 1], bits, data[:, 7:23].T)
+    errors_n, codes_n = selection_errors(time, data[:, 2], bits, data[:, 23:39].T)
+    codes = sorted(set(codes_p) | set(codes_n))
+    print(f"sel_errors = {len(codes)}")
+    if codes_p:
+        print("wrong codes on outp: " + " ".join(map(str, codes_p)))
+    if codes_n:
+        print("wrong codes on outn: " + " ".join(map(str, codes_n)))
+
+
 def command_ron(arguments):
     data = read_columns(in_run_folder(arguments.file), 12)
     worst, flattest = [], []
@@ -429,6 +443,10 @@ def main(argv=None):
     mux = commands.add_parser("mux", help="selection errors (time, out, a0..a2, in0..in7)")
     mux.add_argument("file")
     mux.set_defaults(run=command_mux)
+
+    pairs = commands.add_parser("pairs", help="velsel16d's selection errors (time, outp, outn, a0..a3, inp0..inp15, inn0..inn15)")
+    pairs.add_argument("file")
+    pairs.set_defaults(run=command_pairs)
 
     ron = commands.add_parser("ron", help="Ron per channel (sweep, code, source, in0..in7, out)")
     ron.add_argument("file")
