@@ -379,18 +379,41 @@ def command_mux(arguments):
         print("wrong codes: " + " ".join(map(str, codes)))
 
 
-def command_pairs(arguments):
-    """velsel16d: each side of the addressed pair on its own bus."""
-    data = read_columns(in_run_folder(arguments.file), 39)
-    time, bits = data[:, 0], data[:, 3:7].T
-    errors_p, codes_p = selection_errors(time, data[:, 1], bits, data[:, 7:23].T)
-    errors_n, codes_n = selection_errors(time, data[:, 2], bits, data[:, 23:39].T)
-    codes = sorted(set(codes_p) | set(codes_n))
-    print(f"sel_errors = {len(codes)}")
-    if codes_p:
-        print("wrong codes on outp: " + " ".join(map(str, codes_p)))
-    if codes_n:
-        print("wrong codes on outn: " + " ".join(map(str, codes_n)))
+def routing_errors(codes, out, inputs, tolerance=0.1):
+    """Codes of a DC sweep whose output is not the addressed input."""
+    inputs = np.atleast_2d(inputs)
+    if sorted(codes) != list(range(len(inputs))):
+        raise MeasureError(f"the sweep holds codes {sorted(codes)}, not 0 to {len(inputs) - 1}")
+    wrong = []
+    for row, code in enumerate(codes):
+        distance = np.abs(out[row] - inputs[:, row])
+        if distance[code] > tolerance or int(np.argmin(distance)) != code:
+            wrong.append(code)
+    return wrong
+
+
+def command_route(arguments):
+    """velsel16d: each side of the addressed pair on its own bus, and nothing on either bus with en low."""
+    enabled = read_columns(in_run_folder(arguments.enabled), 36)
+    disabled = read_columns(in_run_folder(arguments.disabled), 36)
+    wrong = set()
+    for column, first in ((2, 4), (3, 20)):
+        codes = np.rint(enabled[:, 1]).astype(int)
+        found = routing_errors(codes, enabled[:, column], enabled[:, first:first + 16].T)
+        wrong |= set(found)
+        if found:
+            print(f"wrong codes on {'outp' if column == 2 else 'outn'}: " + " ".join(map(str, found)))
+    print(f"sel_errors = {len(wrong)}")
+
+    codes = np.rint(disabled[:, 1]).astype(int)
+    if sorted(codes) != list(range(16)):
+        raise MeasureError(f"the disabled sweep holds codes {sorted(codes)}, not 0 to 15")
+    level = np.maximum(np.abs(disabled[:, 2]), np.abs(disabled[:, 3]))
+    conducting = sorted(int(code) for code in codes[level > arguments.limit_mv * 1e-3])
+    print(f"largest bus level with en low: {np.max(level) * 1e3:.4f} mV")
+    print(f"channels_on = {len(conducting)}")
+    if conducting:
+        print("conducting with en low at codes: " + " ".join(map(str, conducting)))
 
 
 def command_ron(arguments):
@@ -412,11 +435,15 @@ def command_ron(arguments):
 
 
 def command_settle(arguments):
-    data = read_columns(in_run_folder(arguments.file), 5)
-    times = settling_times(data[:, 0], data[:, 1], data[:, 2:5].T)
+    outputs, bits = arguments.outputs, arguments.bits
+    data = read_columns(in_run_folder(arguments.file), 1 + outputs + bits)
+    times = []
+    for output in range(outputs):
+        label = f"out {output + 1}, " if outputs > 1 else ""
+        for when, value in settling_times(data[:, 0], data[:, 1 + output], data[:, 1 + outputs:].T):
+            print(f"{label}step at {when * 1e9:.1f} ns settles in {value * 1e9:.2f} ns")
+            times.append((when, value))
     edge, worst = largest(times)
-    for when, value in times:
-        print(f"step at {when * 1e9:.1f} ns settles in {value * 1e9:.2f} ns")
     print(f"settle_ns = {worst * 1e9:.3f}")
 
 
@@ -444,17 +471,22 @@ def main(argv=None):
     mux.add_argument("file")
     mux.set_defaults(run=command_mux)
 
-    pairs = commands.add_parser("pairs", help="velsel16d's selection errors (time, outp, outn, a0..a3, inp0..inp15, inn0..inn15)")
-    pairs.add_argument("file")
-    pairs.set_defaults(run=command_pairs)
+    route = commands.add_parser("route", help="velsel16d's routing and en-low levels from two DC sweeps "
+                                "(sweep, code, outp, outn, inp0..inp15, inn0..inn15)")
+    route.add_argument("enabled")
+    route.add_argument("disabled")
+    route.add_argument("--limit-mv", type=float, default=10)
+    route.set_defaults(run=command_route)
 
     ron = commands.add_parser("ron", help="Ron per channel (sweep, code, source, in0..in7, out)")
     ron.add_argument("file")
     ron.add_argument("--source-ohm", type=float, default=1e3)
     ron.set_defaults(run=command_ron)
 
-    settle = commands.add_parser("settle", help="settling time (time, out, a0..a2)")
+    settle = commands.add_parser("settle", help="settling time (time, one or more outputs, address bits)")
     settle.add_argument("file")
+    settle.add_argument("--outputs", type=int, default=1)
+    settle.add_argument("--bits", type=int, default=3)
     settle.set_defaults(run=command_settle)
 
     off = commands.add_parser("off", help="held codes with out away from 0 V, every switch open (time, out, a0..a2)")

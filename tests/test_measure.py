@@ -555,3 +555,84 @@ def test_off_command_fails_on_a_garbled_record(tmp_path):
     path.write_text("0 0 0 0\n1e-9 0 0 0\n")
     assert measure.main(["off", str(path), "--codes", "0"]) == 1
     assert measure.main(["off", str(tmp_path / "absent.dat"), "--codes", "0"]) == 1
+
+
+# Routing of velsel16d
+
+def route_sweep(wrong=None, swapped_side=None):
+    """A DC sweep of codes 0 to 15 with inp rising and inn falling, each bus at its addressed input."""
+    codes = np.arange(16)
+    positive, negative = 0.2 + 0.18 * codes, 3.1 - 0.18 * codes
+    outp, outn = positive.copy(), negative.copy()
+    if wrong is not None:
+        target, levels = (outp, positive) if swapped_side == "p" else (outn, negative)
+        target[wrong] = levels[wrong + 1]
+    positive, negative = np.tile(positive, (16, 1)), np.tile(negative, (16, 1))
+    return np.column_stack([codes, codes, outp, outn, positive, negative])
+
+
+def write_route(tmp_path, enabled, disabled):
+    np.savetxt(tmp_path / "on.dat", enabled)
+    np.savetxt(tmp_path / "off.dat", disabled)
+    return [str(tmp_path / "on.dat"), str(tmp_path / "off.dat")]
+
+
+def disabled_sweep(levels=None):
+    record = route_sweep()
+    record[:, 2:4] = 0
+    for code, level in (levels or {}).items():
+        record[code, 3] = level
+    return record
+
+
+def test_routing_errors_of_a_good_sweep():
+    record = route_sweep()
+    assert measure.routing_errors(record[:, 1].astype(int), record[:, 2], record[:, 4:20].T) == []
+    assert measure.routing_errors(record[:, 1].astype(int), record[:, 3], record[:, 20:36].T) == []
+
+
+def test_routing_errors_name_the_wrong_code_on_either_side():
+    for side, column, first in (("p", 2, 4), ("n", 3, 20)):
+        record = route_sweep(wrong=6, swapped_side=side)
+        assert measure.routing_errors(record[:, 1].astype(int), record[:, column], record[:, first:first + 16].T) == [6]
+
+
+def test_routing_errors_need_every_code():
+    record = route_sweep()[:15]
+    with pytest.raises(MeasureError):
+        measure.routing_errors(record[:, 1].astype(int), record[:, 2], record[:, 4:20].T)
+
+
+def test_route_command_counts_errors_and_conducting_codes(tmp_path, capsys):
+    files = write_route(tmp_path, route_sweep(wrong=9, swapped_side="n"), disabled_sweep({4: 0.5, 11: 0.02}))
+    assert measure.main(["route", *files]) == 0
+    out = capsys.readouterr().out
+    assert "sel_errors = 1" in out
+    assert "channels_on = 2" in out
+    assert "at codes: 4 11" in out
+
+
+def test_route_command_holds_to_its_limit(tmp_path, capsys):
+    files = write_route(tmp_path, route_sweep(), disabled_sweep({3: 0.009, 5: -0.011}))
+    assert measure.main(["route", *files]) == 0
+    out = capsys.readouterr().out
+    assert "sel_errors = 0" in out
+    assert "channels_on = 1" in out
+
+
+def test_route_command_fails_on_a_missing_or_short_record(tmp_path):
+    files = write_route(tmp_path, route_sweep(), disabled_sweep()[:12])
+    assert measure.main(["route", *files]) == 1
+    assert measure.main(["route", files[0], str(tmp_path / "absent.dat")]) == 1
+
+
+def test_settle_command_takes_the_slower_of_two_outputs(tmp_path, capsys):
+    time, fast, bits = settling_record(10e-9, 40e-9, 0.2, 3.1)
+    _, slow, _ = settling_record(20e-9, 40e-9, 3.1, 0.2)
+    four = np.vstack([bits, np.zeros(len(time))])
+    for first, second in ((fast, slow), (slow, fast)):
+        path = tmp_path / "settle.dat"
+        np.savetxt(path, np.column_stack([time, first, second, four.T]))
+        assert measure.main(["settle", str(path), "--outputs", "2", "--bits", "4"]) == 0
+        value = float(capsys.readouterr().out.split("settle_ns = ")[1])
+        assert value == pytest.approx(40 + 20 * math.log(1e4), abs=0.3)
