@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Velsel decoder logic benches"""
 
+import argparse
 import os
 import re
 import subprocess
@@ -75,15 +76,32 @@ def decode_checks(width):
     return 4 * channels + 2 * channels * (channels - 1)
 
 
-def main():
+def reset_samples(width):
+    """Samples of the reset test: at time zero, then each nanosecond of its 4 x 2**WIDTH steps of 7 ns."""
+    return 7 * 4 * 2 ** width + 1
+
+
+def plan(width):
+    """Widths of the self-checking bench and of the reset test, for one --width or none."""
+    if width is None:
+        return (3, 4), 3
+    return (width,), width
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the decoder's logic benches in Icarus")
+    parser.add_argument("--width", type=int, choices=(3, 4),
+                        help="address width of one product (3 for velsel, 4 for velsel16d); without it, both")
+    arguments = parser.parse_args(argv)
     if not os.environ.get("SIGNOFF_DIR"):
         raise LogicError("not set: SIGNOFF_DIR")
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    widths, reset_width = plan(arguments.width)
 
-    # Self-checking bench at the product's width and at 16 channels
+    # Self-checking bench at each width
     failures = 0
-    for width in (3, 4):
+    for width in widths:
         log = simulate(folder, f"decode_w{width}", BENCHES / "velsel_decode_tb.sv", {"WIDTH": width})
         counts = read_counts(log, ["checks", "failures"])
         if counts["checks"] != decode_checks(width):
@@ -92,11 +110,11 @@ def main():
         failures += counts["failures"]
 
     # Reset test
-    log = simulate(folder, "reset", BENCHES / "velsel_decode_reset_tb.sv")
+    log = simulate(folder, "reset", BENCHES / "velsel_decode_reset_tb.sv", {"WIDTH": reset_width})
     counts = read_counts(log, ["samples", "unknown_outputs"])
-    if counts["samples"] == 0:
-        raise LogicError("the reset test took no samples")
-    print(f"reset: {counts['samples']} samples", flush=True)
+    if counts["samples"] != reset_samples(reset_width):
+        raise LogicError(f"the reset test took {counts['samples']} samples, not {reset_samples(reset_width)}")
+    print(f"reset: WIDTH {reset_width}, {counts['samples']} samples", flush=True)
 
     print(f"failures = {failures}")
     print(f"unknown_outputs = {counts['unknown_outputs']}")

@@ -7,6 +7,11 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(abspath $(VELSEL_FLOW)/../rtl/velsel_decode.sv)
 export SDC_FILE = $(VELSEL_FLOW)/velsel_decode.sdc
 
+# Address width: the RTL's default of 3 for velsel, or VELSEL_WIDTH=4 for velsel16d
+ifdef VELSEL_WIDTH
+export VERILOG_TOP_PARAMS = WIDTH $(VELSEL_WIDTH)
+endif
+
 # The SDC holds a virtual clock only, so give synthesis its period here
 export ABC_CLOCK_PERIOD_IN_PS = 20000
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Velsel decoder through the stock OpenROAD flow"""
 
+import argparse
 import json
 import math
 import os
@@ -16,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish", "drc"]
 CORNERS = ["slow", "fast"]
-OUTPUTS = 8
+WIDTH = 3
 CORES = 2
 
 # Rules that the KLayout deck can only judge on a whole chip
@@ -40,16 +41,23 @@ class FlowError(Exception):
     pass
 
 
-def make(work, *targets):
-    """Run the stock flow's Makefile in the work folder with this design."""
-    environment = dict(os.environ, TMPDIR="/tmp")
+def make_command(work, width, *targets):
+    """The stock flow's make command for this design; a width other than velsel's goes to the configuration."""
     command = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
-               f"WORK_HOME={work}", f"NUM_CORES={CORES}", *targets]
-    return subprocess.run(command, cwd=work, env=environment, capture_output=True, text=True)
+               f"WORK_HOME={work}", f"NUM_CORES={CORES}"]
+    if width != WIDTH:
+        command.append(f"VELSEL_WIDTH={width}")
+    return [*command, *targets]
 
 
-def flow_variables(work, names):
-    done = make(work, "-s", *[f"print-{name}" for name in names])
+def make(work, width, *targets):
+    """Run the stock flow's Makefile in the work folder."""
+    environment = dict(os.environ, TMPDIR="/tmp")
+    return subprocess.run(make_command(work, width, *targets), cwd=work, env=environment, capture_output=True, text=True)
+
+
+def flow_variables(work, width, names):
+    done = make(work, width, "-s", *[f"print-{name}" for name in names])
     values = dict(re.findall(r"^(\w+): (.*)$", done.stdout, re.MULTILINE))
     missing = [name for name in names if not values.get(name, "").strip()]
     if done.returncode != 0 or missing:
@@ -57,11 +65,11 @@ def flow_variables(work, names):
     return {name: values[name].strip() for name in names}
 
 
-def run_stages(work):
+def run_stages(work, width):
     with open(work / "flow.log", "w") as log:
         for stage in STAGES:
             print(f"flow: {stage}", flush=True)
-            done = make(work, stage)
+            done = make(work, width, stage)
             log.write(done.stdout + done.stderr)
             if done.returncode != 0:
                 tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
@@ -129,7 +137,7 @@ def layout_violations(reports):
     return block, chip
 
 
-def corner_slack(work, corner, liberty, results, sdc):
+def corner_slack(work, corner, liberty, results, sdc, outputs):
     """Setup and hold slack of every output with one corner's Liberty loaded."""
     script = work / f"slack_{corner}.tcl"
     script.write_text(SLACK_TCL.format(odb=need(results / "6_final.odb"), liberty=need(Path(liberty)),
@@ -141,10 +149,10 @@ def corner_slack(work, corner, liberty, results, sdc):
     errors = [line for line in log.splitlines() if "[ERROR" in line or line.startswith("Error")]
     if done.returncode != 0 or errors:
         raise FlowError(f"timing at {corner} failed: {(errors or ['exit code %d' % done.returncode])[0]}")
-    return read_slack(log, corner)
+    return read_slack(log, corner, outputs)
 
 
-def read_slack(log, corner):
+def read_slack(log, corner, outputs=2 ** WIDTH):
     ports = {}
     for line in log.splitlines():
         if not line.startswith("slack "):
@@ -157,14 +165,14 @@ def read_slack(log, corner):
         if len(fields) != 4 or not all(math.isfinite(value) and abs(value) < 1e6 for value in (setup, hold)):
             raise FlowError(f"unconstrained or unreadable output at {corner}: {line!r}")
         ports[fields[1]] = (setup, hold)
-    if len(ports) != OUTPUTS:
-        raise FlowError(f"{len(ports)} outputs timed at {corner}, not {OUTPUTS}")
+    if len(ports) != outputs:
+        raise FlowError(f"{len(ports)} outputs timed at {corner}, not {outputs}")
     return min(setup for setup, _ in ports.values()), min(hold for _, hold in ports.values())
 
 
-def work_folder():
-    if len(sys.argv) > 1:
-        work = Path(sys.argv[1])
+def work_folder(given):
+    if given:
+        work = Path(given)
     elif os.environ.get("SIGNOFF_DIR"):
         work = Path(os.environ["SIGNOFF_DIR"])
     else:
@@ -175,22 +183,29 @@ def work_folder():
     return work
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Take the decoder through the stock OpenROAD flow")
+    parser.add_argument("work", nargs="?", help="work folder (default: $SIGNOFF_DIR, else build/flow)")
+    parser.add_argument("--width", type=int, choices=(3, 4), default=WIDTH,
+                        help="address width, 3 for velsel and 4 for velsel16d")
+    arguments = parser.parse_args(argv)
     if not os.environ.get("FLOW_HOME"):
         raise FlowError("not set: FLOW_HOME")
-    work = work_folder()
+    work = work_folder(arguments.work)
     work.mkdir(parents=True, exist_ok=True)
+    width = arguments.width
 
     # Start from an empty flow tree
     for folder in ("logs", "objects", "reports", "results"):
         shutil.rmtree(work / folder, ignore_errors=True)
-    variables = flow_variables(work, ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "SDC_FILE",
+    variables = flow_variables(work, width, ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "SDC_FILE",
                                       *[f"{corner.upper()}_LIB_FILES" for corner in CORNERS]])
     results, reports, logs = (Path(variables[name]) for name in ("RESULTS_DIR", "REPORTS_DIR", "LOG_DIR"))
 
     # Run the flow
+    print(f"flow: WIDTH {width}, {2 ** width} outputs", flush=True)
     start = time.monotonic()
-    run_stages(work)
+    run_stages(work, width)
     print(f"flow: done in {time.monotonic() - start:.0f} s", flush=True)
 
     # Count violations
@@ -210,7 +225,7 @@ def main():
         liberty = variables[f"{corner.upper()}_LIB_FILES"].split()
         if len(liberty) != 1:
             raise FlowError(f"{corner} has {len(liberty)} Liberty files, not one")
-        setup, hold = corner_slack(work, corner, liberty[0], results, variables["SDC_FILE"])
+        setup, hold = corner_slack(work, corner, liberty[0], results, variables["SDC_FILE"], 2 ** width)
         print(f"{corner}: setup slack {setup:.3f} ns, hold slack {hold:.3f} ns", flush=True)
         worst_setup.append((setup, corner))
         worst_hold.append((hold, corner))

@@ -61,6 +61,70 @@ def test_check_count():
     assert logic.decode_checks(4) == 544
 
 
+def test_reset_sample_count():
+    assert logic.reset_samples(3) == 225
+    assert logic.reset_samples(4) == 449
+
+
+# Width option
+
+class FakeIcarus:
+    """Stands in for iverilog and vvp: records each bench's options and prints counts for its width."""
+
+    def __init__(self, failures=0, reset_width=None):
+        self.runs = []
+        self.failures = failures
+        self.reset_width = reset_width
+
+    def __call__(self, folder, name, options):
+        self.runs.append((name, options))
+        width = int(next(option.rsplit("=", 1)[1] for option in options if ".WIDTH=" in option))
+        if name == "reset":
+            samples = logic.reset_samples(self.reset_width or width)
+            return f"samples = {samples}\nunknown_outputs = 0\n"
+        return f"checks = {logic.decode_checks(width)}\nfailures = {self.failures}\n"
+
+
+def run_main(monkeypatch, tmp_path, capsys, argv, icarus):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic, "compile_and_run", icarus)
+    logic.main(argv)
+    return capsys.readouterr().out
+
+
+def test_default_runs_both_widths_and_reset_at_3(monkeypatch, tmp_path, capsys):
+    icarus = FakeIcarus()
+    out = run_main(monkeypatch, tmp_path, capsys, [], icarus)
+    assert [name for name, _ in icarus.runs] == ["decode_w3", "decode_w4", "reset"]
+    assert "-P" in icarus.runs[2][1] and "velsel_decode_reset_tb.WIDTH=3" in icarus.runs[2][1]
+    assert "failures = 0" in out and "unknown_outputs = 0" in out
+
+
+def test_width_4_runs_one_width_and_reset_at_4(monkeypatch, tmp_path, capsys):
+    icarus = FakeIcarus()
+    out = run_main(monkeypatch, tmp_path, capsys, ["--width", "4"], icarus)
+    assert [name for name, _ in icarus.runs] == ["decode_w4", "reset"]
+    assert "velsel_decode_tb.WIDTH=4" in icarus.runs[0][1]
+    assert "velsel_decode_reset_tb.WIDTH=4" in icarus.runs[1][1]
+    assert "reset: WIDTH 4, 449 samples" in out
+
+
+def test_width_4_sums_failures(monkeypatch, tmp_path, capsys):
+    out = run_main(monkeypatch, tmp_path, capsys, ["--width", "4"], FakeIcarus(failures=5))
+    assert "failures = 5" in out.splitlines()
+
+
+def test_reset_left_at_3_fails_at_width_4(monkeypatch, tmp_path, capsys):
+    with pytest.raises(LogicError, match="225 samples, not 449"):
+        run_main(monkeypatch, tmp_path, capsys, ["--width", "4"], FakeIcarus(reset_width=3))
+
+
+@pytest.mark.parametrize("argv", [["--width", "5"], ["--width", "four"], ["--width"]])
+def test_rejects_other_widths(monkeypatch, tmp_path, capsys, argv):
+    with pytest.raises(SystemExit):
+        run_main(monkeypatch, tmp_path, capsys, argv, FakeIcarus())
+
+
 # Flow reports
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "flow"))
@@ -98,6 +162,27 @@ def test_rejects_unconstrained_output():
 def test_rejects_missing_output():
     with pytest.raises(FlowError, match="7 outputs"):
         velsel_flow.read_slack(SLACK.replace("slack select[3]", "note select[3]"), "fast")
+
+
+def test_reads_sixteen_outputs():
+    slack16 = "".join(f"slack select[{channel}] {6 + channel / 100:.6f} {0.9 - channel / 100:.6f}\n" for channel in range(16))
+    assert velsel_flow.read_slack(slack16, "slow", 16) == (pytest.approx(6.0), pytest.approx(0.75))
+    reversed16 = "".join(reversed(slack16.splitlines(keepends=True)))
+    assert velsel_flow.read_slack(reversed16, "fast", 16) == (pytest.approx(6.0), pytest.approx(0.75))
+
+
+def test_rejects_eight_outputs_at_width_4():
+    with pytest.raises(FlowError, match="8 outputs timed at slow, not 16"):
+        velsel_flow.read_slack(SLACK, "slow", 16)
+
+
+def test_width_reaches_the_flow_only_when_asked(monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOW_HOME", "/flow")
+    velsel = velsel_flow.make_command(tmp_path, 3, "synth")
+    assert not any(word.startswith("VELSEL_WIDTH") for word in velsel)
+    assert velsel[-1] == "synth"
+    wide = velsel_flow.make_command(tmp_path, 4, "synth")
+    assert "VELSEL_WIDTH=4" in wide and wide[-1] == "synth"
 
 
 def test_rejects_garbled_slack():

@@ -5,7 +5,7 @@ module velsel_decode_reset_tb;
   timeunit 1ns;
   timeprecision 1ps;
 
-  localparam int WIDTH = 3;
+  parameter int WIDTH = 3;
   localparam int CHANNELS = 2 ** WIDTH;
   localparam int STEPS = 4 * CHANNELS;
 
