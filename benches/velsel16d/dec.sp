@@ -55,8 +55,8 @@ xbbm15 en15 vbn end15 vdd33 vss velsel_bbm
 tran 0.5n 350n
 echo dec16: address sequence done
 
-* Count the steps whose outputs are wrong, 1 ns before each step ends: enabled, the code's output
-* alone is high; disabled, none is
+* Count the wrong steps 1 ns before each step ends. With the enable high the code's output alone
+* must be high, and with it low none may be.
 let errors = 0
 let step = 0
 while step < 35
@@ -114,6 +114,8 @@ while step < 17
   let delay = max(delay, max(trise - tin, tfall - tin))
   let step = step + 1
 end
+let address_ns = delay*1e9
+echo dec16: slowest address step $&address_ns ns
 let ten_fall = -1
 let tout_fall = -1
 let ten_rise = -1
@@ -123,6 +125,8 @@ meas tran tout_fall when v(en15)=$&half cross=last from=170n to=180n > /dev/null
 meas tran ten_rise when v(sen)=$&half rise=1 from=340n to=350n > /dev/null
 meas tran tout_rise when v(en15)=$&half cross=last from=340n to=350n > /dev/null
 let missed = missed + (ten_fall lt 0) + (tout_fall lt 0) + (ten_rise lt 0) + (tout_rise lt 0)
+let enable_ns = max(tout_fall - ten_fall, tout_rise - ten_rise)*1e9
+echo dec16: slowest enable edge $&enable_ns ns
 let delay = max(delay, max(tout_fall - ten_fall, tout_rise - ten_rise))
 if missed gt 0
   echo dec16: $&missed edges without a crossing so no delay
