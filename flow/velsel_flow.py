@@ -199,7 +199,7 @@ def main(argv=None):
     for folder in ("logs", "objects", "reports", "results"):
         shutil.rmtree(work / folder, ignore_errors=True)
     variables = flow_variables(work, width, ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "SDC_FILE",
-                                      *[f"{corner.upper()}_LIB_FILES" for corner in CORNERS]])
+                                             *[f"{corner.upper()}_LIB_FILES" for corner in CORNERS]])
     results, reports, logs = (Path(variables[name]) for name in ("RESULTS_DIR", "REPORTS_DIR", "LOG_DIR"))
 
     # Run the flow
