@@ -21,8 +21,8 @@ xtrue3 a3m a3t vdd33 vss velsel_inv
 xbaren en enb vdd33 vss velsel_inv
 xrailen enb enr vdd33 vss velsel_inv
 
-* Predecode a1 a0 into pl0 to pl3 and a3 a2 into ph0 to ph3. A nor2 of the two complements
-* is high only when both bits match the line's code.
+* Predecode a1 a0 into pl0 to pl3 and a3 a2 into ph0 to ph3. Each line is a nor2 of the polarities
+* opposite to its code's bits (pl1 takes a1t and a0b), so it is high only when both bits match.
 xpl0 a1t a0t pl0 vdd33 vss velsel_nor2
 xpl1 a1t a0b pl1 vdd33 vss velsel_nor2
 xpl2 a1b a0t pl2 vdd33 vss velsel_nor2
