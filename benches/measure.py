@@ -80,6 +80,32 @@ def command_thd(arguments):
     print(f"{prefix}hd3_dbc = {20 * math.log10(max(amplitudes[2], 1e-30) / amplitudes[0]):.3f}")
 
 
+def differential_thd(time, positive, negative, frequency, periods=4, count=9):
+    """THD of positive - negative, and of each side on its own, in dBc."""
+    if len(positive) != len(time) or len(negative) != len(time):
+        raise MeasureError("each side needs one sample for each time")
+    difference, _ = thd_dbc(time, positive - negative, frequency, periods, count)
+    sides = [thd_dbc(time, side, frequency, periods, count)[0] for side in (positive, negative)]
+    return difference, sides[0], sides[1]
+
+
+def command_thd_diff(arguments):
+    data = read_columns(in_run_folder(arguments.file), 3)
+    time, positive, negative = data[:, 0], data[:, 1], data[:, 2]
+    difference, thd_p, thd_n = differential_thd(time, positive, negative, arguments.frequency, arguments.periods)
+    _, amplitudes = thd_dbc(time, positive - negative, arguments.frequency, arguments.periods)
+
+    # Refuse a record whose sides do not swing in antiphase
+    common = harmonics(time, positive + negative, arguments.frequency, arguments.periods, 1)[0]
+    if common > 0.1 * amplitudes[0]:
+        raise MeasureError(f"the sides are not in antiphase: {common:.3g} V common against {amplitudes[0]:.3g} V differential")
+    print(f"thd_diff_dbc = {difference:.3f}")
+    print(f"hd2_diff_dbc = {20 * math.log10(max(amplitudes[1], 1e-30) / amplitudes[0]):.3f}")
+    print(f"hd3_diff_dbc = {20 * math.log10(max(amplitudes[2], 1e-30) / amplitudes[0]):.3f}")
+    print(f"thd_p_dbc = {thd_p:.3f}")
+    print(f"thd_n_dbc = {thd_n:.3f}")
+
+
 
 # Address decoding
 
@@ -161,6 +187,28 @@ def on_resistance(source, pin, out, source_ohm, low=0.2, high=3.1):
     inside = (pin > low) & (pin < high)
     span = np.concatenate(([np.interp(low, pin, ron)], ron[inside], [np.interp(high, pin, ron)]))
     return float(np.max(span)), float(np.max(span) - np.min(span))
+
+
+def ron_window(source, pin, out, source_ohm, low=0.2, high=3.1):
+    """Pin voltages and Ron from low to high, both ends interpolated in."""
+    current = (source - pin) / source_ohm
+    if np.any(current <= 0):
+        raise MeasureError("the switch current is not positive at every point")
+    ron = (pin - out) / current
+    order = np.argsort(pin)
+    pin, ron = pin[order], ron[order]
+    if pin[0] > low + 1e-6 or pin[-1] < high - 1e-6:
+        raise MeasureError(f"the sweep covers {pin[0]:.3f} to {pin[-1]:.3f} V, not {low} to {high} V")
+    inside = (pin > low) & (pin < high)
+    voltages = np.concatenate(([low], pin[inside], [high]))
+    values = np.concatenate(([np.interp(low, pin, ron)], ron[inside], [np.interp(high, pin, ron)]))
+    return voltages, values
+
+
+def pair_difference(first, second):
+    """Largest Ron difference between two (voltages, ron) curves, at the voltages of both."""
+    voltages = np.union1d(first[0], second[0])
+    return float(np.max(np.abs(np.interp(voltages, *first) - np.interp(voltages, *second))))
 
 
 # Settling
@@ -411,6 +459,36 @@ def command_ron(arguments):
     print(f"ron_flat_channel = {channel}")
 
 
+def command_ron_pairs(arguments):
+    """velsel16d: Ron of each side per pair, and the difference within each pair."""
+    data = read_columns(in_run_folder(arguments.file), 37)
+    peaks = {"p": [], "n": []}
+    flats = {"p": [], "n": []}
+    differences = []
+    for code in range(16):
+        rows = data[np.isclose(data[:, 1], code)]
+        if len(rows) < 3:
+            raise MeasureError(f"the sweep of pair {code} is missing")
+        curves = {}
+        for side, pin, out in (("p", 3 + code, 35), ("n", 19 + code, 36)):
+            curves[side] = ron_window(rows[:, 2], rows[:, pin], rows[:, out], arguments.source_ohm)
+            peaks[side].append((code, float(np.max(curves[side][1]))))
+            flats[side].append((code, float(np.ptp(curves[side][1]))))
+        differences.append((code, pair_difference(curves["p"], curves["n"])))
+
+    # Report each side's worst pair, then the pair difference
+    for side in ("p", "n"):
+        channel, peak = largest(peaks[side])
+        print(f"ron_max_{side}_ohm = {peak:.4f}")
+        print(f"ron_max_{side}_pair = {channel}")
+        channel, flat = largest(flats[side])
+        print(f"ron_flat_{side}_ohm = {flat:.4f}")
+        print(f"ron_flat_{side}_pair = {channel}")
+    channel, difference = largest(differences)
+    print(f"ron_pair_diff_ohm = {difference:.5f}")
+    print(f"ron_pair_diff_pair = {channel}")
+
+
 def command_settle(arguments):
     data = read_columns(in_run_folder(arguments.file), 5)
     times = settling_times(data[:, 0], data[:, 1], data[:, 2:5].T)
@@ -440,6 +518,12 @@ def main(argv=None):
     thd.add_argument("--prefix", default="")
     thd.set_defaults(run=command_thd)
 
+    thd_diff = commands.add_parser("thd-diff", help="velsel16d's differential THD and each side's (time, outp, outn)")
+    thd_diff.add_argument("file")
+    thd_diff.add_argument("--frequency", type=float, default=20e3)
+    thd_diff.add_argument("--periods", type=int, default=4)
+    thd_diff.set_defaults(run=command_thd_diff)
+
     mux = commands.add_parser("mux", help="selection errors (time, out, a0..a2, in0..in7)")
     mux.add_argument("file")
     mux.set_defaults(run=command_mux)
@@ -452,6 +536,11 @@ def main(argv=None):
     ron.add_argument("file")
     ron.add_argument("--source-ohm", type=float, default=1e3)
     ron.set_defaults(run=command_ron)
+
+    ron_pairs = commands.add_parser("ron-pairs", help="velsel16d's Ron per side and pair difference (sweep, code, source, inp0..15, inn0..15, outp, outn)")
+    ron_pairs.add_argument("file")
+    ron_pairs.add_argument("--source-ohm", type=float, default=1e3)
+    ron_pairs.set_defaults(run=command_ron_pairs)
 
     settle = commands.add_parser("settle", help="settling time (time, out, a0..a2)")
     settle.add_argument("file")
