@@ -16,7 +16,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/gds/velsel_array.gds
 BANDS := velsel_delays velsel_decoder velsel_shifters
 
-.PHONY: all netlists gds lef extract layout-png setup demo test pending signoff crossings thd-long flow gap-temp curves model-run model-records rtl-params hold-record caps check clean
+.PHONY: all netlists gds lef extract layout-png setup demo test pending signoff crossings thd-long flow gap-temp curves model-run model-records rtl-params hold-record caps xtalk16d check clean
 
 all: netlists gds lef
 
@@ -120,6 +120,10 @@ hold-record: netlists gds
 # Pin capacitances of the extracted macro at every corner, for the datasheet (outside CI)
 caps: netlists gds
 	signoff sim signoff/velsel.toml caps --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/caps
+
+# Differential crosstalk of velsel16d at the five corners, every pair against every other (outside CI)
+xtalk16d: netlists gds
+	$(PYTHON) tools/xtalk16d_record.py --out build/xtalk16d --record doc/velsel16d-xtalk.rst --command "make xtalk16d"
 
 # Everything that CI runs, in this order
 check: setup test pending signoff

@@ -7,7 +7,8 @@ vdd12 vdd12 0 {vdd12}
 vlogic logic 0 {vdd12}
 
 * Select pair 15, enabled
-* Its two switches are channel 7 of the far arrays, the longest metal path in the drawn array.
+* Its switches are channel 7 of xarrp1 and xarrn1, the longest metal path of the drawn array (3.03 Ohm).
+* The top level has no wire resistance yet, so pair 7 is its equal until the macro is drawn.
 vad0 ad0 0 {vdd12}
 vad1 ad1 0 {vdd12}
 vad2 ad2 0 {vdd12}
