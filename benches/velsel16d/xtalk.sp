@@ -50,6 +50,10 @@ vsrcn15 srcn15 0 dc 1.65 ac 0 180
 
 .save v(outp) v(outn)
 
+* Go straight to gmin stepping at each operating point. At tt plain Newton did not converge in
+* 1000 iterations, and its first 100 cost each of the 240 runs about a quarter of its time.
+.option noopiter
+
 * Try every selected pair against every other pair at 1 MHz
 .control
 let worst = -1000
