@@ -478,15 +478,15 @@ def command_ron_pairs(arguments):
 
     # Report each side's worst pair, then the pair difference
     for side in ("p", "n"):
-        channel, peak = largest(peaks[side])
+        pair, peak = largest(peaks[side])
         print(f"ron_max_{side}_ohm = {peak:.4f}")
-        print(f"ron_max_{side}_pair = {channel}")
-        channel, flat = largest(flats[side])
+        print(f"ron_max_{side}_pair = {pair}")
+        pair, flat = largest(flats[side])
         print(f"ron_flat_{side}_ohm = {flat:.4f}")
-        print(f"ron_flat_{side}_pair = {channel}")
-    channel, difference = largest(differences)
+        print(f"ron_flat_{side}_pair = {pair}")
+    pair, difference = largest(differences)
     print(f"ron_pair_diff_ohm = {difference:.5f}")
-    print(f"ron_pair_diff_pair = {channel}")
+    print(f"ron_pair_diff_pair = {pair}")
 
 
 def command_settle(arguments):

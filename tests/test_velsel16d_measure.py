@@ -75,6 +75,12 @@ def test_thd_diff_command_refuses_sides_in_phase(tmp_path):
     assert measure.main(["thd-diff", str(path), "--periods", "1"]) == 1
 
 
+def test_thd_diff_command_refuses_a_stuck_side(tmp_path):
+    time, positive, _ = antiphase(1e-3, 1e-3, 0.0)
+    path = write_rows(tmp_path / "thd.dat", [time, positive, np.full_like(time, 1.65)])
+    assert measure.main(["thd-diff", str(path), "--periods", "1"]) == 1
+
+
 def test_thd_diff_command_fails_on_a_missing_or_short_record(tmp_path):
     assert measure.main(["thd-diff", str(tmp_path / "absent.dat"), "--periods", "1"]) == 1
     time, positive, _ = antiphase(1e-3, 1e-3, 0.0)
