@@ -484,16 +484,17 @@ def command_ron(arguments):
 
 def command_ron_pairs(arguments):
     """velsel16d: Ron of each side per pair, and the difference within each pair."""
-    data = read_columns(in_run_folder(arguments.file), 37)
+    pairs = arguments.pairs
+    data = read_columns(in_run_folder(arguments.file), 5 + 2 * pairs)
     peaks = {"p": [], "n": []}
     flats = {"p": [], "n": []}
     differences = []
-    for code in range(16):
+    for code in range(pairs):
         rows = data[np.isclose(data[:, 1], code)]
         if len(rows) < 3:
             raise MeasureError(f"the sweep of pair {code} is missing")
         curves = {}
-        for side, pin, out in (("p", 3 + code, 35), ("n", 19 + code, 36)):
+        for side, pin, out in (("p", 3 + code, 3 + 2 * pairs), ("n", 3 + pairs + code, 4 + 2 * pairs)):
             curves[side] = ron_window(rows[:, 2], rows[:, pin], rows[:, out], arguments.source_ohm)
             peaks[side].append((code, float(np.max(curves[side][1]))))
             flats[side].append((code, float(np.ptp(curves[side][1]))))
@@ -570,6 +571,7 @@ def main(argv=None):
     ron_pairs = commands.add_parser("ron-pairs", help="velsel16d's Ron per side and pair difference (sweep, code, source, inp0..15, inn0..15, outp, outn)")
     ron_pairs.add_argument("file")
     ron_pairs.add_argument("--source-ohm", type=float, default=1e3)
+    ron_pairs.add_argument("--pairs", type=int, default=16)
     ron_pairs.set_defaults(run=command_ron_pairs)
 
     settle = commands.add_parser("settle", help="settling time (time, one or more outputs, address bits)")

@@ -102,24 +102,24 @@ def bowl(height, extra=0.0):
     return lambda pin: 60 + height * (pin - 1.65) ** 2 + extra * pin
 
 
-def ron_record(path, curves):
+def ron_record(path, curves, pairs=16):
     """A record in the layout of ron.sp; curves[side][code] is Ron against the pin voltage."""
     source = np.arange(0.15, 3.5001, 0.025)
     rows = []
-    for code in range(16):
+    for code in range(pairs):
         pins = {side: swept_pin(source, curves[side][code]) for side in ("p", "n")}
         outs = {side: pins[side] - (source - pins[side]) / 1e3 * curves[side][code](pins[side]) for side in ("p", "n")}
         columns = [source, np.full_like(source, code), source]
-        columns += [pins["p"] if k == code else source for k in range(16)]
-        columns += [pins["n"] if k == code else source for k in range(16)]
+        columns += [pins["p"] if k == code else source for k in range(pairs)]
+        columns += [pins["n"] if k == code else source for k in range(pairs)]
         columns += [outs["p"], outs["n"]]
         rows.append(np.column_stack(columns))
     np.savetxt(path, np.vstack(rows))
     return path
 
 
-def run_ron(path, capsys):
-    code = measure.main(["ron-pairs", str(path)])
+def run_ron(path, capsys, *options):
+    code = measure.main(["ron-pairs", str(path), *options])
     return code, dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
@@ -179,3 +179,13 @@ def test_ron_pairs_fails_on_a_garbled_record(tmp_path, capsys):
     path.write_text("0.15 0 0.15 x\n")
     assert run_ron(path, capsys)[0] == 1
     assert run_ron(tmp_path / "absent.dat", capsys)[0] == 1
+
+
+def test_ron_pairs_of_two_arrays_alone(tmp_path, capsys):
+    curves = {"p": [bowl(8)] * 8, "n": [bowl(8, 0.5) if code == 6 else bowl(8) for code in range(8)]}
+    path = ron_record(tmp_path / "ron_pair.dat", curves, pairs=8)
+    code, figures = run_ron(path, capsys, "--pairs", "8")
+    assert code == 0
+    assert float(figures["ron_pair_diff_ohm"]) == pytest.approx(0.5 * 3.1, rel=1e-2)
+    assert int(float(figures["ron_pair_diff_pair"])) == 6
+    assert run_ron(path, capsys)[0] == 1
