@@ -73,12 +73,12 @@ def on_conductance(table):
 
 # Transient of the whole circuit
 
-def bit_wave(bit, vdd12):
+def bit_wave(bit, vdd12, sequence=SEQUENCE, step_ns=STEP_NS):
     points = []
-    for index, code in enumerate(SEQUENCE):
+    for index, code in enumerate(sequence):
         level = vdd12 if code >> bit & 1 else 0
-        start = index * STEP_NS
-        points += [f"{start + 0.1 if index else 0}n {level}", f"{(index + 1) * STEP_NS}n {level}"]
+        start = index * step_ns
+        points += [f"{start + 0.1 if index else 0}n {level}", f"{(index + 1) * step_ns}n {level}"]
     return "pwl(" + " ".join(points) + ")"
 
 
@@ -103,12 +103,18 @@ def two_runs(vdd, vdd12, netlist, waves, first, second, channels, stop_ns, extra
 
     enable is the wave on the enable pin, high unless given, and step the largest time step."""
     probes = " ".join(["v(a0) v(a1) v(a2)", *gate_probes(netlist, channels), *extra])
-    lines = [*rig(vdd, vdd12, waves, first, enable),
+    changes = {f"vsrc{channel}": level for channel, level in second.items()}
+    return paired_runs(rig(vdd, vdd12, waves, first, enable), probes, changes, stop_ns, step)
+
+
+def paired_runs(setup, probes, changes, stop_ns, step="0.5n"):
+    """Two transients of one circuit into run_a.dat and run_b.dat, the sources in changes altered between them."""
+    lines = [*setup,
              f".save {probes}",
              ".control", "set wr_singlescale",
              f"tran 0.1n {stop_ns}n 0 {step}",
              f"wrdata run_a.dat {probes}"]
-    lines += [f"alter vsrc{channel} dc = {level}" for channel, level in second.items()]
+    lines += [f"alter {source} dc = {level}" for source, level in changes.items()]
     lines += [f"tran 0.1n {stop_ns}n 0 {step}", f"wrdata run_b.dat {probes}", ".endc"]
     return "\n".join(lines)
 
@@ -167,11 +173,16 @@ def well_forward(data):
     wells = data[:, first:first + len(CHANNELS)].T
     inputs = data[:, first + len(CHANNELS):first + 2 * len(CHANNELS)].T
     out, supply = data[:, -2], data[:, -1]
+    return junction_forward([(f"channel {channel}", wells[index], inputs[index], out, supply)
+                             for index, channel in enumerate(CHANNELS)])
+
+
+def junction_forward(switches):
+    """Largest forward bias over (label, well, input, bus, vdd33) of each switch, and where it occurs."""
     found = []
-    for index, channel in enumerate(CHANNELS):
-        found.append((f"channel {channel}, its terminals above the well",
-                      measure.forward_bias(wells[index], [inputs[index], out])))
-        found.append((f"channel {channel}, the well above vdd33", measure.forward_bias(supply, [wells[index]])))
+    for label, well, level, bus, supply in switches:
+        found.append((f"{label}, its terminals above the well", measure.forward_bias(well, [level, bus])))
+        found.append((f"{label}, the well above vdd33", measure.forward_bias(supply, [well])))
     return measure.largest(found)
 
 
@@ -190,13 +201,18 @@ def run_gaps(folder, tables, swapped):
         table = tables[inputs[channel]]
         return measure.conductance(table, data[:, column], data[:, column + 1]), on_conductance(table)
 
+    return transition_gaps(time, steps, switch, lambda old, new: f"{old} to {new}, {inputs[old]} V to {inputs[new]} V")
+
+
+def transition_gaps(time, steps, switch, describe, prefix="transition"):
+    """Gap of each change between held codes, where switch(channel) gives its conductance and on-conductance."""
     gaps = []
     for (old, _, _, _), (new, edge, _, _) in zip(steps, steps[1:]):
         old_g, old_on = switch(old)
         new_g, new_on = switch(new)
         value = measure.gap(time, old_g, new_g, old_on, new_on, edge)
-        label = f"{old} to {new}, {inputs[old]} V to {inputs[new]} V"
-        print(f"transition {label}: gap {value * 1e9:.2f} ns")
+        label = describe(old, new)
+        print(f"{prefix} {label}: gap {value * 1e9:.2f} ns")
         gaps.append((label, value))
     return gaps
 

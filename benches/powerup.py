@@ -61,7 +61,7 @@ def disabled_deck(netlist):
     return "\n".join(lines + [".endc"])
 
 
-def allowed_channels(time, supply, vdd, gates, tables):
+def allowed_channels(time, supply, vdd, gates, tables, inputs=INPUTS):
     """Most channels above 1% of their on-conductance at once, judged where vdd33 has reached its level.
 
     The conductance table holds at the corner's vdd33 alone. While vdd33 ramps in the allowed order,
@@ -70,7 +70,7 @@ def allowed_channels(time, supply, vdd, gates, tables):
     if np.count_nonzero(settled) < 10:
         raise measure.MeasureError(f"vdd33 never settles within {SETTLED:.0%} of {vdd} V")
     ratios = []
-    for channel, level in enumerate(INPUTS):
+    for channel, level in enumerate(inputs):
         table = tables[level]
         conductance = measure.conductance(table, gates[2 * channel][settled], gates[2 * channel + 1][settled])
         ratios.append(conductance / bbm.on_conductance(table))

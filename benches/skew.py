@@ -42,13 +42,13 @@ ENABLE_LEAD_NS = 20
 ENABLE_MAX_STEP = "1n"
 
 
-def bit_wave(bit, vdd12):
-    level = vdd12 if FIRST >> bit & 1 else 0
+def bit_wave(bit, vdd12, first=FIRST, steps=STEPS, step_ns=STEP_NS):
+    level = vdd12 if first >> bit & 1 else 0
     points = [f"0 {level}"]
-    for index, (code, arrivals) in enumerate(STEPS):
+    for index, (code, arrivals) in enumerate(steps):
         new = vdd12 if code >> bit & 1 else 0
         if new != level:
-            edge = (index + 1) * STEP_NS + arrivals[bit]
+            edge = (index + 1) * step_ns + arrivals[bit]
             points += [f"{edge}n {level}", f"{edge + 0.1:.1f}n {new}"]
             level = new
     return "pwl(" + " ".join(points) + ")"
@@ -65,8 +65,8 @@ def transient_deck(vdd, vdd12, netlist):
     return bbm.two_runs(vdd, vdd12, netlist, waves, levels(False), levels(True), range(8), (len(STEPS) + 1) * STEP_NS)
 
 
-def enable_waves(vdd12):
-    """PWL of a0, a1, a2 and the enable for the enable steps."""
+def enable_waves(vdd12, first=ENABLE_FIRST, steps=ENABLE_STEPS, bits=3):
+    """PWL of each address bit and of the enable for the enable steps."""
     def wave(start, changes):
         level, points = start, [f"0 {start}"]
         for edge, new in changes:
@@ -75,14 +75,14 @@ def enable_waves(vdd12):
                 level = new
         return "pwl(" + " ".join(points) + ")"
 
-    edges = [(index + 1) * ENABLE_STEP_NS + ENABLE_LEAD_NS for index in range(len(ENABLE_STEPS))]
-    code, enabled = ENABLE_FIRST
-    bits = [wave(vdd12 if code >> bit & 1 else 0,
-                 [(edge, vdd12 if new >> bit & 1 else 0) for edge, (new, _, _) in zip(edges, ENABLE_STEPS)])
-            for bit in range(3)]
+    edges = [(index + 1) * ENABLE_STEP_NS + ENABLE_LEAD_NS for index in range(len(steps))]
+    code, enabled = first
+    waves = [wave(vdd12 if code >> bit & 1 else 0,
+                  [(edge, vdd12 if new >> bit & 1 else 0) for edge, (new, _, _) in zip(edges, steps)])
+             for bit in range(bits)]
     enable = wave(vdd12 if enabled else 0,
-                  [(edge + delay, vdd12 if on else 0) for edge, (_, on, delay) in zip(edges, ENABLE_STEPS)])
-    return bits, enable
+                  [(edge + delay, vdd12 if on else 0) for edge, (_, on, delay) in zip(edges, steps)])
+    return waves, enable
 
 
 def enable_deck(vdd, vdd12, netlist):
@@ -105,21 +105,29 @@ def enable_channels(folder, tables):
     share is kept, so one run stands for the inputs at either end of the range."""
     data = measure.read_columns(folder / "enable.dat", 5 + 16)
     time, bits, enable = data[:, 0], data[:, 1:4].T, data[:, 4]
+    ratios = [largest_share(tables, data[:, 5 + 2 * channel], data[:, 6 + 2 * channel]) for channel in range(8)]
+    return enable_verdict(time, bits, enable, np.array(ratios))
+
+
+def largest_share(tables, gn, gp):
+    """A channel's conductance over its on-conductance, the largest through the table of any input level."""
+    return np.max([measure.conductance(table, gn, gp) / bbm.on_conductance(table) for table in tables.values()], axis=0)
+
+
+def enable_verdict(time, bits, enable, ratios, first=ENABLE_FIRST, steps=ENABLE_STEPS, prefix=""):
+    """Most channels conducting at once over the enable steps, one row of ratios for each channel by its code.
+
+    The address must hold the listed codes, the enable must end each step at its listed level, and
+    the addressed channel must be closed at the end of each enabled step."""
     codes = measure.address_codes(bits, measure.logic_threshold(bits))
-    steps = measure.stable_steps(time, codes, HOLD)
-    expected = [ENABLE_FIRST[0]] + [code for code, _, _ in ENABLE_STEPS]
-    found = [code for code, _, _, _ in steps]
+    held = measure.stable_steps(time, codes, HOLD)
+    expected = [first[0]] + [code for code, _, _ in steps]
+    found = [code for code, _, _, _ in held]
     if found != expected:
         raise measure.MeasureError(f"the address holds {found}, not {expected}")
 
-    ratios = []
-    for channel in range(8):
-        gn, gp = data[:, 5 + 2 * channel], data[:, 6 + 2 * channel]
-        shares = [measure.conductance(table, gn, gp) / bbm.on_conductance(table) for table in tables.values()]
-        ratios.append(np.max(shares, axis=0))
-    ratios = np.array(ratios)
     threshold = measure.logic_threshold(enable)
-    for index, (code, on, delay) in enumerate(ENABLE_STEPS):
+    for index, (code, on, delay) in enumerate(steps):
         window = (time >= (index + 1) * ENABLE_STEP_NS * 1e-9) & (time < (index + 2) * ENABLE_STEP_NS * 1e-9)
         last = np.flatnonzero(window)[-1]
         if (enable[last] > threshold) != on:
@@ -127,7 +135,7 @@ def enable_channels(folder, tables):
         if on and ratios[code, last] < 0.5:
             raise measure.MeasureError(f"channel {code} is not closed at {time[last] * 1e9:.0f} ns")
         order = "enable first" if delay < 0 else "address first"
-        print(f"enable {'rising' if on else 'falling'} {abs(delay)} ns from the address edge, {order}: "
+        print(f"{prefix}enable {'rising' if on else 'falling'} {abs(delay)} ns from the address edge, {order}: "
               f"at most {measure.most_conducting(ratios[:, window])} channel(s) conducting")
     return measure.most_conducting(ratios)
 
