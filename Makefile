@@ -16,7 +16,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/gds/velsel_array.gds
 BANDS := velsel_delays velsel_decoder velsel_shifters
 
-.PHONY: all netlists gds lef extract layout-png setup demo test pending signoff crossings thd-long flow gap-temp curves model-run model-records rtl-params hold-record caps check clean
+.PHONY: all netlists gds lef extract layout-png setup demo test pending signoff crossings thd-long flow gap-temp curves model-run model-records rtl-params hold-record caps velsel16d-skew velsel16d-powerup velsel16d-gap-mismatch check clean
 
 all: netlists gds lef
 
@@ -120,6 +120,18 @@ hold-record: netlists gds
 # Pin capacitances of the extracted macro at every corner, for the datasheet (outside CI)
 caps: netlists gds
 	signoff sim signoff/velsel.toml caps --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/caps
+
+# velsel16d's skew and power-up at CORNERS16, and its gap with 20 mismatch samples at tt, for doc/velsel16d-timing.rst (outside CI)
+CORNERS16 ?= tt,ss_hot,ss_cold,ff_cold,ff_hot
+
+velsel16d-skew: netlists gds
+	signoff sim signoff/velsel16d.toml skew --corner $(CORNERS16) -j 2 --out build/velsel16d-skew
+
+velsel16d-powerup: netlists gds
+	signoff sim signoff/velsel16d.toml powerup --corner $(CORNERS16) -j 2 --out build/velsel16d-powerup
+
+velsel16d-gap-mismatch: netlists gds
+	signoff sim signoff/velsel16d.toml bbm --corner tt --samples 20 -j 2 --out build/velsel16d-gap-mismatch
 
 # Everything that CI runs, in this order
 check: setup test pending signoff
