@@ -259,6 +259,8 @@ def test_powerup_decks_keep_the_allowed_order(tmp_path):
     disabled = powerup16.disabled_deck(path)
     assert "vaden aden 0 0" in disabled
     assert ramp_start(disabled, "voutp") > 10e-6 and ramp_start(disabled, "voutn") > 10e-6
+    assert "{outlevel}" in disabled and "alterparam outlevel = 3.1" in disabled
+    assert [float(level) for level in re.findall(r"wrdata disabled_([\d.]+)\.dat", disabled)] == [0.2, 3.1]
 
 
 def test_powerup_inputs_span_the_range_on_both_buses():
@@ -267,9 +269,9 @@ def test_powerup_inputs_span_the_range_on_both_buses():
         assert min(powerup16.INPUTS[bus]) == 0.2 and max(powerup16.INPUTS[bus]) == 3.1
 
 
-def powerup_signals(closed=(), enable=0.0):
+def powerup_signals(closed=(), enable=0.0, stop=25e-6):
     """vdd33 ramps to its level by 10 us; each (bus, channel) in closed is on from 20 us."""
-    time = np.linspace(0, 25e-6, 2501)
+    time = np.linspace(0, stop, int(stop / 10e-9) + 1)
     signals = {"vdd33": np.clip(time / 10e-6, 0, 1) * VDD, "en": np.full_like(time, enable)}
     for bus in "pn":
         for channel in range(16):
@@ -287,26 +289,40 @@ def powerup_tables():
 
 
 def test_powerup_counts_channels_on_each_bus():
-    time, signals = powerup_signals()
-    assert powerup16.allowed(time, signals, VDD, powerup_tables()) == (0, 0.0)
-    time, signals = powerup_signals({("p", 13), ("n", 13)})
-    assert powerup16.allowed(time, signals, VDD, powerup_tables())[0] == 1
-    time, signals = powerup_signals({("n", 13), ("n", 2)})
-    assert powerup16.allowed(time, signals, VDD, powerup_tables())[0] == 2
+    time, signals = powerup_signals(stop=80e-6)
+    assert powerup16.sequences(time, signals, VDD, powerup_tables())["channels_max"] == 0
+    time, signals = powerup_signals(stop=80e-6, closed={("p", 13), ("n", 13)})
+    assert powerup16.sequences(time, signals, VDD, powerup_tables())["channels_max"] == 1
+    time, signals = powerup_signals(stop=80e-6, closed={("n", 13), ("n", 2)})
+    assert powerup16.sequences(time, signals, VDD, powerup_tables())["channels_max"] == 2
 
 
-def test_powerup_reports_the_current_that_a_source_sinks():
+def test_powerup_keeps_the_two_orders_apart():
+    time, signals = powerup_signals(stop=80e-6)
+    for channel, level in ((4, 2.1), (5, 0.6)):
+        late = time > 60e-6
+        signals["n", "src", channel] = np.where(late, level, 0.0)
+        signals["n", "in", channel] = np.where(late, 1.5, 0.0)
+    early = (time > 12e-6) & (time < 20e-6)
+    signals["p", "src", 3] = np.where(early, 2.7, 0.0)
+    signals["p", "in", 3] = np.where(early, 2.7 + 8e-3, 0.0)
+    found = powerup16.sequences(time, signals, VDD, powerup_tables())
+    assert found["cross_ua"] == pytest.approx(8, rel=1e-3)
+    assert found["late_channels_max"] == 2
+    assert found["late_cross_ua"] == pytest.approx(900, rel=1e-3)
+
+
+def test_powerup_needs_both_orders_in_its_record():
     time, signals = powerup_signals()
-    signals["n", "src", 4] = np.where(time > 12e-6, 2.1, 0.0)
-    signals["n", "in", 4] = np.where(time > 12e-6, 2.1 + 8e-3, 0.0)
-    assert powerup16.allowed(time, signals, VDD, powerup_tables())[1] == pytest.approx(8e-6, rel=1e-3)
+    with pytest.raises(MeasureError):
+        powerup16.sequences(time, signals, VDD, powerup_tables())
 
 
 def test_disabled_powerup_counts_a_closing_channel_and_rejects_a_high_en():
     time, signals = powerup_signals()
-    assert powerup16.disabled(time, signals, VDD, VDD12, powerup_tables()) == 0
+    assert powerup16.disabled(time, signals, VDD, VDD12, powerup_tables(), 0.2) == 0
     time, signals = powerup_signals({("n", 9)})
-    assert powerup16.disabled(time, signals, VDD, VDD12, powerup_tables()) == 1
+    assert powerup16.disabled(time, signals, VDD, VDD12, powerup_tables(), 3.1) == 1
     time, signals = powerup_signals(enable=0.7)
     with pytest.raises(MeasureError):
-        powerup16.disabled(time, signals, VDD, VDD12, powerup_tables())
+        powerup16.disabled(time, signals, VDD, VDD12, powerup_tables(), 0.2)
