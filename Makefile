@@ -121,7 +121,7 @@ hold-record: netlists gds
 caps: netlists gds
 	signoff sim signoff/velsel.toml caps --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/caps
 
-# velsel16d's skew and power-up at CORNERS16, and its gap with 20 mismatch samples at tt, for doc/velsel16d-timing.rst (outside CI)
+# velsel16d's skew and power-up at CORNERS16, and its gap with 20 mismatch samples at tt, for its timing records (outside CI)
 CORNERS16 ?= tt,ss_hot,ss_cold,ff_cold,ff_hot
 
 velsel16d-skew: netlists gds

@@ -15,8 +15,8 @@ BUSES = ("p", "n")
 STEP_NS = 150
 HOLD = 100e-9
 
-# 7 to 8 and 15 to 0 change all four bits and cross from one array of each bus to the other;
-# 8 to 15 and 0 to 7 change three bits within one array, with the edges of the other polarity
+# 7 to 8 and 15 to 0 change all four bits and cross from one array of each bus to the other.
+# 8 to 15 and 0 to 7 change three bits within one array, with edges of the other polarity.
 SEQUENCE = [7, 8, 15, 0, 7]
 CHANNELS = sorted(set(SEQUENCE))
 
