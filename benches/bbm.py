@@ -29,19 +29,25 @@ def environment(*extra):
     return {name: os.environ[name] for name in names}
 
 
-def simulate(folder, name, body, settings, title="velsel bbm"):
-    """Run one deck with the corner's header and the cells, and fail on any ngspice error."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* {title} {name}\n.include {settings['SIGNOFF_HEADER']}\n"
-                    f".include {settings['SIGNOFF_NETLIST']}\n{body}\n.end\n")
-    print(f"running {deck.name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+def run_deck(folder, deck, name):
+    """Run one deck in ngspice, keep its log as name.log, fail on any ngspice error and return its output."""
+    print(f"running {deck}", flush=True)
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     trouble = [line for line in log.splitlines()
                if line.lower().startswith(("error", "fatal")) or "Timestep too small" in line or "aborted" in line]
     if done.returncode != 0 or trouble:
-        raise measure.MeasureError(f"ngspice failed on {name}: {(trouble or ['exit code %d' % done.returncode])[0]}")
+        raise measure.MeasureError(f"ngspice failed on {deck}: {(trouble or ['exit code %d' % done.returncode])[0]}")
+    return done.stdout
+
+
+def simulate(folder, name, body, settings, title="velsel bbm"):
+    """Run one deck with the corner's header and the cells."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {title} {name}\n.include {settings['SIGNOFF_HEADER']}\n"
+                    f".include {settings['SIGNOFF_NETLIST']}\n{body}\n.end\n")
+    return run_deck(folder, deck.name, name)
 
 
 # Conductance table of one switch

@@ -175,18 +175,9 @@ def selection_errors(time, out, bits, inputs, tolerance=0.1, hold=100e-9):
 # On-resistance
 
 def on_resistance(source, pin, out, source_ohm, low=0.2, high=3.1):
-    """Ron against the input pin voltage, and its worst value and flatness over low to high."""
-    current = (source - pin) / source_ohm
-    if np.any(current <= 0):
-        raise MeasureError("the switch current is not positive at every point")
-    ron = (pin - out) / current
-    order = np.argsort(pin)
-    pin, ron = pin[order], ron[order]
-    if pin[0] > low + 1e-6 or pin[-1] < high - 1e-6:
-        raise MeasureError(f"the sweep covers {pin[0]:.3f} to {pin[-1]:.3f} V, not {low} to {high} V")
-    inside = (pin > low) & (pin < high)
-    span = np.concatenate(([np.interp(low, pin, ron)], ron[inside], [np.interp(high, pin, ron)]))
-    return float(np.max(span)), float(np.max(span) - np.min(span))
+    """Ron's worst value and flatness over low to high."""
+    _, values = ron_window(source, pin, out, source_ohm, low, high)
+    return float(np.max(values)), float(np.max(values) - np.min(values))
 
 
 def ron_window(source, pin, out, source_ohm, low=0.2, high=3.1):

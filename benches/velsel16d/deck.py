@@ -3,13 +3,12 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
-from bbm import environment  # noqa: E402
+from bbm import environment, run_deck  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$", re.I)
@@ -50,15 +49,8 @@ def main():
     # Run the deck
     run = folder / deck.name
     run.write_text(prepare(deck, settings))
-    print(f"running {run.name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{deck.stem}.log").write_text(log)
-    trouble = [line for line in log.splitlines()
-               if line.lower().startswith(("error", "fatal")) or "Timestep too small" in line or "aborted" in line]
-    if done.returncode != 0 or trouble:
-        raise measure.MeasureError(f"ngspice failed on {deck.name}: {(trouble or ['exit code %d' % done.returncode])[0]}")
-    for line in figures(done.stdout):
+    output = run_deck(folder, run.name, deck.stem)
+    for line in figures(output):
         print(line, flush=True)
 
     # Measure its record

@@ -58,6 +58,13 @@ class Probes:
         self.names.append(name)
         self.expressions.append(expression)
 
+    def add_gates(self, netlist, bus, channels):
+        """Both gates of each channel's switch on one bus."""
+        gates = iter(gate_probes(netlist, bus, channels))
+        for channel in channels:
+            self.add((bus, "gn", channel), next(gates))
+            self.add((bus, "gp", channel), next(gates))
+
     def text(self):
         return " ".join(self.expressions)
 
@@ -71,10 +78,7 @@ def probes(netlist):
     for bit in range(BITS):
         found.add(f"a{bit}", f"v(a{bit})")
     for bus in BUSES:
-        gates = iter(gate_probes(netlist, bus, CHANNELS))
-        for channel in CHANNELS:
-            found.add((bus, "gn", channel), next(gates))
-            found.add((bus, "gp", channel), next(gates))
+        found.add_gates(netlist, bus, CHANNELS)
         for channel, well in zip(CHANNELS, well_probes(netlist, bus, CHANNELS)):
             found.add((bus, "nw", channel), well)
             found.add((bus, "in", channel), f"v(in{bus}{channel})")

@@ -58,10 +58,7 @@ def probes(netlist, extra=()):
     for name, expression in extra:
         found.add(name, expression)
     for bus in BUSES:
-        gates = iter(gap16.gate_probes(netlist, bus, CHANNELS))
-        for channel in CHANNELS:
-            found.add((bus, "gn", channel), next(gates))
-            found.add((bus, "gp", channel), next(gates))
+        found.add_gates(netlist, bus, CHANNELS)
     return found
 
 
