@@ -189,6 +189,36 @@ derate. rtl/velsel_model.sv models the whole mux with real values and a
 logic output active, so that velsel_resolver can pass the active one of
 several muxes to one net.
 
+Velsel16d
+---------
+
+velsel16d reuses every leaf and the drawn array four times. Its decoder
+predecodes a1 a0 and a3 a2 into four lines each. Each line is a nor2 of the
+polarities opposite to its code's bits, and a nand3 of one line from each
+set and the enable rail, followed by an inverter, drives one delay cell. The
+enable reaches its rail through two inverters, so velsel_lsen drives one
+inverter input as in Velsel. Each end line drives the drivers of both
+switches of its pair, so the gap and the timing records come from the same
+delay cell on both buses.
+
+The top level and the decoder are schematic, with the kit's cparasitic on
+the long lines, and the arrays are extracted. A plain deck that
+instantiates velsel16d gets the array's schematic from signoff, because the
+deck does not instantiate velsel_array itself, so every whole-circuit deck
+runs through benches/velsel16d/deck.py, which includes the extracted cells
+ahead of the rig. Routing and the en-low levels are judged by two DC sweeps
+over the 16 codes, since a transient through the codes took 408 s at tt and
+the gap and settling benches already step the address.
+
+Both sides of a pair are the same extracted array with the same stimulus,
+so the whole circuit's pair difference reads only the top level's wiring.
+The mismatch between a pair's switches is sampled on two drawn arrays
+alone, 20 samples at 11 s each.
+
+The differential THD cancels HD2 but not HD3, which is -76 dBc at ss_hot
+and -74 dBc at ss_cold, so the plan's -80 dBc budget is not reached at the
+slow corners. The -60 dBc limit holds with 14 dB to spare.
+
 CI time
 -------
 
@@ -401,3 +431,15 @@ Gap test case after a refactor
    Building the rig lines in one place moved the line that the gap test's
    patch adds a capacitor after, so the CI run of commit af85974 stopped in
    its tests. The patch now adds it in the rig lines.
+
+Decoder delay measure voided its own bench
+   With two predecoded lines exchanged, the decoder bench's delay measures
+   found no crossing, ngspice voided the run, and the error count was never
+   judged. Each delay measure now has a placeholder that is checked
+   afterwards and is listed in the bench's may_fail, so a wrong decoder
+   prints its error count and no delay.
+
+Operating point lost under mismatch
+   One mismatch sample of the whole circuit's Ron sweep lost its operating
+   point at a code change (the a0 shifter's inb). The pair's mismatch is
+   sampled on the two arrays alone, which converge at every sample.
