@@ -6,11 +6,12 @@ vdd33 vdd33 0 {vdd}
 vdd12 vdd12 0 {vdd12}
 vlogic logic 0 {vdd12}
 
-* Step the address 7, 8, 7, so all four bits change and the pair moves between arrays
-vad0 ad0 0 pulse({vdd12} 0 1u 0.1n 0.1n 1u 10u)
-vad1 ad1 0 pulse({vdd12} 0 1u 0.1n 0.1n 1u 10u)
-vad2 ad2 0 pulse({vdd12} 0 1u 0.1n 0.1n 1u 10u)
-vad3 ad3 0 pulse(0 {vdd12} 1u 0.1n 0.1n 1u 10u)
+* Step the address from 7 to 8, so all four bits change and the pair moves between arrays. The two
+* buses step in opposite directions, so one change covers a rising and a falling step.
+vad0 ad0 0 pulse({vdd12} 0 0.4u 0.1n 0.1n 10u 20u)
+vad1 ad1 0 pulse({vdd12} 0 0.4u 0.1n 0.1n 10u 20u)
+vad2 ad2 0 pulse({vdd12} 0 0.4u 0.1n 0.1n 10u 20u)
+vad3 ad3 0 pulse(0 {vdd12} 0.4u 0.1n 0.1n 10u 20u)
 vaden aden 0 {vdd12}
 
 * Put the two pairs at opposite ends of the range, so both buses step 2.9 V in antiphase
@@ -54,7 +55,7 @@ vsrcn15 srcn15 0 1.65
 * Tighten the tolerance, since 0.01% of the step is 0.29 mV
 .options reltol=1e-5
 .save v(outp) v(outn) v(a0) v(a1) v(a2) v(a3)
-.tran 0.5n 3u 0 2n
+.tran 0.5n 1.4u 0 2n
 
 .control
 set wr_singlescale
