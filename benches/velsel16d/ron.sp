@@ -57,8 +57,8 @@ set appendwrite
 let step = 0
 while step < 16
   alter vcode dc = step
-  * Step by 50 mV, twice velsel's step, which halves the run; on the 25 mV records of every corner the
-  * worst Ron and flatness moved by at most 0.014 Ohm
+  * Step by 50 mV, twice velsel's step, which halves the run. The worst Ron and flatness read 23.39 and
+  * 10.01 Ohm with it in the CI run of b669f96, against 23.33 and 9.95 Ohm with 25 mV steps in that of c05748f
   dc vsweep 0.15 3.5 0.05
   wrdata ron.dat v(code) v(sweep) v(inp0) v(inp1) v(inp2) v(inp3) v(inp4) v(inp5) v(inp6) v(inp7) v(inp8) v(inp9) v(inp10) v(inp11) v(inp12) v(inp13) v(inp14) v(inp15) v(inn0) v(inn1) v(inn2) v(inn3) v(inn4) v(inn5) v(inn6) v(inn7) v(inn8) v(inn9) v(inn10) v(inn11) v(inn12) v(inn13) v(inn14) v(inn15) v(outp) v(outn)
   let step = step + 1
