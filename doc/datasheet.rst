@@ -216,10 +216,10 @@ Electrical characteristics
 
 The results table of README.md gives every row of the specification and
 every row of the project's own with its limit, its worst value and where it
-occurred, from the CI run of commit 4aa471c (``make check`` on a clean
-clone). For the value at each corner, run ``signoff run`` on a
+occurred, from the CI run of commit b669f96 (``make check`` on a clean
+clone), whose figures equal those of commit 4aa471c row for row. For the value at each corner, run ``signoff run`` on a
 configuration. It leaves the full table in build/signoff/NAME/spec/table.md,
-where NAME is velsel, velsel_array or velsel_macro. The corners are tt
+where NAME is velsel, velsel16d, velsel_array or velsel_macro. The corners are tt
 (27 C, 3.3 V and 1.2 V), ss_hot and ss_cold (slow process, 125 C and -40 C,
 3.135 V and 1.08 V, slow passives), and ff_cold and ff_hot (fast process,
 -40 C and 125 C, 3.465 V and 1.32 V, fast passives).
@@ -518,16 +518,118 @@ reference, which sets its operating point directly and has no second stable
 state. Without the reference every switch stays open (see Power-up and
 power-down).
 
+Velsel16d
+---------
+
+velsel16d is the 16-channel differential version. It selects one of 16
+differential inputs by a 4-bit address and routes its two sides to two
+buses, outp and outn. It is built from Velsel's leaves and four copies of
+Velsel's drawn switch array: channels 0 to 7 and 8 to 15 of each bus. The
+4-to-16 decoder predecodes a1 a0 and a3 a2 into four lines each, and one
+nand3 per channel takes a line of each set and the enable. Each channel's
+delay cell drives the gate drivers of both switches of its pair, so the two
+sides of a pair open and close together, and break-before-make holds on both
+buses with Velsel's timing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Range
+     - Function
+   * - inp0 to inp15, inn0 to inn15
+     - analog
+     - 0.2 to 3.1 V
+     - the two sides of each differential input
+   * - outp, outn
+     - analog
+     - 0.2 to 3.1 V
+     - the two buses, each loaded by 10 kOhm in parallel with 5 pF
+   * - a0 to a3
+     - digital in
+     - 1.2 V CMOS
+     - binary address, a0 is the LSB; pair k is on when the address equals k and en is high
+   * - en
+     - digital in
+     - 1.2 V CMOS
+     - high enables; with en low every switch of both buses is open
+   * - ibias, vdd33, vdd12, vss
+     - as Velsel
+     -
+     -
+
+The supplies, the reference, the power-up order and the enable behave as in
+Velsel. Each bus carries 16 switches, so its leakage at 125 C is about twice
+Velsel's. The top level and the decoder are simulated as schematic with
+estimated wire loads on the long lines of a 380 um row, and the four arrays
+extracted. velsel16d is not drawn into a macro of its own yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+   * - Differential THD, 20 kHz, each side 2 Vpp at 1.65 V in antiphase
+     - at most -60 dBc
+     - -74.0 dBc
+     - ss_cold
+   * - Ron of each side, 0.2 to 3.1 V
+     - at most 150 Ohm
+     - 23.4 Ohm
+     - ss_hot
+   * - Ron flatness of each side
+     - at most 40 Ohm
+     - 10.0 Ohm
+     - ss_cold
+   * - Ron difference within a pair, 20 mismatch samples
+     - at most 1 Ohm
+     - 0.186 Ohm
+     - tt
+   * - Break-before-make gap, both buses
+     - at least 20 ns
+     - 39.1 ns
+     - ff_hot
+   * - Settling of both buses to 0.01%
+     - at most 200 ns
+     - 123.4 ns
+     - ss_hot
+   * - Leakage of each bus at 125 C
+     - at most 10 nA
+     - 8.23 nA
+     - ff, 125 C
+   * - Quiescent current
+     - at most 30 uA
+     - 2.0 uA
+     - tt
+
+The figures come from the CI run of commit b669f96 (see the README),
+with the arrays extracted.
+
+Crosstalk, skew, power-up and the gap with mismatch are recorded outside
+CI, in doc/velsel16d-xtalk.rst and doc/velsel16d-timing.rst: the worst
+differential crosstalk at 1 MHz is -71.9 dB (ss_hot), the gap with 20
+mismatch samples at tt is at least 37.9 ns, at most one pair conducts while
+the address bits and en arrive up to 15 ns apart (gap at least 52.3 ns), and
+at most one pair conducts in the allowed power-up, none with en low.
+
+The differential THD cancels each side's HD2 but keeps its HD3, which sets
+the figure at the slow corners. Each side's own THD is that of Velsel's
+switch.
+
 Open items
 ----------
 
 signoff/pending lists every item that is not met, with its reason, and CI
 prints it.
 
-The CI run above met every row of the specification, the rows of the
-project's own and both stretch rows, and caught all five planted faults, so
-signoff/pending lists no unmet row. It holds three findings in documents
-outside the project. These points are written down rather than
+The CI run of commit b669f96 met every row of the specification, the rows
+of the project's own and both stretch rows, and caught all nine planted
+faults. signoff/pending holds the gate driver's miss at the fast, hot
+crossing, velsel16d's macro, which is not drawn yet, and the differential
+THD budget that velsel16d misses at the slow corners. These points are written down rather than
 judged:
 
 * signoff words the status of every whole-circuit row "on the schematic",

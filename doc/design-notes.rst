@@ -225,9 +225,14 @@ CI time
 The extracted macro carries about 500 transistors, 8 MIM capacitors and
 about 1,000 wiring capacitors. Of the whole-circuit configuration's
 simulation time, the 25 bbm runs and the skew runs take most, and their
-steps are 200 ns because every transition has settled long before. With the
-enable and the integration views, ``.ci/run`` on a clean clone took 26
-minutes on 8 cores (commit 4aa471c).
+steps are 200 ns because every transition has settled long before.
+velsel16d simulates about 1,300 devices, so its configuration keeps only
+what differs from Velsel, and its crosstalk, skew, power-up and mismatch
+runs are make targets. signoff starts a configuration's benches in the
+order of its rows, so the longest rows come first. ``.ci/run`` on a clean
+clone of commit c05748f took 43 minutes on 8 cores. Starting the longest
+benches first, settling on one address change and a 50 mV Ron step brought
+it to 40 minutes (commit b669f96), of which velsel16d took 13.
 
 Design failures
 ---------------

@@ -32,7 +32,20 @@ vdd33 must come up before vdd12 and before any input or out rises above 0.3 V, a
 
 ## Results
 
-Every figure below comes from one run: `signoff run` on signoff/velsel.toml, signoff/velsel_array.toml and signoff/velsel_macro.toml (signoff 1.6c) in `make check` (.ci/run) on a clean clone of commit 4aa471c, 2026-12-26 00:31 to 00:57 UTC, 26 minutes on 8 cores. Every configuration ends in SIGNOFF PASS. Every block is drawn into one macro (layout/velsel_macro.py around the switch array of layout/velsel_array.py), and every whole-circuit bench simulates the whole macro extracted with capacitance, with only the kit's buffers that drive the address and enable pins as SPICE netlists. Such figures say "extracted macro". The block benches (tg, bbmcell, lsen) keep their schematic leaves, and the model is fitted from the extracted array alone. Worst is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. `signoff run` leaves every row at every corner in build/signoff/NAME/spec/table.md.
+Every figure below comes from one run: `signoff run` on signoff/velsel.toml, signoff/velsel16d.toml, signoff/velsel_array.toml and signoff/velsel_macro.toml (signoff 1.6c) in `make check` (.ci/run) on a clean clone of commit b669f96, 2026-12-26 05:33 to 06:13 UTC, 39 minutes 58 seconds on 8 cores. Every configuration ends in SIGNOFF PASS. Every block is drawn into one macro (layout/velsel_macro.py around the switch array of layout/velsel_array.py), and every whole-circuit bench simulates the whole macro extracted with capacitance, with only the kit's buffers that drive the address and enable pins as SPICE netlists. Such figures say "extracted macro". The block benches (tg, bbmcell, lsen) keep their schematic leaves, and the model is fitted from the extracted array alone. Worst is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless the row names fewer. `signoff run` leaves every row at every corner in build/signoff/NAME/spec/table.md.
+
+The run's time, by step and configuration (velsel16d's CI is held to about 12 minutes and CI as a whole to 40):
+
+| Step | Time |
+|---|---|
+| Setup, netlists, GDS and LEF | 0.4 min |
+| Tests (pytest, 357 tests) | 1.9 min |
+| signoff/velsel.toml, rows and 4 faults | 21.7 min (1,027 s and 275 s) |
+| signoff/velsel16d.toml, rows and 1 fault | 13.2 min (672 s and 120 s) |
+| signoff/velsel_array.toml | 0.5 min |
+| signoff/velsel_macro.toml | 2.2 min |
+
+velsel16d's configuration took 13.2 minutes, over its budget of about 12, and CI took 39 minutes 58 seconds, within 40. signoff starts a configuration's benches in the order of its rows, and velsel16d's rows have since been ordered to start the gap, THD and Ron benches first, which leaves the short benches to fill the cores at the end. The figures of every velsel row equal those of the runs of commits 4aa471c and c05748f row for row.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -76,7 +89,7 @@ Every figure below comes from one run: `signoff run` on signoff/velsel.toml, sig
 | vdd12 at which the held enable shifter lets go (own row) | at most 1.0 V | 0.817 V | ss_cold | schematic | met |
 | Enable shifter's rising and falling delay (own rows) | at most 2 ns each | 1.08 ns, 0.59 ns | ss_hot | schematic | met |
 
-All eight planted faults are caught. In signoff/velsel.toml: each delay slice's end line jogged onto its en line in the delay band's layout script, so the array follows the undelayed enables (bbm_gap, through `make gds` in the copy); the decoder's address bits reversed (logic_bench); the pMOS switch of velsel_tg entered 10 times too narrow (model_thd, through `make netlists`); and the enable shifter's vdd12 hold removed, so the enable powers up as its latch leans (lsen_hold reads 1.0 at every corner, through `make netlists`). In the drawn configurations: the ntap ring of the array's driver well tied to vss (the array's LVS, through `make gds`); and two decoder slices' rail taps exchanged (the macro's LVS, through `make gds`). signoff words every whole-circuit row "on the schematic", because the kit's pin buffers in the testbench are SPICE netlists, although the testbenches simulate the extracted macro. The flow's violation count leaves out 15 global density and coverage rules of the kit's KLayout deck, which judge a whole chip and are printed by the flow script on a line of their own.
+All nine planted faults are caught. In signoff/velsel.toml: each delay slice's end line jogged onto its en line in the delay band's layout script, so the array follows the undelayed enables (bbm_gap, through `make gds` in the copy); the decoder's address bits reversed (logic_bench); the pMOS switch of velsel_tg entered 10 times too narrow (model_thd, through `make netlists`); and the enable shifter's vdd12 hold removed, so the enable powers up as its latch leans (lsen_hold reads 1.0 at every corner, through `make netlists`). In signoff/velsel16d.toml: two predecoded lines exchanged in velsel16d's decoder (dec16_function reads 8 at every corner). In the drawn configurations: the ntap ring of the array's driver well tied to vss (the array's LVS, through `make gds`); and two decoder slices' rail taps exchanged (the macro's LVS, through `make gds`). signoff words every whole-circuit row "on the schematic", because the kit's pin buffers in the testbench are SPICE netlists, although the testbenches simulate the extracted macro. The flow's violation count leaves out 15 global density and coverage rules of the kit's KLayout deck, which judge a whole chip and are printed by the flow script on a line of their own.
 
 Against the CI run of commit 8608338, before the enable, every row of the specification kept its margin within 10% but one. The gap fell from 39.3 to 38.2 ns (5.5% of its margin) and settling rose from 110.0 to 112.3 ns (2.6%), because the gate driver's gp pull-up went from 30 to 4 um. The output-bus leakage at 125 C (a stretch row) rose from 3.85 to 4.07 nA, 19% of its 1.15 nA margin, because the well tie went from 2 to 4 um and its off current flows from vdd33 through the closed channel into out. The same tie doubled the current from vdd33 into a closed switch (own row) from 363 to 725 pA. Both changes keep every junction on a switch's well within 0.3 V of forward bias: the opening edge had kicked each well 0.36 to 0.48 V above vdd33, which forward-biases the tie's drain in its vdd33 well and which the old row did not count (doc/design-notes.rst gives the three attempts). The flow's hold slack moved from 0.66 to 0.63 ns with en added to the decoder.
 
@@ -108,7 +121,7 @@ The drawn array alone (signoff/velsel_array.toml, kind analog) passes the kit's 
 | Drawn metal from an input pin through its switch to out | at most 5 Ohm | 3.03 Ohm (in7) | layout/resistance.py on the GDS | met |
 | Area of the array with its drivers | at most 30,000 um2 | 19,244 um2 (193.6 x 99.4 um) | LVS | met |
 
-Extraction is capacitance only, so the metal resistance is never simulated. The Ron row above adds the worst path (3.03 Ohm) to the worst simulated Ron, which overstates it, because the two occur in different channels. signoff/pending lists no unmet row of signoff after this run. It holds the gate driver's miss at the fast, hot crossing and the one part that the specification names and that is not built yet, velsel16d, and CI prints it.
+Extraction is capacitance only, so the metal resistance is never simulated. The Ron row above adds the worst path (3.03 Ohm) to the worst simulated Ron, which overstates it, because the two occur in different channels. signoff/pending lists no unmet row of signoff after this run. It holds the gate driver's miss at the fast, hot crossing, velsel16d's macro, which is not drawn yet, and the differential THD budget that velsel16d misses at the slow corners, and CI prints it.
 
 ![Drawn switch array](doc/velsel_array.png)
 
@@ -118,7 +131,65 @@ The crossings that no locked corner reaches (slow and cold at the highest vdd33,
 
 ### Release
 
-`signoff run --release` was last run on commit 8608338, before the enable, where each configuration ended in SIGNOFF PASS. It was not run on commit 4aa471c. `signoff lock` in the working checkout reports LOCK PASS.
+`signoff run --release` was last run on commit 8608338, before the enable, where each configuration ended in SIGNOFF PASS. It was not run on commits 4aa471c or b669f96, and never on signoff/velsel16d.toml. `signoff lock` in the working checkout reports LOCK PASS.
+
+## Velsel16d
+
+Velsel16d is the 16-channel differential version: 16 channels selected in pairs by a 4-bit address and en onto two buses, outp and outn. It is built from Velsel's leaves and four copies of Velsel's drawn switch array, channels 0 to 7 and 8 to 15 on each bus. A 4-to-16 decoder predecodes a1 a0 and a3 a2 into two sets of four lines, and one nand3 per channel takes one line of each set and the enable. Each channel's delay cell drives the two drivers of its pair, one in each bus's array, so both switches of a pair open and close together.
+
+```
+a0..a3 (1.2 V) --> velsel_ls x4 ---> velsel16d_dec (3.3 V) --> en0..en15 --> velsel_bbm x16 --> end0..end15
+en (1.2 V) -----> velsel_lsen ------^                                        ^
+ibias (2 uA) --> velsel_bias ------------------- vbn ---------------------------+
+
+end0..end7  --> velsel_array (inp0..inp7)  --> outp     end0..end7  --> velsel_array (inn0..inn7)  --> outn
+end8..end15 --> velsel_array (inp8..inp15) --> outp     end8..end15 --> velsel_array (inn8..inn15) --> outn
+```
+
+| Port | Type | Range | Function |
+|---|---|---|---|
+| inp0 to inp15, inn0 to inn15 | analog | 0.2 to 3.1 V | the two sides of each differential input |
+| outp, outn | analog | 0.2 to 3.1 V | the two buses, each loaded by 10 kOhm in parallel with 5 pF |
+| a0 to a3 | digital in | 1.2 V CMOS | binary address, a0 is the LSB; pair k is on when the address equals k and en is high |
+| en | digital in | 1.2 V CMOS | high enables; with en low every switch is open |
+| ibias, vdd33, vdd12, vss | as Velsel | | |
+
+The top level (spice/velsel16d.spice) and its decoder (spice/velsel16d_dec.spice) are schematic. They carry the kit's cparasitic on their long lines as estimated wire loads for a 380 um row, scaled from the extracted Velsel macro: 110 fF on each predecoded line and on the enable rail, 167 fF on vbn and 18 fF on each end line. The four arrays are simulated extracted. The macro of velsel16d is not drawn yet.
+
+### Results of velsel16d
+
+Every figure below comes from signoff/velsel16d.toml in the CI run named under Results (commit b669f96). It ends in SIGNOFF PASS. The arrays are extracted with capacitance and the top level, decoder and leaves are schematic, so these figures say "extracted arrays". Worst is over the five corners unless the row names fewer.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Both sides of the addressed pair routed at every code, DC (route.sel_errors) | 0 | 0 | all | met |
+| Codes at which either bus leaves 0 V by more than 10 mV with en low, DC | 0 | 0 | all | met |
+| Differential THD, 20 kHz, each side 2 Vpp at 1.65 V in antiphase, pair 15 | at most -60 dBc | -74.0 dBc | ss_cold | met |
+| Ron of each side, 0.2 to 3.1 V | at most 150 Ohm | 23.4 Ohm | ss_hot | met |
+| Ron flatness of each side, 0.2 to 3.1 V | at most 40 Ohm | 10.0 Ohm | ss_cold | met |
+| Ron difference between the two switches of a pair, whole circuit | at most 1 Ohm | 0 Ohm | all | met |
+| Ron difference within a pair, 20 mismatch samples on two drawn arrays | at most 1 Ohm | 0.186 Ohm | tt, sample 1 | met |
+| Break-before-make gap, both buses | at least 20 ns | 39.1 ns | ff_hot | met |
+| Settling of both buses to 0.01% | at most 200 ns | 123.4 ns | ss_hot | met |
+| Leakage of each bus at 125 C, every input at 3.1 V | at most 10 nA | 8.23 nA | ff_cold and ff_hot at 125 C | met |
+| Quiescent current, both supplies, codes 5 and 0 | at most 30 uA | 2.0 uA | tt | met |
+| Decoder steps with a wrong output, all 16 codes, en high and low | 0 | 0 | all | met |
+| Decoder delay into its delay cells | at most 8 ns | 2.60 ns | ss_hot | met |
+| Logic bench failures and reset test, WIDTH 4 | 0, 0 | 0, 0 | | met |
+| Flow violations, setup and hold slack, WIDTH 4 | 0, at least 0 ns | 0, 6.73 ns, 0.61 ns | slow (setup), fast (hold) | met |
+
+The planted fault of velsel16d, two predecoded lines exchanged in spice/velsel16d_dec.spice, is caught by the decoder bench (dec16_function reads 8 at every corner). The differential THD meets its limit but not the plan's -80 dBc budget at the slow corners, because HD2 cancels between the sides and HD3 does not (HD3 of the difference is -76.0 dBc at ss_hot and -74.2 dBc at ss_cold in this run, and HD2 below -217 dBc at every corner). signoff/pending lists this against the budget. The pair difference of the whole circuit is 0 by construction, since both sides are the same extracted array with the same stimulus and the extraction has no resistance. The mismatch row samples it on two drawn arrays alone.
+
+Crosstalk, skew, power-up and the gap's 20 mismatch samples are Velsel's rows on the same leaves, so for velsel16d they are make targets outside CI, recorded with their commands and commits in doc/velsel16d-xtalk.rst and doc/velsel16d-timing.rst:
+
+| Record | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Differential crosstalk at 1 MHz, worst pair (`make xtalk16d`, commit 443eec0) | at most -60 dB | -71.92 dB | ss_hot | met |
+| Gap with 20 mismatch samples, both buses (`make velsel16d-gap-mismatch`, commit ec3fc02) | at least 20 ns | 37.88 ns | tt, sample 11, outn | met |
+| Channels at once and gap, address bits and en up to 15 ns apart (`make velsel16d-skew`, commit ec3fc02) | at most 1, at least 20 ns | 1, 52.30 ns | ff_hot | met |
+| Channels at once in the allowed power-up, and with en low (`make velsel16d-powerup`, commit ec3fc02) | at most 1, 0 | 1, 0 | all | met |
+
+The settling bench steps the address once, from 7 to 8, so outp rises and outn falls in the same change. In the run of commit c05748f it also stepped back from 8 to 7, and the worst figure was 123.9 ns (ss_hot) against 123.4 ns now. Its Ron sweep steps by 50 mV, twice Velsel's step: the worst Ron and flatness read 23.39 and 10.01 Ohm here, and 23.33 and 9.95 Ohm with 25 mV steps in the run of commit c05748f.
 
 ## Views
 
@@ -160,6 +231,8 @@ make model-records CORNER=tt   # THD against amplitude and frequency, Ron agains
 make hold-record               # the well's held level and the opening charge after 1 us and 100 us holds at 0.2 V and 125 C; writes doc/hold-record.rst
 make caps         # the pin capacitances of the extracted macro at every corner
 make rtl-params   # refit the model at tt and rewrite the SystemVerilog model's parameters
+make xtalk16d     # velsel16d's differential crosstalk at the five corners; writes doc/velsel16d-xtalk.rst
+make velsel16d-skew velsel16d-powerup velsel16d-gap-mismatch   # velsel16d's timing runs, recorded in doc/velsel16d-timing.rst
 ```
 
 model-records and hold-record simulate the extracted array. Give them SIM_FLAGS=--schematic to simulate the array's schematic instead. Each record names the array that it used.
@@ -188,13 +261,13 @@ doc/mux_tt.png is a copy of the demo's plot, made by tools/plot_mux.py.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: velsel_tg, velsel_drv, velsel_ls, velsel_lsen, velsel_nand3, velsel_nor2, velsel_inv, velsel_bias, velsel_bbm |
-| spice/ | the decoder, the switch array and the top cell velsel, which the macro's LVS compares with its layout |
+| spice/ | the decoder, the switch array and the top cell velsel, which the macro's LVS compares with its layout, and velsel16d's top cell and 4-to-16 decoder |
 | rtl/ | the decoder's synthesisable SystemVerilog, and the real-number model of the whole mux with its resolver and generated parameters |
 | flow/ | the script, configuration and constraints that take the decoder through the stock OpenROAD flow, and the OpenROAD script that places the LEF abstract |
 | model/ | the Python model of the switch: Ron(V, T), distortion, settling, crosstalk and charge injection |
 | layout/ | the layout scripts of the switch array, the delay band, the decoder band, the level shifters and the macro around them, their shared drawing helpers, the rule script (LU.b, wide-metal and well spacing), the metal-resistance count and the Magic script that writes the LEF |
-| benches/ | ngspice testbenches, the shared rig, the measurements, the model bench and the Icarus testbenches |
-| signoff/ | the sign-off configurations (velsel.toml for the whole circuit, velsel_array.toml for the drawn array, velsel_macro.toml for the drawn macro), the locked limits and the pending list |
+| benches/ | ngspice testbenches, the shared rig, the measurements, the model bench and the Icarus testbenches; velsel16d's rig, testbenches and deck runner in benches/velsel16d |
+| signoff/ | the sign-off configurations (velsel.toml for the whole circuit, velsel16d.toml for the 16-channel differential version, velsel_array.toml for the drawn array, velsel_macro.toml for the drawn macro), the locked limits and the pending list |
 | tests/ | tests of the measurements and layout checks, the gap test case and the planted faults |
 | tools/ | plots, the layout picture, the crossings run and the datasheet's sweeps |
 | doc/ | the datasheet, design notes, design review and the generated records behind the datasheet |
