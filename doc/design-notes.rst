@@ -229,7 +229,7 @@ steps are 200 ns because every transition has settled long before.
 velsel16d simulates about 1,300 devices, so its configuration keeps only
 what differs from Velsel, and its crosstalk, skew, power-up and mismatch
 runs are make targets. signoff starts a configuration's benches in the
-order of its rows, so the longest rows come first. ``.ci/run`` on a clean
+order of its rows, so velsel16d's longest rows come first. ``.ci/run`` on a clean
 clone of commit c05748f took 43 minutes on 8 cores. Starting the longest
 benches first, settling on one address change and a 50 mV Ron step brought
 it to 40 minutes (commit b669f96), of which velsel16d took 13.
