@@ -232,7 +232,8 @@ runs are make targets. signoff starts a configuration's benches in the
 order of its rows, so velsel16d's longest rows come first. ``.ci/run`` on a clean
 clone of commit c05748f took 43 minutes on 8 cores. Starting the longest
 benches first, settling on one address change and a 50 mV Ron step brought
-it to 40 minutes (commit b669f96), of which velsel16d took 13.
+it to 40 minutes (commit b669f96), of which velsel16d took 13. With its
+rows ordered, velsel16d alone took 11.4 minutes (commit 2ea0ad3).
 
 Design failures
 ---------------

@@ -45,7 +45,7 @@ The run's time, by step and configuration (velsel16d's CI is held to about 12 mi
 | signoff/velsel_array.toml | 0.5 min |
 | signoff/velsel_macro.toml | 2.2 min |
 
-velsel16d's configuration took 13.2 minutes, over its budget of about 12, and CI took 39 minutes 58 seconds, within 40. signoff starts a configuration's benches in the order of its rows, and velsel16d's rows have since been ordered to start the gap, THD and Ron benches first, which leaves the short benches to fill the cores at the end. The figures of every velsel row equal those of the runs of commits 4aa471c and c05748f row for row.
+velsel16d's configuration took 13.2 minutes, over its budget of about 12, and CI took 39 minutes 58 seconds, within 40. signoff starts a configuration's benches in the order of its rows, and velsel16d's rows have since been ordered to start the gap, THD and Ron benches first, which leaves the short benches to fill the cores at the end. `signoff run signoff/velsel16d.toml -j 8` alone on a clean clone of commit 2ea0ad3, with that order, took 11.4 minutes (556 s for the rows and 127 s for the fault), 2026-12-26 06:15 to 06:26 UTC, with every figure equal to that of the CI run. The figures of every velsel row equal those of the runs of commits 4aa471c and c05748f row for row.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
