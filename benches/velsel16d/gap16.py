@@ -99,15 +99,19 @@ def levels():
     return found
 
 
-def transient_deck(vdd, vdd12, netlist):
-    waves = [bbm.bit_wave(bit, vdd12, SEQUENCE, STEP_NS) for bit in range(BITS)]
-    columns = probes(netlist).text()
-    lines = [*rig(vdd, vdd12, waves, levels()),
+def one_run(vdd, vdd12, waves, inputs, enable, columns, stop_ns, step, name):
+    """One transient of the whole circuit in its rig, with the columns written to name."""
+    lines = [*rig(vdd, vdd12, waves, inputs, enable),
              f".save {columns}",
              ".control", "set wr_singlescale",
-             f"tran 0.1n {len(SEQUENCE) * STEP_NS}n 0 0.5n",
-             f"wrdata gap.dat {columns}", ".endc"]
+             f"tran 0.1n {stop_ns}n 0 {step}",
+             f"wrdata {name} {columns}", ".endc"]
     return "\n".join(lines)
+
+
+def transient_deck(vdd, vdd12, netlist):
+    waves = [bbm.bit_wave(bit, vdd12, SEQUENCE, STEP_NS) for bit in range(BITS)]
+    return one_run(vdd, vdd12, waves, levels(), None, probes(netlist).text(), len(SEQUENCE) * STEP_NS, "0.5n", "gap.dat")
 
 
 # Gaps and wells of one run

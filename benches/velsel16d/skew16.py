@@ -62,24 +62,15 @@ def probes(netlist, extra=()):
     return found
 
 
-def one_run(vdd, vdd12, waves, enable, columns, stop_ns, step, name):
-    lines = [*gap16.rig(vdd, vdd12, waves, levels(), enable),
-             f".save {columns}",
-             ".control", "set wr_singlescale",
-             f"tran 0.1n {stop_ns}n 0 {step}",
-             f"wrdata {name} {columns}", ".endc"]
-    return "\n".join(lines)
-
-
 def transient_deck(vdd, vdd12, netlist):
     waves = [skew.bit_wave(bit, vdd12, FIRST, STEPS, STEP_NS) for bit in range(BITS)]
-    return one_run(vdd, vdd12, waves, None, probes(netlist).text(), (len(STEPS) + 1) * STEP_NS, "0.5n", "skew.dat")
+    return gap16.one_run(vdd, vdd12, waves, levels(), None, probes(netlist).text(), (len(STEPS) + 1) * STEP_NS, "0.5n", "skew.dat")
 
 
 def enable_deck(vdd, vdd12, netlist):
     bits, enable = skew.enable_waves(vdd12, ENABLE_FIRST, ENABLE_STEPS, BITS)
-    return one_run(vdd, vdd12, bits, enable, probes(netlist, [("en", "v(en)")]).text(),
-                   (len(ENABLE_STEPS) + 1) * skew.ENABLE_STEP_NS, skew.ENABLE_MAX_STEP, "enable.dat")
+    return gap16.one_run(vdd, vdd12, bits, levels(), enable, probes(netlist, [("en", "v(en)")]).text(),
+                         (len(ENABLE_STEPS) + 1) * skew.ENABLE_STEP_NS, skew.ENABLE_MAX_STEP, "enable.dat")
 
 
 def analyse(time, signals, tables, inputs):
