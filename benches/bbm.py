@@ -109,18 +109,12 @@ def two_runs(vdd, vdd12, netlist, waves, first, second, channels, stop_ns, extra
 
     enable is the wave on the enable pin, high unless given, and step the largest time step."""
     probes = " ".join(["v(a0) v(a1) v(a2)", *gate_probes(netlist, channels), *extra])
-    changes = {f"vsrc{channel}": level for channel, level in second.items()}
-    return paired_runs(rig(vdd, vdd12, waves, first, enable), probes, changes, stop_ns, step)
-
-
-def paired_runs(setup, probes, changes, stop_ns, step="0.5n"):
-    """Two transients of one circuit into run_a.dat and run_b.dat, the sources in changes altered between them."""
-    lines = [*setup,
+    lines = [*rig(vdd, vdd12, waves, first, enable),
              f".save {probes}",
              ".control", "set wr_singlescale",
              f"tran 0.1n {stop_ns}n 0 {step}",
              f"wrdata run_a.dat {probes}"]
-    lines += [f"alter {source} dc = {level}" for source, level in changes.items()]
+    lines += [f"alter vsrc{channel} dc = {level}" for channel, level in second.items()]
     lines += [f"tran 0.1n {stop_ns}n 0 {step}", f"wrdata run_b.dat {probes}", ".endc"]
     return "\n".join(lines)
 

@@ -160,34 +160,34 @@ The top level (spice/velsel16d.spice) and its decoder (spice/velsel16d_dec.spice
 
 Every figure below comes from signoff/velsel16d.toml in the CI run named under Results (commit b669f96). It ends in SIGNOFF PASS. The arrays are extracted with capacitance and the top level, decoder and leaves are schematic, so these figures say "extracted arrays". Worst is over the five corners unless the row names fewer.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Both sides of the addressed pair routed at every code, DC (route.sel_errors) | 0 | 0 | all | met |
-| Codes at which either bus leaves 0 V by more than 10 mV with en low, DC | 0 | 0 | all | met |
-| Differential THD, 20 kHz, each side 2 Vpp at 1.65 V in antiphase, pair 15 | at most -60 dBc | -74.0 dBc | ss_cold | met |
-| Ron of each side, 0.2 to 3.1 V | at most 150 Ohm | 23.4 Ohm | ss_hot | met |
-| Ron flatness of each side, 0.2 to 3.1 V | at most 40 Ohm | 10.0 Ohm | ss_cold | met |
-| Ron difference between the two switches of a pair, whole circuit | at most 1 Ohm | 0 Ohm | all | met |
-| Ron difference within a pair, 20 mismatch samples on two drawn arrays | at most 1 Ohm | 0.186 Ohm | tt, sample 1 | met |
-| Break-before-make gap, both buses | at least 20 ns | 39.1 ns | ff_hot | met |
-| Settling of both buses to 0.01% | at most 200 ns | 123.4 ns | ss_hot | met |
-| Leakage of each bus at 125 C, every input at 3.1 V | at most 10 nA | 8.23 nA | ff_cold and ff_hot at 125 C | met |
-| Quiescent current, both supplies, codes 5 and 0 | at most 30 uA | 2.0 uA | tt | met |
-| Decoder steps with a wrong output, all 16 codes, en high and low | 0 | 0 | all | met |
-| Decoder delay into its delay cells | at most 8 ns | 2.60 ns | ss_hot | met |
-| Logic bench failures and reset test, WIDTH 4 | 0, 0 | 0, 0 | | met |
-| Flow violations, setup and hold slack, WIDTH 4 | 0, at least 0 ns | 0, 6.73 ns, 0.61 ns | slow (setup), fast (hold) | met |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Both sides of the addressed pair routed at every code, DC (route.sel_errors) | 0 | 0 | all | extracted arrays | met |
+| Codes at which either bus leaves 0 V by more than 10 mV with en low, DC | 0 | 0 | all | extracted arrays | met |
+| Differential THD, 20 kHz, each side 2 Vpp at 1.65 V in antiphase, pair 15 | at most -60 dBc | -74.0 dBc | ss_cold | extracted arrays | met |
+| Ron of each side, 0.2 to 3.1 V | at most 150 Ohm | 23.4 Ohm | ss_hot | extracted arrays | met |
+| Ron flatness of each side, 0.2 to 3.1 V | at most 40 Ohm | 10.0 Ohm | ss_cold | extracted arrays | met |
+| Ron difference between the two switches of a pair, whole circuit | at most 1 Ohm | 0 Ohm | all | extracted arrays | met |
+| Ron difference within a pair, 20 mismatch samples on two drawn arrays | at most 1 Ohm | 0.186 Ohm | tt, sample 1 | two extracted arrays alone | met |
+| Break-before-make gap, both buses | at least 20 ns | 39.1 ns | ff_hot | extracted arrays | met |
+| Settling of both buses to 0.01% | at most 200 ns | 123.4 ns | ss_hot | extracted arrays | met |
+| Leakage of each bus at 125 C, every input at 3.1 V | at most 10 nA | 8.23 nA | ff_cold and ff_hot at 125 C | extracted arrays | met |
+| Quiescent current, both supplies, codes 5 and 0 | at most 30 uA | 2.0 uA | tt | extracted arrays | met |
+| Decoder steps with a wrong output, all 16 codes, en high and low | 0 | 0 | all | schematic decoder with its delay cells | met |
+| Decoder delay into its delay cells | at most 8 ns | 2.60 ns | ss_hot | schematic decoder with its delay cells | met |
+| Logic bench failures and reset test, WIDTH 4 | 0, 0 | 0, 0 | | RTL in Icarus | met |
+| Flow violations, setup and hold slack, WIDTH 4 | 0, at least 0 ns | 0, 6.73 ns, 0.61 ns | slow (setup), fast (hold) | stock OpenROAD flow | met |
 
 The planted fault of velsel16d, two predecoded lines exchanged in spice/velsel16d_dec.spice, is caught by the decoder bench (dec16_function reads 8 at every corner). The differential THD meets its limit but not the plan's -80 dBc budget at the slow corners, because HD2 cancels between the sides and HD3 does not (HD3 of the difference is -76.0 dBc at ss_hot and -74.2 dBc at ss_cold in this run, and HD2 below -217 dBc at every corner). signoff/pending lists this against the budget. The pair difference of the whole circuit is 0 by construction, since both sides are the same extracted array with the same stimulus and the extraction has no resistance. The mismatch row samples it on two drawn arrays alone.
 
 Crosstalk, skew, power-up and the gap's 20 mismatch samples are Velsel's rows on the same leaves, so for velsel16d they are make targets outside CI, recorded with their commands and commits in doc/velsel16d-xtalk.rst and doc/velsel16d-timing.rst:
 
-| Record | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Differential crosstalk at 1 MHz, worst pair (`make xtalk16d`, commit 443eec0) | at most -60 dB | -71.92 dB | ss_hot | met |
-| Gap with 20 mismatch samples, both buses (`make velsel16d-gap-mismatch`, commit ec3fc02) | at least 20 ns | 37.88 ns | tt, sample 11, outn | met |
-| Channels at once and gap, address bits and en up to 15 ns apart (`make velsel16d-skew`, commit ec3fc02) | at most 1, at least 20 ns | 1, 52.30 ns | ff_hot | met |
-| Channels at once in the allowed power-up, and with en low (`make velsel16d-powerup`, commit ec3fc02) | at most 1, 0 | 1, 0 | all | met |
+| Record | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Differential crosstalk at 1 MHz, worst pair (`make xtalk16d`, commit 443eec0) | at most -60 dB | -71.92 dB | ss_hot | extracted arrays | met |
+| Gap with 20 mismatch samples, both buses (`make velsel16d-gap-mismatch`, commit ec3fc02) | at least 20 ns | 37.88 ns | tt, sample 11, outn | extracted arrays | met |
+| Channels at once and gap, address bits and en up to 15 ns apart (`make velsel16d-skew`, commit ec3fc02) | at most 1, at least 20 ns | 1, 52.30 ns | ff_hot | extracted arrays | met |
+| Channels at once in the allowed power-up, and with en low (`make velsel16d-powerup`, commit ec3fc02) | at most 1, 0 | 1, 0 | all | extracted arrays | met |
 
 The settling bench steps the address once, from 7 to 8, so outp rises and outn falls in the same change. In the run of commit c05748f it also stepped back from 8 to 7, and the worst figure was 123.9 ns (ss_hot) against 123.4 ns now. Its Ron sweep steps by 50 mV, twice Velsel's step: the worst Ron and flatness read 23.39 and 10.01 Ohm here, and 23.33 and 9.95 Ohm with 25 mV steps in the run of commit c05748f.
 
