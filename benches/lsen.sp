@@ -1,4 +1,4 @@
-* Enable shifter: held disabled until vdd12 is up, then switching as velsel_ls does
+* Enable shifter: held disabled until vdd12 first comes up, then switching as velsel_ls does
 
 * Each cell is loaded by the decoder's enable inverter, velsel_inv, as sen is in the macro
 vgnd vss 0 0

@@ -64,8 +64,9 @@ def disabled_deck(netlist):
 def allowed_channels(time, supply, vdd, gates, tables, inputs=INPUTS):
     """Most channels above 1% of their on-conductance at once, judged where vdd33 has reached its level.
 
-    The conductance table holds at the corner's vdd33 alone. While vdd33 ramps in the allowed order,
-    every input is held at 0 V, so no current can pass between two sources then."""
+    The conductance table holds at the corner's vdd33 alone, so the vdd33 ramp is not judged. While
+    vdd33 ramps, every channel conducts for a moment until the delay cells' capacitors have charged,
+    and this bench holds every input at 0 V then."""
     settled = np.abs(supply - vdd) <= SETTLED * vdd
     if np.count_nonzero(settled) < 10:
         raise measure.MeasureError(f"vdd33 never settles within {SETTLED:.0%} of {vdd} V")

@@ -40,8 +40,12 @@ decoder takes both polarities of each bit from one shifter output, so exactly
 one address code is decoded whatever state the shifters hold.
 
 The enable pin en has a shifter of its own, velsel_lsen. A small vdd33 gate
-inside it reads vdd12 and holds its output low (disabled) until vdd12 is up,
-so Velsel never powers up enabled, whatever state its latch would lean to.
+inside it reads vdd12. The vdd12 hold acts while vdd33 comes up without
+vdd12: it holds the shifter's output low (disabled) until vdd12 first comes
+up, whatever state its latch would lean to. Once vdd12 has been up, the
+enable shifter keeps its last state while vdd12 is absent, and an addressed
+channel stays closed until vdd33 goes down, so drive en low before you take
+vdd12 down with vdd33 up.
 In each channel's decoder column a nor2 of the channel's nand3 output and the
 enable's complement drives the delay cell. A falling en opens every channel
 through the same path as an address change, and a rising en closes the
@@ -84,7 +88,7 @@ Ports
    * - vdd12
      - supply
      - 1.08 to 1.32 V
-     - shifter input inverters; holds the enable off until it is up
+     - shifter input inverters; holds the enable off until vdd12 first comes up
    * - vss
      - ground
      - 0 V
@@ -123,17 +127,21 @@ switches sit at 0 V, and every pMOS switch conducts from an input above about
 0.6 V. A source that drives out, such as a second multiplexer on the same
 ADC input, then reaches every input the same way, so out counts as an input
 in this rule.
-In the allowed order at most one channel conducts at any time (the power-up
-testbench). With en held low, no channel conducts at any time in the allowed
-order, even with a second 1 kOhm source on out at 0.2 V or 3.1 V and the
-inputs up before vdd12, because the enable's shifter stays disabled until
-vdd12 is up. In the forbidden order, vdd33 last with the inputs live, all
-eight channels conduct and up to 1.21 mA flows between two sources (ff_cold).
+While vdd33 ramps from 0 V, every channel conducts for a moment, whatever en
+and the address, until the delay cells' capacitors have charged. Inputs and
+out held at different levels up to 0.3 V drive current into each other then,
+so hold them at one level until vdd33 is up. Once vdd33 is up, at most one
+channel conducts in the allowed order, and none with en held low (the
+power-up testbench), even with a second 1 kOhm source on out at 0.2 V or
+3.1 V and the inputs up before vdd12, because the enable's shifter stays
+disabled until vdd12 first comes up. In the forbidden order, vdd33 last
+with the inputs live, all eight channels conduct and up to 1.21 mA flows
+between two sources (ff_cold).
 
-Without the reference current the delay cells never close a switch, so
-every channel stays open until ibias is applied. The testbench with ibias
-open steps the address and finds no channel conducting within 10 us of each
-change at any corner.
+Once vdd33 is up, without the reference current the delay cells never close
+a switch, so every channel stays open until ibias is applied. The testbench
+with ibias open steps the address and finds no channel conducting within
+10 us of each change at any corner.
 
 Using Velsel
 ------------
@@ -486,7 +494,7 @@ Each channel's decoder gate, delay cell, driver and switch sit in one column
      - right
      - Metal3 and Metal4
    * - vdd33, vss
-     - straps at both ends of the row
+     - one Metal3 pin each, at the bottom right corner (the LEF's ports)
      - Metal3
 
 No logic line crosses an input or the output bus, and vbn runs between two
@@ -613,7 +621,8 @@ CI, in doc/velsel16d-xtalk.rst and doc/velsel16d-timing.rst: the worst
 differential crosstalk at 1 MHz is -71.9 dB (ss_hot), the gap with 20
 mismatch samples at tt is at least 37.9 ns, at most one pair conducts while
 the address bits and en arrive up to 15 ns apart (gap at least 52.3 ns), and
-at most one pair conducts in the allowed power-up, none with en low.
+after vdd33 is up at most one pair conducts in the allowed power-up, none
+with en low.
 
 The differential THD cancels each side's HD2 but keeps its HD3, which sets
 the figure at the slow corners. Each side's own THD is that of Velsel's

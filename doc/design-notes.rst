@@ -336,7 +336,8 @@ Codes passed while the address bits skew
 Displacement current counted as conduction
    The power-up bench counted displacement current through open switches
    as conduction, first on the schematic and again with the drawn array's
-   coupling. The allowed order is judged by channel conductance.
+   coupling. The allowed order is judged by channel conductance after
+   vdd33 is up.
 
 Settling's operating point
    At ff_cold reltol = 1e-6 failed the settling deck's operating point, and

@@ -100,7 +100,7 @@ does not exist; its item stands in ``signoff/pending``.
      - powerup bench in CI (vdd12 is absent from 0 to 16 us and again from 27 us while
        vdd33 is up), gated by the powerup_channels row at every corner. The dec block
        bench prints pu_enabled, which is 0 at every corner now that the enable is held off
-       until vdd12 is up (run by hand on the schematic leaves).
+       until vdd12 first comes up (run by hand on the schematic leaves).
 
 Second round: layout, model, logic and faults
 ---------------------------------------------
@@ -209,8 +209,9 @@ the layout script and the sign-off configurations. Nothing was simulated.
        operating rule names out beside the inputs.
      - The enable's shifter (velsel_lsen) is held disabled by vdd12 itself (see R22). The
        powerup bench with en low and a second 1 kOhm source on out at 0.2 V and at 3.1 V
-       gives 0 channels closed at every corner (row powerup_disabled, extracted macro,
-       CI run of commit 4aa471c). The datasheet's operating rule names out beside the inputs.
+       gives 0 channels closed after vdd33 is up at every corner (row powerup_disabled,
+       extracted macro, CI run of commit 4aa471c). The datasheet's operating rule names out
+       beside the inputs.
    * - R16
      - serious
      - Once the macro is the drawn cell of the whole-circuit configuration, a gap fault
@@ -356,3 +357,9 @@ kit's models. R27 was found in the gap bench's records of the CI run of commit 8
        recorded attempts (design notes).
      - bbm bench, row well_forward at every corner: worst 0.258 V at ff_cold (extracted
        macro, CI run of commit 4aa471c).
+   * - R28
+     - moderate
+     - Read against the circuit, the documents overstated the power-up, the vdd12 hold, the
+       SystemVerilog model's short en pulses and the LEF's supply pins.
+     - The README, datasheet and comments say what the circuit does.
+     - Words only; nothing was simulated.

@@ -236,9 +236,9 @@ tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --out build/velsel16d-powerup`` at commit 
      - 1597
      - met
 
-The allowed order keeps at most one channel conducting on each bus, and no channel conducts with en
-low, at every corner. With vdd33 last, all 16 channels of each bus conduct and up to 1.64 mA flows
-between two sources, which the operating rule forbids and no row holds. In the allowed order the
+Once vdd33 is up, the allowed order keeps at most one channel conducting on each bus, and no channel
+conducts with en low, at every corner. With vdd33 last, all 16 channels of each bus conduct and up to
+1.64 mA flows between two sources, which the operating rule forbids and no row holds. In the allowed order the
 largest current into an input source is on outn at every corner, 4.8 to 5.1 uA averaged over 20 ns,
 when vdd12 comes up and channel 13 closes. outn then steps to 2.7 V (inn13) and pushes charge through
 the capacitance of the open switches into every other inn source alike. outp steps only to 0.6 V, and

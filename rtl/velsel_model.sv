@@ -53,7 +53,7 @@ module velsel_model
 
   // Delay the closing and opening edges
   // The delays are inertial, so a request or an enable pulse shorter than its closing delay never
-  // closes a channel, as in the delay cells. A low pulse of en shorter than tOFF(EN) is ignored too.
+  // closes a channel, as in the delay cells.
   for (genvar channel = 0; channel < 8; channel++) begin : delay
     assign #(CLOSE_DELAY_NS, OPEN_DELAY_NS) request_late[channel] = request[channel];
   end
@@ -61,7 +61,8 @@ module velsel_model
 
   // Close a channel once both its request and the enable have passed their delays
   // A delayed net is x until its first edge has passed, and that is read as open, because the enable
-  // shifter holds every channel open at power-up.
+  // shifter holds every channel open once vdd33 is up until vdd12 first comes up. The model has no
+  // supplies, so it leaves out the vdd33 ramp, during which every channel conducts for a moment.
   for (genvar channel = 0; channel < 8; channel++) begin : gate
     assign closed[channel] = (request_late[channel] === 1'b1) && (enable_late === 1'b1);
   end

@@ -9,7 +9,7 @@ xls1 a1 s1 s1b vdd12 vdd33 vss velsel_ls
 xls2 a2 s2 s2b vdd12 vdd33 vss velsel_ls
 xls3 a3 s3 s3b vdd12 vdd33 vss velsel_ls
 
-* Shift the enable, held disabled until vdd12 is up
+* Shift the enable, held disabled until vdd12 first comes up
 xlsen en sen senb vdd12 vdd33 vss velsel_lsen
 
 * Decode one enable per channel, gated by en

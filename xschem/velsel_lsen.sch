@@ -183,4 +183,4 @@ C {lab_pin.sym} 1220 550 0 1 {name=p82 sig_type=std_logic lab=vss}
 N 1220 540 1240 540 {lab=vss}
 C {lab_pin.sym} 1240 540 0 1 {name=p83 sig_type=std_logic lab=vss}
 T {M16 2u/2u, a capacitor: ties out to vss against the enable inverter's pMOS gate, so out stays under 0.22 x vdd33 while nothing conducts yet} 1290 530 0 0 0.2 0.2 {}
-T {Hold: with vdd12 absent, h follows vdd33 and holds out low (disabled); vdd12 pulls h low through M10 and releases it} 1100 -520 0 0 0.25 0.25 {}
+T {Hold: while vdd33 comes up with vdd12 absent, h follows vdd33 and holds out low (disabled); vdd12 pulls h low through M10 and releases it. Once vdd12 has been up, hb is high and M13 is off, so a later loss of vdd12 leaves h low and the latch keeps its state} 1100 -520 0 0 0.25 0.25 {}

@@ -64,7 +64,7 @@ module velsel_model_reset_tb;
         $display("UNKNOWN at %0d ns: mux %0d, out is not a number", $time, mux);
       end
 
-      // Every channel powers up open and stays open until the shortest closing delay has passed
+      // Every channel of the model starts open at time zero and stays open until the shortest closing delay has passed
       if ($realtime < CLOSE_NS && $realtime < ENABLE_ON_NS && actives[mux] !== 1'b0) begin
         failures++;
         $display("FAIL at %0d ns: mux %0d is active before its closing delay", $time, mux);

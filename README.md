@@ -15,7 +15,7 @@ end0..end7 --> velsel_drv x8 --> gn, gp --> velsel_tg x8 --> out (one shared bus
 
 The address is shifted to 3.3 V before it is decoded. Each shifter latches to full rails even while vdd12 is absent, and the decoder derives both polarities of each bit from the shifter's one output, so exactly one enable is high whatever state the shifters hold. Each velsel_bbm delays only the rising edge of its enable, by a current-starved stage mirrored from vbn.
 
-The enable pin en has a shifter of its own, velsel_lsen, whose output is held low ("disabled") by vdd12 itself until vdd12 is up, so a Velsel that shares the ADC's input with another multiplexer never powers up enabled. In each channel's decoder column a nor2 of the channel's nand3 output and the enable's complement takes the place of the output inverter. A falling en therefore opens every channel through the same path as an address change, and a rising en closes the addressed channel after its closing delay, so two multiplexers on one bus keep break-before-make between them when one is disabled as the other is enabled.
+The enable pin en has a shifter of its own, velsel_lsen. The vdd12 hold acts while vdd33 comes up without vdd12: it holds the shifter's output low ("disabled") until vdd12 first comes up, whatever state its latch would lean to. Once vdd12 has been up, the enable shifter keeps its last state while vdd12 is absent, and an addressed channel stays closed until vdd33 goes down, so drive en low before you take vdd12 down with vdd33 up. In each channel's decoder column a nor2 of the channel's nand3 output and the enable's complement takes the place of the output inverter. A falling en therefore opens every channel through the same path as an address change, and a rising en closes the addressed channel after its closing delay, so two multiplexers on one bus keep break-before-make between them when one is disabled as the other is enabled.
 
 | Port | Type | Range | Function |
 |---|---|---|---|
@@ -25,7 +25,7 @@ The enable pin en has a shifter of its own, velsel_lsen, whose output is held lo
 | en | digital in | 1.2 V CMOS | high enables; with en low every switch is open, whatever the address |
 | ibias | analog in | vss + Vgs | 2 uA reference current into the pin, from a source tied to vdd33 |
 | vdd33 | supply | 3.135 to 3.465 V | switches, decoder, delays, drivers, shifter outputs |
-| vdd12 | supply | 1.08 to 1.32 V | shifter input inverters; holds the enable off until it is up |
+| vdd12 | supply | 1.08 to 1.32 V | shifter input inverters; holds the enable off until vdd12 first comes up |
 | vss | ground | 0 V | substrate and both domains |
 
 vdd33 must come up before vdd12 and before any input or out rises above 0.3 V, and must go down after them. With vdd33 absent, every pMOS switch conducts from an input above about 0.6 V, and a source that drives out (such as a second multiplexer on the same ADC input) reaches every input the same way.
@@ -65,7 +65,7 @@ velsel16d's configuration took 13.2 minutes, over its budget of about 12, and CI
 | THD from the model at tt (stretch) | at most -72 dBc | -72.2 dBc | tt | model | met |
 | Output-bus leakage at 125 C (stretch) | at most 5 nA | 4.07 nA | ff_cold and ff_hot at 125 C | extracted macro | met |
 | Model THD at every corner (own row) | at most -60 dBc | -70.9 dBc | ss_cold | model | met |
-| Channels conducting at once, allowed power-up (own row) | at most 1 | 1 | all | extracted macro | met |
+| Channels conducting at once after vdd33 is up, allowed power-up (own row) | at most 1 | 1 | all | extracted macro | met |
 | Channels conducting at once, address bits 15 ns apart (own row) | at most 1 | 1 | all | extracted macro | met |
 | Gap with the address bits 15 ns apart (own row) | at least 20 ns | 51.4 ns | ss_hot | extracted macro | met |
 | Closing delay of one delay cell (own row) | 30 to 60 ns | 39.9 to 42.5 ns | ff_hot, ss_cold | schematic | met |
@@ -78,7 +78,7 @@ velsel16d's configuration took 13.2 minutes, over its budget of about 12, and CI
 | Opening delay from en falling, tOFF(EN) (own row) | at most 20 ns | 5.8 ns | ss_hot | extracted macro | met |
 | tON(EN) less tOFF(EN), the gap between two muxes on one bus (own row) | at least 20 ns | 39.9 ns | ff_hot | extracted macro | met |
 | Channels conducting at once while en and the address change together (own row) | at most 1 | 1 | all | extracted macro | met |
-| Channels conducting during power-up with en low and a source on out at 0.2 V and 3.1 V (own row) | 0 | 0 | all | extracted macro | met |
+| Channels conducting after vdd33 is up, power-up with en low and a source on out at 0.2 V and 3.1 V (own row) | 0 | 0 | all | extracted macro | met |
 | Leakage into out with en low at 125 C, 3.1 V across every open switch, both ways (own row) | at most 100 nA | 34.7 nA | ff_cold and ff_hot at 125 C | extracted macro | met |
 | Static error on out from the open channels' leakage at 125 C, both ways (own row) | at most 0.29 mV | 0.032 mV | ff_cold and ff_hot at 125 C | extracted macro | met |
 | Codes at which a channel conducts with ibias open, 10 us after each change (own row) | 0 | 0 | all | extracted macro | met |
@@ -88,6 +88,8 @@ velsel16d's configuration took 13.2 minutes, over its budget of about 12, and CI
 | Enable shifter's highest out during those ramps (own row) | at most 0.3 V | 0.188 V | ss_hot, -40 C | schematic | met |
 | vdd12 at which the held enable shifter lets go (own row) | at most 1.0 V | 0.817 V | ss_cold | schematic | met |
 | Enable shifter's rising and falling delay (own rows) | at most 2 ns each | 1.08 ns, 0.59 ns | ss_hot | schematic | met |
+
+Both power-up rows are judged after vdd33 is up. During the vdd33 ramp itself every channel conducts at once, which fails both (see the power-up paragraph below).
 
 All nine planted faults are caught. In signoff/velsel.toml: each delay slice's end line jogged onto its en line in the delay band's layout script, so the array follows the undelayed enables (bbm_gap, through `make gds` in the copy); the decoder's address bits reversed (logic_bench); the pMOS switch of velsel_tg entered 10 times too narrow (model_thd, through `make netlists`); and the enable shifter's vdd12 hold removed, so the enable powers up as its latch leans (lsen_hold reads 1.0 at every corner, through `make netlists`). In signoff/velsel16d.toml: two predecoded lines exchanged in velsel16d's decoder (dec16_function reads 8 at every corner). In the drawn configurations: the ntap ring of the array's driver well tied to vss (the array's LVS, through `make gds`); and two decoder slices' rail taps exchanged (the macro's LVS, through `make gds`). signoff words every whole-circuit row "on the schematic", because the kit's pin buffers in the testbench are SPICE netlists, although the testbenches simulate the extracted macro. The flow's violation count leaves out 15 global density and coverage rules of the kit's KLayout deck, which judge a whole chip and are printed by the flow script on a line of their own.
 
@@ -105,7 +107,7 @@ The drawn macro alone (signoff/velsel_macro.toml, kind analog) passes the kit's 
 
 ![Drawn macro](doc/velsel.png)
 
-The macro holds the switch array at the top, the delay band (eight velsel_bbm with their MIM capacitors and mirror legs, velsel_bias at the left end, vbn between vss lines) below it, the decoder band (six address rails and the enb rail, ten inverters at the left end, and in each slice a nand3 with the nor2 that gates it by the enable) at the bottom, and the four level shifters at the left end, the enable's with its vdd12 hold on top. Channel k's decoder gate, delay cell, driver and switch sit in one 23.7 um column. a0 to a2, en, vdd12 and ibias enter on the left edge, in0 to in7 on the top edge and out on the right, and vdd33 and vss are strapped at both ends of the row. The enable took no area: the shifter band grew upward beside the array, and the enb rail runs over the decoder's strap row.
+The macro holds the switch array at the top, the delay band (eight velsel_bbm with their MIM capacitors and mirror legs, velsel_bias at the left end, vbn between vss lines) below it, the decoder band (six address rails and the enb rail, ten inverters at the left end, and in each slice a nand3 with the nor2 that gates it by the enable) at the bottom, and the four level shifters at the left end, the enable's with its vdd12 hold on top. Channel k's decoder gate, delay cell, driver and switch sit in one 23.7 um column. a0 to a2, en, vdd12 and ibias enter on the left edge, in0 to in7 on the top edge and out on the right, and vdd33 and vss are strapped at both ends of the row, with one Metal3 pin each at the bottom right corner (the LEF's ports). The enable took no area: the shifter band grew upward beside the array, and the enb rail runs over the decoder's strap row.
 
 Each channel's pMOS switch sits in an NWell of its own, held at vdd33 by a 4 um well tie while the channel is open and pulled to the input by a 1 um well follower while it is closed, so the pMOS carries its current without body effect. In the CI run of commit 2b746e5, before the macro was drawn, and against the last run with the switches in the common vdd33 well (commit 45eb77d), worst THD went from -64.3 to -70.9 dBc, flatness from 17.9 to 9.95 Ohm, Ron from 31.2 to 23.3 Ohm and the leakage at 125 C from 4.68 to 3.85 nA. It cost margin on three figures: the model's THD at tt went from -74.5 to -72.2 dBc against its -72 dBc stretch limit, almost all of it HD2 from the slope of Ron, which at tt now rises from 10.9 to 14.0 Ohm over the swing (tg bench); settling went from 111.9 to 112.8 ns; and one opening edge now leaves a step of +41 to +51 mV on a floating output, against -5.8 to +2.9 mV, since the pMOS's channel charge no longer cancels the nMOS's. The kit's DRC deck sees each switch's well and the driver's vdd33 well as one net, joined through the tie's diffusion, so it never applies NW.b1 or NBL.c between them, and layout/rules.py measures both.
 
@@ -125,7 +127,7 @@ Extraction is capacitance only, so the metal resistance is never simulated. The 
 
 ![Drawn switch array](doc/velsel_array.png)
 
-The power-up bench also runs the sequence that the operating rule forbids, vdd33 last with the inputs live. There all eight channels conduct and up to 1.21 mA flows between two sources (late_channels_max and late_cross_ua, printed only). In the allowed order at most one channel conducts, judged by channel conductance. The largest current that an input source sinks there is 4.1 uA (ss_cold), averaged over 20 ns while vdd33 ramps and every input is held at 0 V, so it is charge moved by the ramp and not a current between two live sources.
+While vdd33 ramps from 0 V, every channel conducts for a moment, whatever en and the address, until the delay cells' capacitors have charged. Inputs and out held at different levels up to 0.3 V drive current into each other then, so hold them at one level until vdd33 is up. Once vdd33 is up, at most one channel conducts in the allowed order, and none with en held low, judged by channel conductance in the power-up bench. In the allowed order the largest current that an input source sinks is 4.1 uA (ss_cold), averaged over 20 ns while vdd33 ramps and every input is held at 0 V. The bench also runs the sequence that the operating rule forbids, vdd33 last with the inputs live. There all eight channels conduct and up to 1.21 mA flows between two sources (late_channels_max and late_cross_ua, printed only).
 
 The crossings that no locked corner reaches (slow and cold at the highest vdd33, fast and hot at the lowest, and the passive corners against the transistors) are recorded in doc/crossings.rst, from `make crossings` on a clean clone of commit 65c720e (the same circuits and testbenches as commit 4aa471c), 2026-12-26 00:59 to 01:35 UTC. Two figures miss there. With en low and 3.1 V across every open switch, 131 to 159 nA flows into out at ff, 125 C and vdd33 = 3.135 V, where the open pMOS conducts below threshold, against the 100 nA row that holds at the locked corners (34.7 nA worst). The gate driver opens in 3.52 ns there, after its own 1.10 ns closing edge, because of the 4 um gp pull-up; the whole-circuit gap at that crossing stays 32.3 to 34.8 ns over 20 samples, and signoff/pending lists the miss. The enable shifter holds and switches at the slow, cold crossing (hold ratio 0.216, release at 0.84 V of vdd12), and the static error stays within 0.144 mV at the fast, hot crossing.
 
@@ -187,7 +189,7 @@ Crosstalk, skew, power-up and the gap's 20 mismatch samples are Velsel's rows on
 | Differential crosstalk at 1 MHz, worst pair (`make xtalk16d`, commit 443eec0) | at most -60 dB | -71.92 dB | ss_hot | extracted arrays | met |
 | Gap with 20 mismatch samples, both buses (`make velsel16d-gap-mismatch`, commit ec3fc02) | at least 20 ns | 37.88 ns | tt, sample 11, outn | extracted arrays | met |
 | Channels at once and gap, address bits and en up to 15 ns apart (`make velsel16d-skew`, commit ec3fc02) | at most 1, at least 20 ns | 1, 52.30 ns | ff_hot | extracted arrays | met |
-| Channels at once in the allowed power-up, and with en low (`make velsel16d-powerup`, commit ec3fc02) | at most 1, 0 | 1, 0 | all | extracted arrays | met |
+| Channels at once after vdd33 is up in the allowed power-up, and with en low (`make velsel16d-powerup`, commit ec3fc02) | at most 1, 0 | 1, 0 | all | extracted arrays | met |
 
 The settling bench steps the address once, from 7 to 8, so outp rises and outn falls in the same change. In the run of commit c05748f it also stepped back from 8 to 7, and the worst figure was 123.9 ns (ss_hot) against 123.4 ns now. Its Ron sweep steps by 50 mV, twice Velsel's step: the worst Ron and flatness read 23.39 and 10.01 Ohm here, and 23.33 and 9.95 Ohm with 25 mV steps in the run of commit c05748f.
 
@@ -204,7 +206,7 @@ The settling bench steps the address once, from 7 to 8, so outp rises and outn f
 | SystemVerilog model | rtl/velsel_model.sv, rtl/velsel_resolver.sv, rtl/velsel_model_params.svh | `make rtl-params` writes the parameters from the Python model's fit at tt | the model_rtl bench in Icarus (`signoff sim signoff/velsel.toml model_rtl`) |
 | Datasheet | doc/datasheet.rst | hand-written from the CI run | |
 
-The LEF abstract is 234.0 x 127.3 um, CLASS BLOCK, with every pin on the metal of its label: a0 to a2, en, ibias and vdd12 on Metal2 at the left edge, in0 to in7 on Metal2 at the top, out on Metal3 at the right, and vdd33 and vss on Metal3 at the bottom. All other metal is obstruction. The SystemVerilog model routes the addressed input after the closing delay and opens at once after the opening delay, never from two inputs at once, with Ron at tt from the Python model's fit and the delays of the CI run of commit 4aa471c (tOFF(EN) 3.4 ns, tON(EN) 44.4 ns, gap 39.8 ns at tt). Its output active is low during the gap and with en low, and velsel_resolver passes the active instance's value to the ADC's net and flags two active at once, since two real outputs cannot drive one net.
+The LEF abstract is 234.0 x 127.3 um, CLASS BLOCK, with every pin on the metal of its label: a0 to a2, en, ibias and vdd12 on Metal2 at the left edge, in0 to in7 on Metal2 at the top, out on Metal3 at the right, and vdd33 and vss as one Metal3 port each at the bottom right corner. All other metal is obstruction. The SystemVerilog model routes the addressed input after the closing delay and opens at once after the opening delay, never from two inputs at once, with Ron at tt from the Python model's fit and the delays of the CI run of commit 4aa471c (tOFF(EN) 3.4 ns, tON(EN) 44.4 ns, gap 39.8 ns at tt). Its output active is low during the gap and with en low, and velsel_resolver passes the active instance's value to the ADC's net and flags two active at once, since two real outputs cannot drive one net. The model ignores an en low pulse shorter than tOFF(EN), but the circuit opens the channel on such a pulse and closes it again only after its closing delay.
 
 ## Running it
 
