@@ -635,7 +635,7 @@ signoff/pending lists every item that is not met, with its reason, and CI
 prints it.
 
 The CI run of commit b669f96 met every row of the specification, the rows
-of the project's own and both stretch rows, and caught all nine planted
+of the project's own and both stretch rows, and caught all seven planted
 faults. signoff/pending holds the gate driver's miss at the fast, hot
 crossing, velsel16d's macro, which is not drawn yet, and the differential
 THD budget that velsel16d misses at the slow corners. These points are written down rather than

@@ -130,7 +130,9 @@ MIM square and the devices) and dV of about 2.1 V, 41 ns at tt. A falling en
 precharges x within 1 to 2 ns. t_close spreads 1.3 to 1 over the corners and
 crossings, and its lowest sample is 34.9 ns at ff, 125 C and
 vdd33 = 3.135 V. Without ibias vbn stays at a few millivolts and no switch
-closes.
+closes. x starts at 0 V while vdd33 ramps, so until the precharge pMOS M1
+has charged it past the trigger every cell drives end high and every
+channel conducts for a moment, whatever en and the address.
 
 Layout
 ------
@@ -338,6 +340,15 @@ Displacement current counted as conduction
    as conduction, first on the schematic and again with the drawn array's
    coupling. The allowed order is judged by channel conductance after
    vdd33 is up.
+
+Power-up claimed beyond the bench
+   The documents said that at most one channel conducts through the whole
+   allowed power-up, but the power-up bench judges only after vdd33 is up,
+   and during the ramp every channel conducts (see Bias and delay cell).
+   They also gave the vdd12 hold as acting whenever vdd12 is absent. The
+   circuit is unchanged: the documents now say what it does, and ask for
+   the inputs and out at one level until vdd33 is up and en low before
+   vdd12 goes down.
 
 Settling's operating point
    At ff_cold reltol = 1e-6 failed the settling deck's operating point, and

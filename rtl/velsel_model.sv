@@ -61,8 +61,8 @@ module velsel_model
 
   // Close a channel once both its request and the enable have passed their delays
   // A delayed net is x until its first edge has passed, and that is read as open, because the enable
-  // shifter holds every channel open once vdd33 is up until vdd12 first comes up. The model has no
-  // supplies, so it leaves out the vdd33 ramp, during which every channel conducts for a moment.
+  // shifter holds every channel open from when vdd33 is up until vdd12 first comes up (the model has
+  // no supplies).
   for (genvar channel = 0; channel < 8; channel++) begin : gate
     assign closed[channel] = (request_late[channel] === 1'b1) && (enable_late === 1'b1);
   end

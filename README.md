@@ -91,7 +91,7 @@ velsel16d's configuration took 13.2 minutes, over its budget of about 12, and CI
 
 Both power-up rows are judged after vdd33 is up. During the vdd33 ramp itself every channel conducts at once, which fails both (see the power-up paragraph below).
 
-All nine planted faults are caught. In signoff/velsel.toml: each delay slice's end line jogged onto its en line in the delay band's layout script, so the array follows the undelayed enables (bbm_gap, through `make gds` in the copy); the decoder's address bits reversed (logic_bench); the pMOS switch of velsel_tg entered 10 times too narrow (model_thd, through `make netlists`); and the enable shifter's vdd12 hold removed, so the enable powers up as its latch leans (lsen_hold reads 1.0 at every corner, through `make netlists`). In signoff/velsel16d.toml: two predecoded lines exchanged in velsel16d's decoder (dec16_function reads 8 at every corner). In the drawn configurations: the ntap ring of the array's driver well tied to vss (the array's LVS, through `make gds`); and two decoder slices' rail taps exchanged (the macro's LVS, through `make gds`). signoff words every whole-circuit row "on the schematic", because the kit's pin buffers in the testbench are SPICE netlists, although the testbenches simulate the extracted macro. The flow's violation count leaves out 15 global density and coverage rules of the kit's KLayout deck, which judge a whole chip and are printed by the flow script on a line of their own.
+All seven planted faults are caught. In signoff/velsel.toml: each delay slice's end line jogged onto its en line in the delay band's layout script, so the array follows the undelayed enables (bbm_gap, through `make gds` in the copy); the decoder's address bits reversed (logic_bench); the pMOS switch of velsel_tg entered 10 times too narrow (model_thd, through `make netlists`); and the enable shifter's vdd12 hold removed, so the enable powers up as its latch leans (lsen_hold reads 1.0 at every corner, through `make netlists`). In signoff/velsel16d.toml: two predecoded lines exchanged in velsel16d's decoder (dec16_function reads 8 at every corner). In the drawn configurations: the ntap ring of the array's driver well tied to vss (the array's LVS, through `make gds`); and two decoder slices' rail taps exchanged (the macro's LVS, through `make gds`). signoff words every whole-circuit row "on the schematic", because the kit's pin buffers in the testbench are SPICE netlists, although the testbenches simulate the extracted macro. The flow's violation count leaves out 15 global density and coverage rules of the kit's KLayout deck, which judge a whole chip and are printed by the flow script on a line of their own.
 
 Against the CI run of commit 8608338, before the enable, every row of the specification kept its margin within 10% but one. The gap fell from 39.3 to 38.2 ns (5.5% of its margin) and settling rose from 110.0 to 112.3 ns (2.6%), because the gate driver's gp pull-up went from 30 to 4 um. The output-bus leakage at 125 C (a stretch row) rose from 3.85 to 4.07 nA, 19% of its 1.15 nA margin, because the well tie went from 2 to 4 um and its off current flows from vdd33 through the closed channel into out. The same tie doubled the current from vdd33 into a closed switch (own row) from 363 to 725 pA. Both changes keep every junction on a switch's well within 0.3 V of forward bias: the opening edge had kicked each well 0.36 to 0.48 V above vdd33, which forward-biases the tie's drain in its vdd33 well and which the old row did not count (doc/design-notes.rst gives the three attempts). The flow's hold slack moved from 0.66 to 0.63 ns with en added to the decoder.
 
